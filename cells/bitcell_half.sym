@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -130 -50 130 -50 {}
+L 4 -130 30 130 30 {}
+L 4 -130 -50 -130 30 {}
+L 4 130 -50 130 30 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=IN dir=in}
+L 4 -150 -40 -130 -40 {}
+T {IN} -125 -44 0 0 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=OUT dir=out}
+L 4 130 -40 150 -40 {}
+T {OUT} 125 -44 0 1 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=BL dir=inout}
+L 4 -150 -20 -130 -20 {}
+T {BL} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=WL dir=in}
+L 4 -150 0 -130 0 {}
+T {WL} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=SL dir=inout}
+L 4 -150 20 -130 20 {}
+T {SL} -125 16 0 0 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=VDD dir=inout}
+L 4 130 -20 150 -20 {}
+T {VDD} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=VSS dir=inout}
+L 4 130 0 150 0 {}
+T {VSS} 125 -4 0 1 0.2 0.2 {}
+T {@symname} -60 -30 0 0 0.3 0.3 {}
+T {@name} 135 -70 0 0 0.2 0.2 {}

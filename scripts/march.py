@@ -1,0 +1,649 @@
+#!/usr/bin/env python3
+"""Stimulus and checks for the sram16x16 transistor benches."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 5.0
+HIGH_NS = 5.0
+RAMP_NS = 0.125
+DATA_LEAD_NS = 5.0
+SLEEP_SETUP_NS = 1.0
+SAMPLE_BEFORE_EDGE_NS = 0.2
+EDGE_SEARCH_NS = 2.5
+SERIES_OHMS = 100
+
+RESET_EDGES = 2
+RESET_WORDS = 6
+RESET_LAST_WRITE = 0x1234
+RESET_IGNORED_WRITE = 0xBEEF
+SLEEP_CYCLES = 20
+POWER_ALTERNATING_CYCLES = 20
+POWER_SETTLE_CYCLES = 2
+PRESET_DELAY_NS = 1.0
+PRESET_WIDTH_NS = 2.0
+
+INPUTS = (
+    ["clk", "rst_n", "ce", "we"]
+    + [f"a{bit}" for bit in range(4)]
+    + [f"d{bit}" for bit in range(BITS)]
+    + ["sleep"]
+)
+
+
+def edge_time(edge):
+    return FIRST_EDGE_NS + PERIOD_NS * edge
+
+
+def checkerboard(word):
+    return sum(((word + bit) % 2) << bit for bit in range(BITS))
+
+
+def bits_of(value):
+    return [(value >> bit) & 1 for bit in range(BITS)]
+
+
+# schedule
+
+@dataclass
+class Cycle:
+    rst_n: int = 1
+    ce: int = 0
+    we: int = 0
+    address: int | None = None
+    data: int | None = None
+    sleep: int = 0
+    counted: bool = False
+    expect: int | None = None
+
+    @property
+    def is_read(self):
+        return self.rst_n == 1 and self.ce == 1 and self.we == 0
+
+    @property
+    def is_write(self):
+        return self.rst_n == 1 and self.ce == 1 and self.we == 1
+
+
+@dataclass
+class Schedule:
+    name: str
+    wake_count: int
+    cycles: list
+    params: dict
+
+    @property
+    def edges(self):
+        return len(self.cycles)
+
+    def reads(self, counted_only=False):
+        return [
+            edge for edge, cycle in enumerate(self.cycles)
+            if cycle.is_read and (cycle.counted or not counted_only)
+        ]
+
+    def next_read(self, edge):
+        for later in range(edge + 1, self.edges):
+            if self.cycles[later].is_read:
+                return later
+        return None
+
+
+class _Builder:
+    def __init__(self, wake_count):
+        if wake_count < 1:
+            raise ValueError("wake count must be at least 1")
+        self.wake_count = wake_count
+        self.cycles = []
+        self.memory = [None] * WORDS
+
+    @property
+    def next_edge(self):
+        return len(self.cycles)
+
+    def reset_and_wake(self):
+        for _ in range(RESET_EDGES):
+            self.cycles.append(Cycle(rst_n=0, address=0, data=0))
+        self.idle(self.wake_count)
+
+    def idle(self, count=1, sleep=0):
+        for _ in range(count):
+            self.cycles.append(Cycle(sleep=sleep))
+
+    def write(self, address, data):
+        self.memory[address] = data
+        self.cycles.append(Cycle(ce=1, we=1, address=address, data=data))
+
+    def read(self, address, counted=False):
+        self.cycles.append(
+            Cycle(ce=1, we=0, address=address, counted=counted,
+                  expect=self.memory[address])
+        )
+
+    def finish(self, name, params):
+        # one idle cycle, then the run stops a cycle after its last edge
+        self.idle()
+        params["t_stop"] = edge_time(self.next_edge)
+        return Schedule(name, self.wake_count, self.cycles, params)
+
+
+def march_schedule(wake_count=1):
+    build = _Builder(wake_count)
+    build.reset_and_wake()
+    for word in range(WORDS):
+        build.write(word, checkerboard(word))
+    build.read(WORDS - 1)
+
+    # SLEEP sampled high at the drain edge, switches open after the next one
+    drain_edge = build.next_edge
+    switch_off_edge = drain_edge + 1
+    wake_edge = switch_off_edge + SLEEP_CYCLES
+    build.idle(wake_edge - drain_edge, sleep=1)
+    build.idle(wake_count)
+
+    for word in range(WORDS):
+        build.read(word, counted=True)
+        build.write(word, ~checkerboard(word) & MASK)
+    for word in reversed(range(WORDS)):
+        build.read(word, counted=True)
+
+    params = {
+        "t_preset_on": edge_time(switch_off_edge) + PRESET_DELAY_NS,
+        "t_preset_off": edge_time(switch_off_edge) + PRESET_DELAY_NS + PRESET_WIDTH_NS,
+        "t_wake_request": edge_time(wake_edge) - SLEEP_SETUP_NS,
+    }
+    return build.finish("march", params)
+
+
+def power_word(word):
+    return (0x1111 * word) ^ 0xA5C3
+
+
+def power_schedule(wake_count=1):
+    build = _Builder(wake_count)
+    build.reset_and_wake()
+    for word in range(WORDS):
+        build.write(word, power_word(word))
+
+    # reads walk the array in steps of 5, each write inverts the word 8 ahead
+    start_edge = build.next_edge
+    for pair in range(POWER_ALTERNATING_CYCLES // 2):
+        address = (5 * pair + 3) % WORDS
+        build.read(address)
+        target = (address + 8) % WORDS
+        build.write(target, ~build.memory[target] & MASK)
+    stop_edge = build.next_edge
+
+    params = {
+        "t_window_start": edge_time(start_edge + POWER_SETTLE_CYCLES),
+        "t_window_stop": edge_time(stop_edge),
+    }
+    return build.finish("power", params)
+
+
+def penalty_schedule(wake_count=1):
+    build = _Builder(wake_count)
+    build.reset_and_wake()
+    build.write(0, checkerboard(0))
+    build.write(1, checkerboard(1))
+
+    # Q is unknown before the first read, so the first two reads are not timed
+    for index in range(6):
+        build.read(index % 2, counted=index >= 2)
+    return build.finish("penalty", {})
+
+
+def reset_schedule(wake_count=1):
+    """A write, then reset at the next edge with a write presented that must be ignored."""
+    build = _Builder(wake_count)
+    build.reset_and_wake()
+    for word in range(RESET_WORDS):
+        build.write(word, checkerboard(word))
+    build.write(3, RESET_LAST_WRITE)
+
+    # at the reset edge the access must be ignored, so the memory keeps word 5
+    build.cycles.append(Cycle(rst_n=0, ce=1, we=1, address=5, data=RESET_IGNORED_WRITE))
+    for _ in range(RESET_EDGES - 1):
+        build.cycles.append(Cycle(rst_n=0, address=0, data=0))
+    build.idle(build.wake_count)
+    for word in range(RESET_WORDS):
+        build.read(word, counted=True)
+    return build.finish("reset", {})
+
+
+SCHEDULES = {
+    "march": march_schedule,
+    "power": power_schedule,
+    "penalty": penalty_schedule,
+    "reset": reset_schedule,
+}
+
+
+# stimulus
+
+def _format_ns(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{text}n"
+
+
+def _level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def input_levels(schedule):
+    """Per-edge logic level of every input except the clock."""
+    levels = {name: [] for name in INPUTS if name != "clk"}
+    address = data = we = 0
+    for cycle in schedule.cycles:
+        address = cycle.address if cycle.address is not None else address
+        data = cycle.data if cycle.data is not None else data
+        we = cycle.we if cycle.ce else we
+        levels["rst_n"].append(cycle.rst_n)
+        levels["ce"].append(cycle.ce)
+        levels["we"].append(we)
+        levels["sleep"].append(cycle.sleep)
+        for bit in range(4):
+            levels[f"a{bit}"].append((address >> bit) & 1)
+        for bit in range(BITS):
+            levels[f"d{bit}"].append((data >> bit) & 1)
+    return levels
+
+
+def clock_points(schedule):
+    half = RAMP_NS / 2
+    lines = [[(0.0, 0)]]
+    for edge in range(schedule.edges):
+        rise = edge_time(edge)
+        fall = rise + HIGH_NS
+        lines.append([(rise - half, 0), (rise + half, 1),
+                      (fall - half, 1), (fall + half, 0)])
+    lines.append([(schedule.params["t_stop"], 0)])
+    return lines
+
+
+def input_points(levels, lead_ns, t_stop):
+    half = RAMP_NS / 2
+    lines = [[(0.0, levels[0])]]
+    for edge in range(1, len(levels)):
+        if levels[edge] != levels[edge - 1]:
+            centre = edge_time(edge) - lead_ns
+            lines.append([(centre - half, levels[edge - 1]),
+                          (centre + half, levels[edge])])
+    lines.append([(t_stop, levels[-1])])
+    return lines
+
+
+def _pwl_source(name, lines):
+    text = [f"V{name} {name}_src 0 PWL("]
+    for index, points in enumerate(lines):
+        pairs = " ".join(f"{_format_ns(t)} {_level(bit)}" for t, bit in points)
+        closing = ")" if index == len(lines) - 1 else ""
+        text.append(f"+ {pairs}{closing}")
+    text.append(f"R{name} {name}_src {name} {SERIES_OHMS}")
+    return text
+
+
+def stimulus_text(schedule, command):
+    t_stop = schedule.params["t_stop"]
+    levels = input_levels(schedule)
+    out = [f"* generated by scripts/march.py ({command}), do not edit"]
+    out.append(f"* {schedule.name} schedule, wake count {schedule.wake_count}, "
+               f"{schedule.edges} clock edges")
+    for name, value in schedule.params.items():
+        out.append(f".param {name}={_format_ns(value)}")
+
+    out.append("")
+    out.extend(_pwl_source("clk", clock_points(schedule)))
+    for name in INPUTS[1:]:
+        lead = SLEEP_SETUP_NS if name == "sleep" else DATA_LEAD_NS
+        out.append("")
+        out.extend(_pwl_source(name, input_points(levels[name], lead, t_stop)))
+    return "\n".join(out) + "\n"
+
+
+# checks
+
+class Figures:
+    def __init__(self):
+        self.values = {}
+        self.notes = []
+
+    def note(self, text):
+        self.notes.append(text)
+
+    def lines(self):
+        out = []
+        for name, value in self.values.items():
+            if isinstance(value, int):
+                out.append(f"{name} = {value}")
+            else:
+                out.append(f"{name} = {value:.4f}")
+        out.extend(f"note: {text}" for text in self.notes)
+        return out
+
+
+def _sample(time, value, at):
+    return float(np.interp(at, time, value))
+
+
+def _cycle_end(edge):
+    return edge_time(edge + 1) - SAMPLE_BEFORE_EDGE_NS
+
+
+def _describe(schedule, edge):
+    cycle = schedule.cycles[edge]
+    return f"read of word {cycle.address} at edge {edge}"
+
+
+def _clock_edge(time, clk, vdd, edge):
+    nominal = edge_time(edge)
+    found = crossings(time, clk, vdd / 2, +1,
+                      nominal - EDGE_SEARCH_NS, nominal + EDGE_SEARCH_NS)
+    return float(found[0]) if found.size else None
+
+
+def access_times(time, clk, outputs, vdd, schedule, figures, label=""):
+    """Clock to last output crossing for every counted read, or None."""
+    worst = 0.0
+    complete = True
+    for edge in schedule.reads(counted_only=True):
+        clock = _clock_edge(time, clk, vdd, edge)
+        if clock is None:
+            figures.note(f"no clk rise found near edge {edge}")
+            complete = False
+            continue
+        expect = bits_of(schedule.cycles[edge].expect)
+        for bit, value in enumerate(expect):
+            direction = +1 if value else -1
+            found = crossings(time, outputs[bit], vdd / 2, direction,
+                              clock, edge_time(edge + 1))
+            if not found.size:
+                figures.note(f"{_describe(schedule, edge)}: {label}q{bit} "
+                             f"does not cross towards {value} in its cycle")
+                complete = False
+                continue
+            worst = max(worst, float(found[-1]) - clock)
+    return worst if complete else None
+
+
+def _covered_until(schedule, edge):
+    """Last sample time needed to check the read at edge, holding included."""
+    end = edge + 1
+    while end < schedule.edges and not schedule.cycles[end].is_read:
+        end += 1
+    return _cycle_end(end - 1)
+
+
+def check_bits(time, outputs, vdd, schedule, figures):
+    correct = 0
+    for edge in schedule.reads(counted_only=True):
+        next_read = schedule.next_read(edge)
+        last_cycle = (next_read if next_read is not None else schedule.edges) - 1
+        sample_times = [_cycle_end(cycle) for cycle in range(edge, last_cycle + 1)]
+        wrong = []
+        for bit, value in enumerate(bits_of(schedule.cycles[edge].expect)):
+            levels = [_sample(time, outputs[bit], at) for at in sample_times]
+            if value:
+                right = all(level > vdd / 2 for level in levels)
+            else:
+                right = all(level < vdd / 2 for level in levels)
+            if right:
+                correct += 1
+            else:
+                wrong.append(bit)
+        if wrong:
+            figures.note(f"{_describe(schedule, edge)}: wrong or not held on bit(s) "
+                         + " ".join(str(bit) for bit in wrong))
+    return correct
+
+
+def sense_figures(time, sae, bitlines, vdd, schedule, figures):
+    """Smallest bitline split at SAE rise, and shortest SAE pulse, over all reads."""
+    smallest_split = None
+    shortest_pulse = None
+    split_ok = pulse_ok = True
+    for edge in schedule.reads():
+        rises = crossings(time, sae, vdd / 2, +1, edge_time(edge), edge_time(edge + 1))
+        if not rises.size:
+            figures.note(f"{_describe(schedule, edge)}: no sae rise in its cycle")
+            split_ok = pulse_ok = False
+            continue
+        rise = float(rises[0])
+        split = min(abs(_sample(time, bl, rise) - _sample(time, blb, rise))
+                    for bl, blb in bitlines)
+        smallest_split = split if smallest_split is None else min(smallest_split, split)
+
+        falls = crossings(time, sae, vdd / 2, -1, rise)
+        if not falls.size:
+            figures.note(f"{_describe(schedule, edge)}: sae does not fall after its rise")
+            pulse_ok = False
+            continue
+        width = float(falls[0]) - rise
+        shortest_pulse = width if shortest_pulse is None else min(shortest_pulse, width)
+    return (smallest_split if split_ok else None,
+            shortest_pulse if pulse_ok else None)
+
+
+def wake_time(time, sleep, outputs, vdd, schedule, figures):
+    """SLEEP falling to every bit of the first counted read settled within 10 %."""
+    request = schedule.params["t_wake_request"]
+    found = crossings(time, sleep, vdd / 2, -1,
+                      request - EDGE_SEARCH_NS, request + EDGE_SEARCH_NS)
+    if not found.size:
+        figures.note(f"no sleep fall found near {request:.1f} ns")
+        return None
+    start = float(found[0])
+    edge = schedule.reads(counted_only=True)[0]
+    stop = _cycle_end(edge)
+
+    settled = start
+    for bit, value in enumerate(bits_of(schedule.cycles[edge].expect)):
+        inside = (time > start) & (time < stop)
+        window_time = np.concatenate([[start], time[inside], [stop]])
+        window = np.interp(window_time, time, outputs[bit])
+        if value:
+            good = window > 0.9 * vdd
+            level = 0.9 * vdd
+        else:
+            good = window < 0.1 * vdd
+            level = 0.1 * vdd
+        if not good[-1]:
+            figures.note(f"{_describe(schedule, edge)}: q{bit} is not within 10 % "
+                         f"of its rail at the end of the cycle")
+            return None
+        bad = np.nonzero(~good)[0]
+        if not bad.size:
+            continue
+        last = bad[-1]
+        t0, t1 = window_time[last], window_time[last + 1]
+        v0, v1 = window[last], window[last + 1]
+        settled = max(settled, t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return settled - start
+
+
+def _coverage(data, schedule, figures, counted):
+    """Counted reads whose checks lie inside the data, noting the rest."""
+    start, end = data.time[0], data.time[-1]
+    covered = []
+    for edge in counted:
+        first = edge_time(edge) - EDGE_SEARCH_NS
+        if first >= start and _covered_until(schedule, edge) <= end:
+            covered.append(edge)
+    if len(covered) < len(counted):
+        figures.note(f"data spans {start:.3f} to {end:.3f} ns, "
+                     f"{len(counted) - len(covered)} of {len(counted)} "
+                     "counted reads fall outside it")
+    return covered
+
+
+class _Data:
+    def __init__(self, path, required):
+        table = read_wrdata(path)
+        table.require(required)
+        self.table = table
+        self.time = table.scale * 1e9
+        if np.any(np.diff(self.time) < 0):
+            raise WaveformError(f"{path}: time runs backwards")
+
+    def column(self, name):
+        return self.table.column(name)
+
+
+def check_march(path, vdd, wake_count=1):
+    schedule = march_schedule(wake_count)
+    required = (["clk", "sleep", "sae"]
+                + [f"q{bit}" for bit in range(BITS)]
+                + [f"bl{bit}" for bit in range(BITS)]
+                + [f"blb{bit}" for bit in range(BITS)])
+    data = _Data(path, required)
+    time = data.time
+    clk = data.column("clk")
+    outputs = [data.column(f"q{bit}") for bit in range(BITS)]
+    bitlines = [(data.column(f"bl{bit}"), data.column(f"blb{bit}")) for bit in range(BITS)]
+
+    figures = Figures()
+    counted = schedule.reads(counted_only=True)
+    covered = _coverage(data, schedule, figures, counted)
+    figures.values["bits_correct"] = check_bits(
+        time, outputs, vdd, _only_reads(schedule, covered), figures)
+    figures.values["reads_checked"] = len(covered)
+    if len(covered) < len(counted):
+        figures.note("timing figures are left out because the data is incomplete")
+        return figures
+
+    access = access_times(time, clk, outputs, vdd, schedule, figures)
+    if access is not None:
+        figures.values["t_access_ns"] = access
+    split, pulse = sense_figures(time, data.column("sae"), bitlines, vdd, schedule, figures)
+    if split is not None:
+        figures.values["bl_split_mv"] = split * 1e3
+    if pulse is not None:
+        figures.values["sae_width_ns"] = pulse
+    wake = wake_time(time, data.column("sleep"), outputs, vdd, schedule, figures)
+    if wake is not None:
+        figures.values["t_wake_ns"] = wake
+    return figures
+
+
+def check_reset(path, vdd, wake_count=1):
+    schedule = reset_schedule(wake_count)
+    data = _Data(path, ["clk"] + [f"q{bit}" for bit in range(BITS)])
+    figures = Figures()
+    counted = schedule.reads(counted_only=True)
+    covered = _coverage(data, schedule, figures, counted)
+    outputs = [data.column(f"q{bit}") for bit in range(BITS)]
+    figures.values["reset_bits_correct"] = check_bits(
+        data.time, outputs, vdd, _only_reads(schedule, covered), figures)
+    figures.values["reset_reads_checked"] = len(covered)
+    return figures
+
+
+def _only_reads(schedule, edges):
+    """The schedule with every counted read outside edges uncounted."""
+    keep = set(edges)
+    cycles = [
+        Cycle(**{**cycle.__dict__, "counted": cycle.counted and edge in keep})
+        for edge, cycle in enumerate(schedule.cycles)
+    ]
+    return Schedule(schedule.name, schedule.wake_count, cycles, schedule.params)
+
+
+def check_penalty(path, vdd, wake_count=1):
+    schedule = penalty_schedule(wake_count)
+    required = (["clk"] + [f"q{bit}" for bit in range(BITS)]
+                + [f"tq{bit}" for bit in range(BITS)])
+    data = _Data(path, required)
+    time = data.time
+    clk = data.column("clk")
+
+    figures = Figures()
+    counted = schedule.reads(counted_only=True)
+    covered = _coverage(data, schedule, figures, counted)
+    if len(covered) < len(counted):
+        return figures
+
+    macro = access_times(time, clk, [data.column(f"q{bit}") for bit in range(BITS)],
+                         vdd, schedule, figures)
+    tied = access_times(time, clk, [data.column(f"tq{bit}") for bit in range(BITS)],
+                        vdd, schedule, figures, label="t")
+    if macro is None or tied is None:
+        return figures
+    figures.values["t_access_ns"] = macro
+    figures.values["t_access_tied_ns"] = tied
+    figures.values["read_penalty_pct"] = (macro / tied - 1) * 100
+    return figures
+
+
+# command line
+
+def _vdd(value):
+    if value is not None:
+        return value
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise WaveformError("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    try:
+        return float(text)
+    except ValueError:
+        raise WaveformError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="march.py", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    stim = commands.add_parser("stim", help="write a SPICE stimulus include")
+    stim.add_argument("schedule", choices=sorted(SCHEDULES))
+    stim.add_argument("output")
+    stim.add_argument("--wake-count", type=int, default=1)
+
+    check = commands.add_parser("check", help="measure a wrdata file")
+    check.add_argument("schedule", choices=["march", "penalty", "reset"])
+    check.add_argument("datafile")
+    check.add_argument("--vdd", type=float)
+    check.add_argument("--wake-count", type=int, default=1)
+
+    args = parser.parse_args(argv)
+    if args.wake_count < 1:
+        parser.error("--wake-count must be at least 1")
+
+    try:
+        if args.command == "stim":
+            words = ["stim", args.schedule, args.output]
+            if args.wake_count != 1:
+                words += ["--wake-count", str(args.wake_count)]
+            command = "python3 scripts/march.py " + " ".join(words)
+            schedule = SCHEDULES[args.schedule](args.wake_count)
+            Path(args.output).write_text(stimulus_text(schedule, command))
+            return 0
+
+        vdd = _vdd(args.vdd)
+        if args.schedule == "march":
+            figures = check_march(args.datafile, vdd, args.wake_count)
+        elif args.schedule == "reset":
+            figures = check_reset(args.datafile, vdd, args.wake_count)
+        else:
+            figures = check_penalty(args.datafile, vdd, args.wake_count)
+    except WaveformError as error:
+        print(f"march.py: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(figures.lines()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

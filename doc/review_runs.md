@@ -1,0 +1,44 @@
+# Runs for the design review
+
+These runs back the design review table. Each was made once on the schematic, outside CI unless its bench is part of the configuration, with the command given.
+
+## gmin and the sleeping state
+
+The leakage and SNM benches were run at tt and ss_cold through `signoff sim` with their own gmin of 1e-16 and its check at 1e-17, and again from the same decks with the first gmin raised to 1e-12 (the deck's `.option gmin` line edited in a copy). The leakage bench runs at 85 C at every corner. These runs were made before the sleeping row's cells were held by bench switches, with a single operating point at the first gmin.
+
+| Bench | Corner | gmin | Line (V) | Figure | Move at 1e-17 |
+|---|---|---|---|---|---|
+| leakage | tt, 85 C | 1e-12 | 0.193 | asleep 3042 pA, awake 4365 pA | 77%, no ratio given |
+| leakage | tt, 85 C | 1e-16 | 0.168 | ratio 2.70 | 0.03% |
+| leakage | ss, 1.62 V, 85 C | 1e-12 | 0.180 | asleep 2534 pA, awake 2892 pA | 80%, no ratio given |
+| leakage | ss, 1.62 V, 85 C | 1e-16 | 0.077 | ratio 1.38 | 0.04% |
+| snm | tt | 1e-12 | 0.271 | fails its gmin check (lobe 573 to 586 mV) | over 2% |
+| snm | tt | 1e-16 | 0.227 | 586 mV | under 2% |
+| snm | ss_cold | 1e-12 | 0.318 | fails its gmin check (lobe 489 to 473 mV) | over 2% |
+| snm | ss_cold | 1e-16 | 0.363 | 473 mV | under 2% |
+
+At the default gmin the settled line is off by 25 to 100 mV, and the benches refuse the figure.
+
+## Power with and without the preload writes
+
+The power bench at tt gave 0.446 mW (`signoff sim signoff/sram16x16.toml power --corner tt`), its operating point solved directly with every cell set. A copy of the deck with the 16 preload writes replaced by idle cycles and the cell states removed gave 0.411 mW. Its operating point needed dynamic gmin stepping, and the cells were not checked, so that figure only shows that the bench without preload measures a different circuit state.
+
+## Sense path and write pulse
+
+`signoff sim signoff/sram16x16.toml sense_check --corner ss_cold` (and sf_cold): a read through the access register, timing_ctrl and the replica detector, with a 45 mV split applied through 1 kohm. SAE lasted 1.82 ns at ss_cold and 1.65 ns at sf_cold, and Q settled at 1.62 V for +45 mV and at 0 V for -45 mV at both corners.
+
+`signoff sim signoff/sram16x16.toml write_margin --corner sf_cold`: the wordline pulse of a write through the real timing path is 2.33 ns, and the shortest pulse through the same driver that writes the cell is 0.093 ns, 25 times shorter.
+
+## March with an addressing fault
+
+The march at tt (`signoff sim signoff/sram16x16.toml march --corner tt`) read back 512 bits, with read access 1.35 ns, a bitline split of 1639 mV, SAE 1.26 ns wide and wake to data 12.4 ns. The run took 15 minutes on one thread, about 3 of them in ngspice's subcircuit expansion.
+
+The same march on a copy patched with `tests/cases/address_alias.patch`, in which the upper predecoder takes A2 on both inputs so that words 8 to 15 fall on rows 0 to 7, read back 384 of 512 bits, and no access time was given because reads did not flip their bits. The march order therefore catches the alias that a write-all-then-read-all checkerboard misses.
+
+## CI time
+
+The whole of .ci/run on a clean clone with an empty HOME took 1195 s on 8 cores (20 minutes), 1169 s of it in `signoff run`, and ended in SIGNOFF OPEN. An earlier run of the same benches took 1230 s. The marches at sf_cold and ss_cold are the longest runs, about 17 minutes each on one thread. It was not run on a 2-core machine.
+
+## Reset after a write
+
+`signoff sim signoff/sram16x16.toml reset --corner tt` writes six words, writes word 3 again (0x1234) at one edge and pulls RST_N low at the next, where a write of 0xBEEF to word 5 is also presented. After the two reset edges the macro wakes and reads the six words back. All 96 bits were right: the write before the reset completed, and the write presented at the reset edge was ignored. The bench is not tied to a row, so CI does not run it.
