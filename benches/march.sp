@@ -90,6 +90,8 @@ save clk sleep ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.
 + xdut.xcore.bl8 xdut.xcore.bl9 xdut.xcore.bl10 xdut.xcore.bl11 xdut.xcore.bl12 xdut.xcore.bl13 xdut.xcore.bl14 xdut.xcore.bl15
 + xdut.xcore.blb0 xdut.xcore.blb1 xdut.xcore.blb2 xdut.xcore.blb3 xdut.xcore.blb4 xdut.xcore.blb5 xdut.xcore.blb6 xdut.xcore.blb7
 + xdut.xcore.blb8 xdut.xcore.blb9 xdut.xcore.blb10 xdut.xcore.blb11 xdut.xcore.blb12 xdut.xcore.blb13 xdut.xcore.blb14 xdut.xcore.blb15
++ xdut.xcore.wl0 xdut.xcore.wl1 xdut.xcore.wl2 xdut.xcore.wl3 xdut.xcore.wl4 xdut.xcore.wl5 xdut.xcore.wl6 xdut.xcore.wl7
++ xdut.xcore.wl8 xdut.xcore.wl9 xdut.xcore.wl10 xdut.xcore.wl11 xdut.xcore.wl12 xdut.xcore.wl13 xdut.xcore.wl14 xdut.xcore.wl15
 + xdut.xcore.xarray.sl0 xdut.swon_in
 tran 20p $&t_stop 0 100p
 set wr_singlescale
@@ -99,5 +101,7 @@ wrdata march.dat clk sleep xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 
 + xdut.xcore.bl8 xdut.xcore.bl9 xdut.xcore.bl10 xdut.xcore.bl11 xdut.xcore.bl12 xdut.xcore.bl13 xdut.xcore.bl14 xdut.xcore.bl15
 + xdut.xcore.blb0 xdut.xcore.blb1 xdut.xcore.blb2 xdut.xcore.blb3 xdut.xcore.blb4 xdut.xcore.blb5 xdut.xcore.blb6 xdut.xcore.blb7
 + xdut.xcore.blb8 xdut.xcore.blb9 xdut.xcore.blb10 xdut.xcore.blb11 xdut.xcore.blb12 xdut.xcore.blb13 xdut.xcore.blb14 xdut.xcore.blb15
++ xdut.xcore.wl0 xdut.xcore.wl1 xdut.xcore.wl2 xdut.xcore.wl3 xdut.xcore.wl4 xdut.xcore.wl5 xdut.xcore.wl6 xdut.xcore.wl7
++ xdut.xcore.wl8 xdut.xcore.wl9 xdut.xcore.wl10 xdut.xcore.wl11 xdut.xcore.wl12 xdut.xcore.wl13 xdut.xcore.wl14 xdut.xcore.wl15
 .endc
 .end

@@ -49,12 +49,12 @@ The plan was read against the specification by readers who had no part in it, an
      - March bit count.
    * - Faults on the march break the CI time.
      - minor
-     - No fault aims at the march.
-     - One march at tt timed, recorded in the review runs note.
+     - No fault aims at the march. The planted circuit fault aims at the power row, one run of about 5 minutes at tt, because the leakage row is unmet and no item of it can be turned from pass to fail.
+     - One march at tt timed and the whole CI run timed, both recorded in the review runs note.
    * - The bitline split is set by the SAE path.
      - minor
      - k = 4 replica cells, detector and SAE driver as drawn; the split is large and only its lower bound is a limit.
-     - March prints the split at every corner. The wordline-to-SAE delay is not printed yet.
+     - The march prints the split and the longest delay from the addressed wordline to SAE at every corner. At tt the delay is 0.34 ns against the budget of 0.6 ns, with a split of 1639 mV (``signoff sim`` of the march, in the review runs note).
    * - The march passes with half of the words missing, since the checkerboard has two distinct words.
      - serious
      - After wake, each word is read and its inverse written before the next word, then the inverse is read from 15 down to 0.

@@ -437,6 +437,28 @@ def sense_figures(time, sae, bitlines, vdd, schedule, figures):
             shortest_pulse if pulse_ok else None)
 
 
+def wordline_to_sae(time, sae, wordlines, vdd, schedule, figures):
+    """Longest delay from the addressed wordline rising to SAE rising, over all reads."""
+    longest = None
+    for edge in schedule.reads():
+        start, stop = edge_time(edge), edge_time(edge + 1)
+        row = schedule.cycles[edge].address
+        wordline = crossings(time, wordlines[row], vdd / 2, +1, start, stop)
+        sense = crossings(time, sae, vdd / 2, +1, start, stop)
+        if not wordline.size:
+            figures.note(f"{_describe(schedule, edge)}: wl{row} does not rise in its cycle")
+            return None
+        if not sense.size:
+            figures.note(f"{_describe(schedule, edge)}: no sae rise in its cycle")
+            return None
+        delay = float(sense[0]) - float(wordline[0])
+        if delay <= 0:
+            figures.note(f"{_describe(schedule, edge)}: sae rises before wl{row}")
+            return None
+        longest = delay if longest is None else max(longest, delay)
+    return longest
+
+
 def wake_time(time, sleep, outputs, vdd, schedule, figures):
     """SLEEP falling to every bit of the first counted read settled within 10 %."""
     request = schedule.params["t_wake_request"]
@@ -507,7 +529,8 @@ def check_march(path, vdd, wake_count=1):
     required = (["clk", "sleep", "sae"]
                 + [f"q{bit}" for bit in range(BITS)]
                 + [f"bl{bit}" for bit in range(BITS)]
-                + [f"blb{bit}" for bit in range(BITS)])
+                + [f"blb{bit}" for bit in range(BITS)]
+                + [f"wl{row}" for row in range(WORDS)])
     data = _Data(path, required)
     time = data.time
     clk = data.column("clk")
@@ -532,6 +555,10 @@ def check_march(path, vdd, wake_count=1):
         figures.values["bl_split_mv"] = split * 1e3
     if pulse is not None:
         figures.values["sae_width_ns"] = pulse
+    wordlines = [data.column(f"wl{row}") for row in range(WORDS)]
+    delay = wordline_to_sae(time, data.column("sae"), wordlines, vdd, schedule, figures)
+    if delay is not None:
+        figures.values["wl_to_sae_ns"] = delay
     wake = wake_time(time, data.column("sleep"), outputs, vdd, schedule, figures)
     if wake is not None:
         figures.values["t_wake_ns"] = wake

@@ -35,6 +35,9 @@ BL_STOP = 3.0
 BL_RESTORE = 3.5
 BL_RATE = 0.4
 BL_WEAK_RATE = 0.3
+WL_RISE = 0.9
+WL_EARLY_RISE = 0.6
+WL_FALL = 2.5
 
 
 def cb(word):
@@ -103,6 +106,19 @@ def sense_points(schedule, narrow=(), weak=None, missing=()):
     return sae, bl, blb
 
 
+def wordline_points(schedule, early=(), wrong=None):
+    lines = [[(0.0, 0.0)] for _ in range(march.WORDS)]
+    for edge, cycle in enumerate(schedule.cycles):
+        if not (cycle.is_read or cycle.is_write):
+            continue
+        clock = march.edge_time(edge) + CLOCK_DELAY
+        rise = WL_EARLY_RISE if edge in early else WL_RISE
+        row = cycle.address ^ 1 if edge == wrong else cycle.address
+        ramp(lines[row], clock + rise, SAE_RAMP, 0.0, VDD)
+        ramp(lines[row], clock + WL_FALL, SAE_RAMP, VDD, 0.0)
+    return lines
+
+
 def write_wrdata(path, columns, t_stop):
     times = [np.array([0.0, t_stop])]
     times += [np.array([t for t, _ in points]) for _, points in columns]
@@ -119,7 +135,7 @@ def write_wrdata(path, columns, t_stop):
 
 
 def march_file(path, slow=None, stuck=(), droop=(), dip=None, narrow=(), weak=None,
-               missing_sae=(), drop=None, t_end=None, bounce=None):
+               missing_sae=(), drop=None, t_end=None, bounce=None, early_wl=(), wrong_wl=None):
     schedule = march.march_schedule()
     levels = march.input_levels(schedule)
     t_stop = schedule.params["t_stop"]
@@ -136,6 +152,8 @@ def march_file(path, slow=None, stuck=(), droop=(), dip=None, narrow=(), weak=No
     columns += [(f"v(xdut.q{bit})", outputs[bit]) for bit in range(BITS)]
     columns += [(f"v(xdut.xcol.bl{bit})", bl[bit]) for bit in range(BITS)]
     columns += [(f"v(xdut.xcol.blb{bit})", blb[bit]) for bit in range(BITS)]
+    wordlines = wordline_points(schedule, early_wl, wrong_wl)
+    columns += [(f"v(xdut.xcore.wl{row})", wordlines[row]) for row in range(march.WORDS)]
     columns = [(name, points) for name, points in columns if name != drop]
     return write_wrdata(path, columns, t_end or t_stop)
 
@@ -169,6 +187,7 @@ def test_clean_march(tmp_path):
     assert figures.values["t_access_ns"] == pytest.approx(Q_DELAY, abs=0.01)
     assert figures.values["bl_split_mv"] == pytest.approx(200, abs=0.5)
     assert figures.values["sae_width_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures.values["wl_to_sae_ns"] == pytest.approx(SAE_RISE - WL_RISE, abs=0.01)
     # first read settles within 10 % at 2.30 + 0.2 ns after a clock 10.1 ns
     # after the edge, and the request is 0.95 ns ahead of that edge
     assert figures.values["t_wake_ns"] == pytest.approx(10 + 0.95 + 0.1 + 2.5, abs=0.01)
@@ -207,6 +226,22 @@ def test_shortest_sae_pulse(tmp_path, position):
     edge = uncounted_read() if position == 0 else counted_reads()[-1]
     figures = march.check_march(march_file(tmp_path / "sae.txt", narrow=(edge,)), VDD)
     assert figures.values["sae_width_ns"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_longest_wordline_to_sae(tmp_path, position):
+    edge = uncounted_read() if position == 0 else counted_reads()[-1]
+    figures = march.check_march(march_file(tmp_path / "wl.txt", early_wl=(edge,)), VDD)
+    assert figures.values["wl_to_sae_ns"] == pytest.approx(SAE_RISE - WL_EARLY_RISE, abs=0.01)
+
+
+def test_wordline_of_another_row(tmp_path):
+    edge = counted_reads()[5]
+    figures = march.check_march(march_file(tmp_path / "alias.txt", wrong_wl=edge), VDD)
+    assert "wl_to_sae_ns" not in figures.values
+    assert figures.values["bits_correct"] == 512
+    row = march.march_schedule().cycles[edge].address
+    assert any(f"edge {edge}" in note and f"wl{row} " in note for note in figures.notes)
 
 
 def test_wake_waits_for_the_last_excursion(tmp_path):
@@ -251,7 +286,7 @@ def test_short_run_leaves_out_timing(tmp_path):
     figures = march.check_march(path, VDD)
     assert figures.values["reads_checked"] < 32
     assert figures.values["bits_correct"] == 16 * figures.values["reads_checked"]
-    for name in ("t_access_ns", "bl_split_mv", "sae_width_ns", "t_wake_ns"):
+    for name in ("t_access_ns", "bl_split_mv", "sae_width_ns", "wl_to_sae_ns", "t_wake_ns"):
         assert name not in figures.values
 
 
@@ -301,6 +336,7 @@ def corrupt(path, line_number, transform):
 @pytest.mark.parametrize("damage, message", [
     ("missing_file", "no such file"),
     ("missing_column", "bl7"),
+    ("missing_wordline", "wl11"),
     ("non_numeric", "non-numeric"),
     ("short_row", "values"),
     ("header_only", "no data rows"),
@@ -311,6 +347,8 @@ def test_bad_data_fails(tmp_path, damage, message):
         path = tmp_path / "absent.txt"
     elif damage == "missing_column":
         path = march_file(tmp_path / "data.txt", drop="v(xdut.xcol.bl7)")
+    elif damage == "missing_wordline":
+        path = march_file(tmp_path / "data.txt", drop="v(xdut.xcore.wl11)")
     elif damage == "non_numeric":
         path = corrupt(march_file(tmp_path / "data.txt"), 200,
                        lambda line: line.replace("e", "x", 1))

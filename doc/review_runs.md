@@ -31,7 +31,7 @@ The power bench at tt gave 0.446 mW (`signoff sim signoff/sram16x16.toml power -
 
 ## March with an addressing fault
 
-The march at tt (`signoff sim signoff/sram16x16.toml march --corner tt`) read back 512 bits, with read access 1.35 ns, a bitline split of 1639 mV, SAE 1.26 ns wide and wake to data 12.4 ns. The run took 15 minutes on one thread, about 3 of them in ngspice's subcircuit expansion.
+The march at tt (`signoff sim signoff/sram16x16.toml march --corner tt`) read back 512 bits, with read access 1.35 ns, a bitline split of 1639 mV, SAE 1.26 ns wide and wake to data 12.4 ns. The run took 15 minutes on one thread, about 3 of them in ngspice's subcircuit expansion. A later run of the same bench, after the wordlines were added to the saved nodes, gave the same figures and a longest delay of 0.34 ns from the addressed wordline rising to SAE rising, against the plan's budget of 0.6 ns for the replica, detector and SAE driver together. It took 12.7 minutes.
 
 The same march on a copy patched with `tests/cases/address_alias.patch`, in which the upper predecoder takes A2 on both inputs so that words 8 to 15 fall on rows 0 to 7, read back 384 of 512 bits, and no access time was given because reads did not flip their bits. The march order therefore catches the alias that a write-all-then-read-all checkerboard misses.
 
@@ -42,3 +42,7 @@ The whole of .ci/run on a clean clone with an empty HOME took 1195 s on 8 cores 
 ## Reset after a write
 
 `signoff sim signoff/sram16x16.toml reset --corner tt` writes six words, writes word 3 again (0x1234) at one edge and pulls RST_N low at the next, where a write of 0xBEEF to word 5 is also presented. After the two reset edges the macro wakes and reads the six words back. All 96 bits were right: the write before the reset completed, and the write presented at the reset edge was ignored. The bench is not tied to a row, so CI does not run it.
+
+## Planted precharge fault
+
+The configuration's circuit fault ties the gate of every column's precharge to VSS (`tests/cases/precharge_gate_grounded.patch`), a slip copied from the standby loads of the leakage bench. `signoff sim signoff/sram16x16.toml power --corner tt` gave 0.446 mW on the clean project and 1.153 mW on a patched copy, because precharge and equalize then fight every read and every write. The power row at tt, which is the only corner of that row, therefore fails under the fault. Each run took 5 to 6 minutes on one thread. The leakage row is not the fault's target, because it is unmet at every corner and a fault must turn a passing item into a failing one.
