@@ -54,7 +54,7 @@ The plan was read against the specification by readers who had no part in it, an
    * - The bitline split is set by the SAE path.
      - minor
      - k = 4 replica cells, detector and SAE driver as drawn; the split is large and only its lower bound is a limit.
-     - The march prints the split and the longest delay from the addressed wordline to SAE at every corner. At tt the delay is 0.34 ns against the budget of 0.6 ns, with a split of 1639 mV (``signoff sim`` of the march, in the review runs note).
+     - The march prints the split and the longest delay from the addressed wordline to SAE at every corner. At tt the delay is 0.34 ns against the budget of 0.6 ns, with a split of 1639 mV (``signoff sim`` of the march); in the CI run of 2026-12-25 the longest is 0.52 ns, at ss_cold. Both are in the review runs note.
    * - The march passes with half of the words missing, since the checkerboard has two distinct words.
      - serious
      - After wake, each word is read and its inverse written before the next word, then the inverse is read from 15 down to 0.

@@ -29,13 +29,14 @@ sram16x16 is a 16-word by 16-bit single-port 6T SRAM hard macro for SKY130 at 1.
 
 ## Results
 
-Every figure below is from the schematic, with estimated junction areas and wire loads, and comes from the whole `signoff run` made by .ci/run on a clean clone on 2026-12-24, at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). That run ended in SIGNOFF OPEN. Limits are the specification's. Worst and Best are the extremes over corners and, where a row has 40 mismatch samples, over samples.
+Every figure below is from the schematic, with estimated junction areas and wire loads, and comes from the whole `signoff run` made by .ci/run on a clean clone on 2026-12-25, at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). That run ended in SIGNOFF OPEN. Limits are the specification's. Worst and Best are the extremes over corners and, where a row has 40 mismatch samples, over samples.
 
 | Figure | Limit | Worst | Where | Best | Bench |
 |---|---|---|---|---|---|
 | March, bits read back correctly | 512 | 512 | every corner | 512 | march |
 | Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 2.07 ns | ss_cold | 1.05 ns (ff_hot) | march |
 | Bitline split at SAE | at least 100 mV | 1195 mV | fs_hot | 1704 mV (ff_hot) | march |
+| Wordline to SAE, longest (the plan's budget, not a limit) | 0.6 ns | 0.523 ns | ss_cold | 0.275 ns (ff_hot) | march |
 | Wake request to first valid read | 20 ns | 13.1 ns | ss_cold | 12.0 ns (ff_hot) | march |
 | Read access penalty of the switch | 10% | 0.70% | ss_cold | | penalty |
 | Sense amplifier offset, sigma of 40 | 15 mV | 7.95 mV | tt | | sa_offset |

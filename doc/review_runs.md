@@ -37,7 +37,9 @@ The same march on a copy patched with `tests/cases/address_alias.patch`, in whic
 
 ## CI time
 
-The whole of .ci/run on a clean clone with an empty HOME took 1195 s on 8 cores (20 minutes), 1169 s of it in `signoff run`, and ended in SIGNOFF OPEN. An earlier run of the same benches took 1230 s. The marches at sf_cold and ss_cold are the longest runs, about 17 minutes each on one thread. It was not run on a 2-core machine.
+The whole of .ci/run on a clean clone with an empty HOME, run on 2026-12-25, took 1515 s on 8 cores (25 minutes) and ended in SIGNOFF OPEN with exit status 0. Of that, `signoff run` spent 1091 s on the rows and 399 s on the faults check, which reruns the power bench at tt under the planted precharge fault and passed. The previous run, made on 2026-12-24 before the fault moved to the power row, took 1195 s. The marches at sf_cold and ss_cold are the longest runs, about 17 minutes each on one thread. It was not run on a 2-core machine.
+
+The same run's march printed the longest delay from the addressed wordline rising to SAE rising at every corner: 0.523 ns at ss_cold, 0.458 ns at sf_cold, 0.425 ns at fs_hot, 0.337 ns at tt and 0.275 ns at ff_hot, all inside the plan's budget of 0.6 ns.
 
 ## Reset after a write
 
