@@ -69,7 +69,7 @@ The plan was read against the specification by readers who had no part in it, an
      - Leakage bench at every corner; one-row study; three attempts in the row's attempt record.
    * - A 0.42/0.5 um hvt pull-up has no valid model at ss.
      - serious
-     - Pull-up length 0.65 um; every device geometry of the leaf cells was checked at all corners.
+     - Pull-up length 0.65 um; every device geometry of the leaf cells solved without a model error at the five corners at -40 C and 85 C.
      - Operating-point sweep of every geometry, recorded in the failure note on the pull-up length.
    * - The access registers are set again after their reset.
      - serious

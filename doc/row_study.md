@@ -2,7 +2,7 @@
 
 The device choice of the array rests on one row of 16 cells with its source-line gate, solved at its operating point awake (SWON high) and asleep (SWON low, line settled) at the five process corners moved to 85 C. Each off device carries a zero-volt probe, so that the current of the pull-up, pull-down and access device of a cell storing 1 can be read, with the current into the NMOS bodies (junctions) and the currents of the open switch and of the clamp. Supplies are those of the corners: 1.8 V at tt, 1.98 V at ff and 1.62 V at ss, sf and fs. gmin is 1e-17 S.
 
-The table below was made by `python3 scripts/row_study.py --pull-up-length 0.15 0.65` (switch 8 um, clamp 0.42/0.15 um, the defaults), on the kit's combined models. Shares awake are of the row's awake current, shares asleep of its sleeping current. A row whose operating point leaves a cell within 20% of its trip point is marked as not held, and its figures are meaningless.
+The table below was made by `python3 scripts/row_study.py --pull-up-length 0.15 0.65` (switch 8 um, clamp 0.42/0.15 um, the defaults), on the kit's combined models, from the schematic netlists of the leaf cells with their estimated junction areas. Shares awake are of the row's awake current, shares asleep of its sleeping current. A row whose operating point leaves a cell within 20% of its trip point is marked as not held, and its figures are meaningless.
 
 | corner | pull-up L | switch W | clamp W/L | awake pA | pull-up % | pull-down % | access % | junction % | asleep pA | line V | switch % | clamp % | junction % | ratio | cells held |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ The pull-up is a pfet_01v8_hvt of 0.42/0.65 um. At minimum length it carries 29%
 
 The switch is an nfet_01v8 of 8/0.15 um. Its off current stays within a quarter of the row's sleeping current at every corner (21.5% at ss), and it carries the read current of 16 cells with a read penalty of 0.70% at ss_cold (penalty bench in the whole sign-off run; 0.27% with a 10 um switch in an earlier `signoff sim`). A single-device sweep made while choosing (a scratch deck at tt and 85 C, 1 um wide devices, not committed) showed a thick-oxide nfet_g5v0d10v5 leaking more per micrometre than nfet_01v8 (22 pA/um against 1.5 pA/um at 0.4 V), with a lower on-conductance, so it was not used. In the same sweep longer nfet_01v8 devices gained nothing, because the drain junction sets their off current once the channel is long.
 
-The clamp is the smallest nfet_01v8 (0.42/0.15 um). It holds the line at 0.17 V at tt and 85 C, and at 0.23 V at tt and 25 C (snm bench).
+The clamp is the smallest nfet_01v8 (0.42/0.15 um). It holds the line at 0.17 V at tt and 85 C, and at 0.23 V at tt and 25 C (the line of the snm bench in its `signoff sim` run at tt, in the review runs note).
 
 ## What the study shows about the sleep ratio
 

@@ -8,7 +8,7 @@ Pull-up pfet_01v8_hvt 0.42/0.65 um, switch nfet_01v8 10/0.15 um, clamp nfet_01v8
 
 ## Attempt 2: a smaller switch and a long clamp
 
-To let the line rise further, the switch was cut to 4 um and the clamp lengthened to 4 um (`python3 scripts/row_study.py --switch-width 4 --clamp 0.42/4`). The line moved by less than 20 mV at every corner and the ratio did not improve:
+To let the line rise further, the switch was cut to 4 um and the clamp lengthened to 4 um (`python3 scripts/row_study.py --switch-width 4 --clamp 0.42/4`, schematic). The line moved by less than 20 mV at every corner and the ratio did not improve:
 
 | corner | pull-up L | switch W | clamp W/L | awake pA | pull-up % | pull-down % | access % | junction % | asleep pA | line V | switch % | clamp % | junction % | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -20,7 +20,7 @@ To let the line rise further, the switch was cut to 4 um and the clamp lengthene
 
 ## Attempt 3: the weakest gate
 
-Switch 2 um and clamp 0.42/8 um (`python3 scripts/row_study.py --switch-width 2 --clamp 0.42/8`), a switch far too small for the read current, as a bound on what the gate can do:
+Switch 2 um and clamp 0.42/8 um (`python3 scripts/row_study.py --switch-width 2 --clamp 0.42/8`, schematic), a switch far too small for the read current, as a bound on what the gate can do:
 
 | corner | pull-up L | switch W | clamp W/L | awake pA | pull-up % | pull-down % | access % | junction % | asleep pA | line V | switch % | clamp % | junction % | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -36,4 +36,4 @@ Only the corners with fast NMOS (ff, sf) reach 5, and only with a switch that fa
 
 Asleep, the NMOS junctions carry 56% to 90% of the row's current at tt, ss and fs (the junction column). Two groups of junctions set this floor. The drains held at VDD (the storage node at 1 and both bitlines' access drains) leak exactly as much asleep as awake. The junctions on the lifted line (the pull-down sources and the node at 0) are reverse biased as soon as the line rises by a few thermal voltages, and their saturation current then sinks the cells' channel current before the clamp does, so the line cannot rise to one threshold. At fs and 85 C the junctions already carry 40% of the awake current, so even a sleeping current made of junctions alone would give a ratio of at most 2.5. At ss the bound is 3.5. No size of switch or clamp moves these bounds. The junction areas and perimeters of the schematic are estimates for a compact mirrored cell, and the drawn array will set them.
 
-The row stays unmet, with its best figure of 2.69 at tt and 85 C from attempt 1. Lowering the bitline precharge in sleep, which the specification leaves to later work, removes the bitline junctions and access leakage from the sleeping current and is the step that can move the bound.
+The row stays unmet. In the whole CI run of 2026-12-25 on the schematic, the leakage bench gave 4.45 at ff_hot, 2.69 at tt and 1.19 at fs_hot, all at 85 C. Lowering the bitline precharge in sleep, which the specification leaves to later work, removes the bitline junctions and access leakage from the sleeping current and is the step that can move the bound.

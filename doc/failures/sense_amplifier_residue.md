@@ -4,4 +4,4 @@ In the first whole-core run at tt (a scratch deck of the core with kit registers
 
 Cause: SAE released the latched amplifier onto the bitlines with too little precharge left to restore them.
 
-Fix: the SAE latch is cleared by PCH_N, that is when the precharge returns at the end of the access, and no longer by the clock edge. The amplifier's nodes are then restored together with the bitlines, long before the next access, while SAE still lasts from the detector until after the output latches are set (1.1 ns at tt in the march). The clock-edge pulse generator was removed from timing_ctrl.
+Fix: the SAE latch is cleared by PCH_N, that is when the precharge returns at the end of the access, and no longer by the clock edge. The amplifier's nodes are then restored together with the bitlines, long before the next access, while SAE still lasts from the detector until after the output latches are set (1.26 ns at tt in a `signoff sim` of the march on the schematic, recorded in the review runs note). The clock-edge pulse generator was removed from timing_ctrl.
