@@ -2,12 +2,12 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-GENERATED := spice/sram_core_tied.sp spice/sram16x16_tied.sp spice/array.sp spice/array_tied.sp spice/array_row.sp benches/march_states.sp benches/sleeping_row.sp benches/leakage_states.sp
+GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp
 STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: all netlists generated test signoff clean
-all: netlists generated seq
+.PHONY: all netlists generated layout plots test signoff clean
+all: netlists generated seq layout
 
 include mk/sequencer.mk
 
@@ -25,20 +25,33 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 generated: $(GENERATED) $(STIMULI)
 
+# the array and the single row, drawn flat by one Magic script
+layout: build/layout/array.gds build/layout/array_row.gds
+
+build/layout/array.gds build/layout/array_row.gds &: layout/array.tcl
+	$(if $(PDK_ROOT),,$(error PDK_ROOT is not set))
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/array.tcl > magic.log 2>&1 || (cat magic.log >&2; exit 1)
+	@test -s build/layout/array.gds && test -s build/layout/array_row.gds
+
+# layout picture for the documentation, committed
+plots: doc/array_layout.png
+
+doc/array_layout.png: build/layout/array.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=900
+
 spice/array.sp: scripts/gen_array.py
 	$(PYTHON) $< array > $@
-spice/array_tied.sp: scripts/gen_array.py
-	$(PYTHON) $< tied > $@
-spice/%_tied.sp: spice/%.sp scripts/gen_array.py
-	$(PYTHON) scripts/gen_array.py twin $< > $@
+benches/march_states.sp: scripts/gen_array.py
+	$(PYTHON) $< states --prefix xdut.xcore.xarray --pattern zeros --hold .ic > $@
+benches/leakage_states.sp: scripts/gen_array.py
+	$(PYTHON) $< states --prefix xarray --pattern checkerboard --hold .nodeset > $@
 spice/array_row.sp: scripts/gen_array.py
 	$(PYTHON) $< row > $@
-benches/march_states.sp: scripts/gen_array.py
-	$(PYTHON) $< states --prefix xdut.xcore.xarray --pattern zeros --keyword both > $@
-benches/leakage_states.sp: scripts/gen_array.py
-	$(PYTHON) $< states --prefix xarray --pattern checkerboard --keyword .nodeset > $@
-benches/sleeping_row.sp: scripts/gen_array.py
-	$(PYTHON) $< sleeping-row > $@
+benches/snm_states.sp: scripts/gen_array.py
+	$(PYTHON) $< states --prefix xrow --pattern checkerboard --hold .ic --single-row > $@
 
 benches/%_stim.sp: scripts/march.py
 	$(PYTHON) $< stim $* $@

@@ -51,68 +51,61 @@ xwlr 0 0 rwl vdd 0 wl_driver
 
 xsd swin swon vdd 0 sleep_driver
 
-.option gmin=1e-12 klu
+.option klu
 
 .control
-* awake standby
-* a first solution at a large gmin, then the figures at gmin 1e-16
-op
-option gmin=1e-16
-op
-set state = awake
-let worst = 10
-let lines = 0
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let line = v(xarray.sl{$row})
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let margin = abs(v(xarray.xr{$row}c{$column}.q) - v(xarray.xr{$row}c{$column}.qb)) - 0.8 * (v(vdd) - line)
-    if margin < worst
-      let worst = margin
-    end
-    let lines = lines + 1
+* awake standby, then asleep at the settled lines, each solved first at a large gmin and then at 1e-16
+foreach state awake asleep
+  strcmp sleeping $state asleep
+  if $sleeping = 0
+    alter vswin dc=0
   end
+  option gmin=1e-12
+  op
+  option gmin=1e-16
+  op
+  let worst = 10
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let found = 0
+    let found = length(v(xarray.sl{$row}))
+    if found < 1
+      echo "note: the source line sl$row is not a net of the array"
+      quit
+    end
+    let line = v(xarray.sl{$row})
+    foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let found = 0
+      let found = length(v(xarray.xr{$row}c{$column}_q)) + length(v(xarray.xr{$row}c{$column}_qb))
+      if found < 2
+        echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array"
+        quit
+      end
+      let margin = abs(v(xarray.xr{$row}c{$column}_q) - v(xarray.xr{$row}c{$column}_qb)) - 0.8 * (v(vdd) - line)
+      if margin < worst
+        let worst = margin
+      end
+    end
+  end
+  if worst < 0
+    echo "note: a cell sits within 20% of its trip point at the $state operating point"
+    quit
+  end
+  let current = i(vss_array)
+  set $state = $&current
 end
-if lines < 256
-  echo "note: only $&lines cells were checked"
-  quit
-end
-if worst < 0
-  echo "note: a cell sits within 20% of its trip point at the $state operating point"
-  quit
-end
-let current = i(vss_array)
-set awake = $&current
 
-* asleep, then again with gmin ten times lower
-alter vswin dc=0
-op
-set state = asleep
-let worst = 10
-let lines = 0
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let line = v(xarray.sl{$row})
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let margin = abs(v(xarray.xr{$row}c{$column}.q) - v(xarray.xr{$row}c{$column}.qb)) - 0.8 * (v(vdd) - line)
-    if margin < worst
-      let worst = margin
-    end
-    let lines = lines + 1
-  end
-end
-if lines < 256
-  echo "note: only $&lines cells were checked"
+let found = 0
+let found = length(v(xarray.rsl))
+if found < 1
+  echo "note: the replica source line rsl is not a net of the array"
   quit
 end
-if worst < 0
-  echo "note: a cell sits within 20% of its trip point at the $state operating point"
-  quit
-end
-let current = i(vss_array)
-set asleep = $&current
 let value = v(xarray.sl0)
 set line = $&value
 let value = v(xarray.rsl)
 set replica_line = $&value
+
+* the same sleeping state at a tenth of the gmin
 option gmin=1e-17
 op
 let gmin_shift = 100 * abs(i(vss_array) / $asleep - 1)

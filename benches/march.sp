@@ -2,15 +2,13 @@ sram16x16 march: checkerboard, 20 cycles asleep from the settled source line, wa
 
 .include $ROOT/build/seq/sleep_sequencer.sp
 .include $ROOT/spice/array.sp
-.include $ROOT/spice/array_row.sp
 .include $ROOT/spice/row_decoder.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/sram16x16.sp
 .include $ROOT/benches/march_stim.sp
 .include $ROOT/benches/march_states.sp
-.include $ROOT/benches/sleeping_row.sp
-.param vsl_start=0
+.param vsl_start=0.2
 .csparam t_stop={t_stop}
 .csparam t_preset_on={t_preset_on}
 .csparam t_preset_off={t_preset_off}
@@ -39,52 +37,99 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 cready ready 0 5f
 
-* source-line preset: every line of the sleeping macro starts at the settled value
-vpre presl 0 0
+* source-line preset: every line of the sleeping macro starts at its own settled value
+* each preset source starts at VDD, so a line that is not a net of the array reads high at the first solution
 vpctl pctl 0 pwl(0 0 {t_preset_on} 0 {t_preset_on+50p} 1 {t_preset_off} 1 {t_preset_off+50p} 0)
 .model preset sw vt=0.5 vh=0.1 ron=200 roff=1e18
-spre0 xdut.xcore.xarray.sl0 presl pctl 0 preset
-spre1 xdut.xcore.xarray.sl1 presl pctl 0 preset
-spre2 xdut.xcore.xarray.sl2 presl pctl 0 preset
-spre3 xdut.xcore.xarray.sl3 presl pctl 0 preset
-spre4 xdut.xcore.xarray.sl4 presl pctl 0 preset
-spre5 xdut.xcore.xarray.sl5 presl pctl 0 preset
-spre6 xdut.xcore.xarray.sl6 presl pctl 0 preset
-spre7 xdut.xcore.xarray.sl7 presl pctl 0 preset
-spre8 xdut.xcore.xarray.sl8 presl pctl 0 preset
-spre9 xdut.xcore.xarray.sl9 presl pctl 0 preset
-spre10 xdut.xcore.xarray.sl10 presl pctl 0 preset
-spre11 xdut.xcore.xarray.sl11 presl pctl 0 preset
-spre12 xdut.xcore.xarray.sl12 presl pctl 0 preset
-spre13 xdut.xcore.xarray.sl13 presl pctl 0 preset
-spre14 xdut.xcore.xarray.sl14 presl pctl 0 preset
-spre15 xdut.xcore.xarray.sl15 presl pctl 0 preset
-spre16 xdut.xcore.xarray.rsl presl pctl 0 preset
+vpresl0 presl0 0 {vdd}
+spresl0 xdut.xcore.xarray.sl0 presl0 pctl 0 preset
+vpresl1 presl1 0 {vdd}
+spresl1 xdut.xcore.xarray.sl1 presl1 pctl 0 preset
+vpresl2 presl2 0 {vdd}
+spresl2 xdut.xcore.xarray.sl2 presl2 pctl 0 preset
+vpresl3 presl3 0 {vdd}
+spresl3 xdut.xcore.xarray.sl3 presl3 pctl 0 preset
+vpresl4 presl4 0 {vdd}
+spresl4 xdut.xcore.xarray.sl4 presl4 pctl 0 preset
+vpresl5 presl5 0 {vdd}
+spresl5 xdut.xcore.xarray.sl5 presl5 pctl 0 preset
+vpresl6 presl6 0 {vdd}
+spresl6 xdut.xcore.xarray.sl6 presl6 pctl 0 preset
+vpresl7 presl7 0 {vdd}
+spresl7 xdut.xcore.xarray.sl7 presl7 pctl 0 preset
+vpresl8 presl8 0 {vdd}
+spresl8 xdut.xcore.xarray.sl8 presl8 pctl 0 preset
+vpresl9 presl9 0 {vdd}
+spresl9 xdut.xcore.xarray.sl9 presl9 pctl 0 preset
+vpresl10 presl10 0 {vdd}
+spresl10 xdut.xcore.xarray.sl10 presl10 pctl 0 preset
+vpresl11 presl11 0 {vdd}
+spresl11 xdut.xcore.xarray.sl11 presl11 pctl 0 preset
+vpresl12 presl12 0 {vdd}
+spresl12 xdut.xcore.xarray.sl12 presl12 pctl 0 preset
+vpresl13 presl13 0 {vdd}
+spresl13 xdut.xcore.xarray.sl13 presl13 pctl 0 preset
+vpresl14 presl14 0 {vdd}
+spresl14 xdut.xcore.xarray.sl14 presl14 pctl 0 preset
+vpresl15 presl15 0 {vdd}
+spresl15 xdut.xcore.xarray.sl15 presl15 pctl 0 preset
+vprersl prersl 0 {vdd}
+sprersl xdut.xcore.xarray.rsl prersl pctl 0 preset
 
-.option gmin=1e-12 klu
+* The control state is unknown at the first solution, so the macro is held idle and asleep there:
+* switches open, wordlines low, precharge on, write drivers and sense amplifiers off.
+.ic v(xdut.swon_in)=0 v(xdut.xcore.pch_n)=0 v(xdut.xcore.wen)=0 v(xdut.xcore.sae)=0 v(xdut.xcore.rwl)=0
+.ic v(xdut.xcore.wl0)=0 v(xdut.xcore.wl1)=0 v(xdut.xcore.wl2)=0 v(xdut.xcore.wl3)=0 v(xdut.xcore.wl4)=0 v(xdut.xcore.wl5)=0
+.ic v(xdut.xcore.wl6)=0 v(xdut.xcore.wl7)=0 v(xdut.xcore.wl8)=0 v(xdut.xcore.wl9)=0 v(xdut.xcore.wl10)=0 v(xdut.xcore.wl11)=0
+.ic v(xdut.xcore.wl12)=0 v(xdut.xcore.wl13)=0 v(xdut.xcore.wl14)=0 v(xdut.xcore.wl15)=0
+
+.option klu
 
 .control
-* a first solution at a large gmin, then the sleeping figures at gmin 1e-16
-op
+* the sleeping operating point, every cell's high node held by .ic
 option gmin=1e-16
-op
-let vsl = v(rowsl)
-let held = v(vdd) - vsl
-let dqmin = v(vdd)
-foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let dq = abs(v(xrow.xc{$column}.q) - v(xrow.xc{$column}.qb))
-  if dq < dqmin
-    let dqmin = dq
+tran 1p 2p
+let supply = v(vdd)[0]
+let vsl = 0
+let dqmin = supply
+foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
+  let found = 0
+  let found = length(v(xdut.xcore.xarray.$line))
+  let value = supply
+  if found > 0
+    let value = v(xdut.xcore.xarray.$line)[0]
+  end
+  if value > 0.5 * supply
+    echo "note: the source line $line is not a net of the array, the march is not run"
+    quit
+  end
+  alter vpre$line dc = $&value
+  if value > vsl
+    let vsl = value
+  end
+end
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let line = v(xdut.xcore.xarray.sl{$row})[0]
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let found = 0
+    let found = length(v(xdut.xcore.xarray.xr{$row}c{$column}_q)) + length(v(xdut.xcore.xarray.xr{$row}c{$column}_qb))
+    if found < 2
+      echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array, the march is not run"
+      quit
+    end
+    let dq = abs(v(xdut.xcore.xarray.xr{$row}c{$column}_q)[0] - v(xdut.xcore.xarray.xr{$row}c{$column}_qb)[0]) / (supply - line)
+    if dq < dqmin
+      let dqmin = dq
+    end
   end
 end
 echo "sleep_sl_v = $&vsl"
-echo "sleep_cell_split_v = $&dqmin"
-if dqmin < 0.8 * held
-  echo "note: a cell of the sleeping row lost its state at the operating point, the march is not run"
+echo "sleep_cell_split = $&dqmin"
+if dqmin < 0.8
+  echo "note: a cell lost its state at the sleeping operating point, the march is not run"
   quit
 end
-
-alter vpre dc = $&vsl
+destroy all
 save clk sleep ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.xcore.sae
 + xdut.xcore.bl0 xdut.xcore.bl1 xdut.xcore.bl2 xdut.xcore.bl3 xdut.xcore.bl4 xdut.xcore.bl5 xdut.xcore.bl6 xdut.xcore.bl7
 + xdut.xcore.bl8 xdut.xcore.bl9 xdut.xcore.bl10 xdut.xcore.bl11 xdut.xcore.bl12 xdut.xcore.bl13 xdut.xcore.bl14 xdut.xcore.bl15
@@ -92,7 +137,7 @@ save clk sleep ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.
 + xdut.xcore.blb8 xdut.xcore.blb9 xdut.xcore.blb10 xdut.xcore.blb11 xdut.xcore.blb12 xdut.xcore.blb13 xdut.xcore.blb14 xdut.xcore.blb15
 + xdut.xcore.wl0 xdut.xcore.wl1 xdut.xcore.wl2 xdut.xcore.wl3 xdut.xcore.wl4 xdut.xcore.wl5 xdut.xcore.wl6 xdut.xcore.wl7
 + xdut.xcore.wl8 xdut.xcore.wl9 xdut.xcore.wl10 xdut.xcore.wl11 xdut.xcore.wl12 xdut.xcore.wl13 xdut.xcore.wl14 xdut.xcore.wl15
-+ xdut.xcore.xarray.sl0 xdut.swon_in
++ xdut.xcore.xarray.sl0 xdut.xcore.xarray.sl1 xdut.xcore.xarray.sl2 xdut.xcore.xarray.sl3 xdut.xcore.xarray.sl4 xdut.xcore.xarray.sl5 xdut.xcore.xarray.sl6 xdut.xcore.xarray.sl7 xdut.xcore.xarray.sl8 xdut.xcore.xarray.sl9 xdut.xcore.xarray.sl10 xdut.xcore.xarray.sl11 xdut.xcore.xarray.sl12 xdut.xcore.xarray.sl13 xdut.xcore.xarray.sl14 xdut.xcore.xarray.sl15 xdut.xcore.xarray.rsl xdut.swon_in
 tran 20p $&t_stop 0 100p
 set wr_singlescale
 set wr_vecnames

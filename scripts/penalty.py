@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read access of the macro against its tied twin, one simulation each."""
+"""Read access of the macro against its twin with every source line tied to VSS, one simulation each."""
 import os
 import subprocess
 import sys
@@ -13,47 +13,71 @@ from waveform import WaveformError, read_wrdata  # noqa: E402
 BITS = 16
 T_STOP_NS = 125
 
-DECK = """sram16x16 read penalty, {top}
+class SimulationError(Exception):
+    pass
+
+
+LINES = [f"sl{row}" for row in range(16)] + ["rsl"]
+
+DECK = """sram16x16 read penalty, {name}
 .include {header}
 .include {netlist}
 .include {root}/build/seq/sleep_sequencer.sp
-.include {root}/spice/{array}.sp
 .include {root}/spice/row_decoder.sp
 .include {root}/spice/column.sp
-.include {root}/spice/{core}.sp
-.include {root}/spice/{top}.sp
+.include {root}/spice/sram_core.sp
+.include {root}/spice/sram16x16.sp
 .include {root}/benches/penalty_stim.sp
 .include {root}/benches/march_states.sp
 .param vsl_start=0
 
 vdd vdd 0 {{vdd}}
-xdut clk rst_n ce we a0 a1 a2 a3 {data} {outputs} sleep ready vdd 0 {top}
+xdut clk rst_n ce we a0 a1 a2 a3 {data} {outputs} sleep ready vdd 0 sram16x16
 {loads}
 cready ready 0 5f
+{ties}
 .option klu
 
 .control
 set num_threads=1
-save clk {outputs}
+save clk {outputs} {lines}
 tran 20p {t_stop}n 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata {result} clk {outputs}
+wrdata {result} clk {outputs} {lines}
 .endc
 .end
 """
 
+# The twin ties every labelled source line to VSS beside its switch. The tie node sits at VDD
+# until the switches close at 1 ns, so a line that is not a net of the array reads high at 0 s.
+TIES = """vtie tie 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+vtiectl tiectl 0 pwl(0 0 0.8n 0 0.85n 1)
+.model tie sw vt=0.5 vh=0.1 ron=0.1 roff=1e18
+"""
 
-class SimulationError(Exception):
-    pass
+
+def ties():
+    return TIES + "\n".join(f"stie{line} xdut.xcore.xarray.{line} tie tiectl 0 tie" for line in LINES)
 
 
-def deck(top, array, core, header, netlist, root, result):
+def deck(name, header, netlist, root, result, tied):
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
-    return DECK.format(top=top, array=array, core=core, header=header, netlist=netlist, root=root,
-                       result=result, outputs=outputs, t_stop=T_STOP_NS,
+    lines = " ".join(f"xdut.xcore.xarray.{line}" for line in LINES)
+    return DECK.format(name=name, header=header, netlist=netlist, root=root,
+                       result=result, outputs=outputs, t_stop=T_STOP_NS, lines=lines,
                        data=" ".join(f"d{bit}" for bit in range(BITS)),
-                       loads="\n".join(f"cq{bit} q{bit} 0 10f" for bit in range(BITS)))
+                       loads="\n".join(f"cq{bit} q{bit} 0 10f" for bit in range(BITS)),
+                       ties=ties() if tied else "")
+
+
+def check_lines(table, vdd):
+    """Every source line must be a net of the array: at 0 s it sits well below VDD."""
+    table.require(LINES)
+    high = [line for line in LINES if table.column(line)[0] > 0.5 * vdd]
+    if high:
+        raise SimulationError(f"{table.path}: {', '.join(high)} read high at 0 s, "
+                              "so they are not nets of the array")
 
 
 def simulate(folder, name, text):
@@ -100,10 +124,9 @@ def main():
         return 2
     root = os.getcwd()
     try:
-        macro = simulate(folder, "macro", deck("sram16x16", "array", "sram_core", header, netlist,
-                                               root, "macro.dat"))
-        tied = simulate(folder, "tied", deck("sram16x16_tied", "array_tied", "sram_core_tied",
-                                             header, netlist, root, "tied.dat"))
+        macro = simulate(folder, "macro", deck("macro", header, netlist, root, "macro.dat", False))
+        tied = simulate(folder, "tied", deck("tied twin", header, netlist, root, "tied.dat", True))
+        check_lines(tied, vdd)
         time, columns = merge(macro, tied)
         merged = os.path.join(folder, "penalty.dat")
         write_merged(merged, time, columns)

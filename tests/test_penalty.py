@@ -40,3 +40,40 @@ def test_missing_column_fails():
     broken = Table("test", ["time", "clk"], np.zeros((3, 2)))
     with pytest.raises(WaveformError):
         penalty.merge(broken, broken)
+
+
+def lines_table(first_values):
+    names = ["time"] + [f"v(xdut.xcore.xarray.{line})" for line in penalty.LINES]
+    values = np.zeros((3, len(names)))
+    values[:, 0] = [0.0, 1e-9, 2e-9]
+    values[0, 1:] = first_values
+    return Table("test", names, values)
+
+
+def test_lines_of_the_array_pass():
+    # settled lines of a sleeping array, then tied
+    penalty.check_lines(lines_table([0.2] * len(penalty.LINES)), 1.8)
+
+
+@pytest.mark.parametrize("position", [0, 16])
+def test_a_line_left_at_the_tie_marker_fails(position):
+    first = [0.2] * len(penalty.LINES)
+    first[position] = 1.8
+    with pytest.raises(penalty.SimulationError, match=penalty.LINES[position]):
+        penalty.check_lines(lines_table(first), 1.8)
+
+
+def test_line_just_over_half_the_supply_fails_and_just_under_passes():
+    first = [0.2] * len(penalty.LINES)
+    first[3] = 0.91
+    with pytest.raises(penalty.SimulationError):
+        penalty.check_lines(lines_table(first), 1.8)
+    first[3] = 0.89
+    penalty.check_lines(lines_table(first), 1.8)
+
+
+def test_missing_line_column_fails():
+    table = lines_table([0.2] * len(penalty.LINES))
+    table = Table("test", table.names[:-1], table.values[:, :-1])
+    with pytest.raises(WaveformError):
+        penalty.check_lines(table, 1.8)
