@@ -5,31 +5,39 @@ V {}
 S {}
 E {}
 
-C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=RSL}
-C {devices/ipin.sym} -200 20 0 0 {name=p2 lab=SWON}
-C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MSW
-L=0.15
+C {devices/iopin.sym} 0 -40 0 1 {name=p1 lab=RSL}
+C {devices/ipin.sym} 0 160 0 0 {name=p2 lab=SWON}
+C {devices/iopin.sym} 0 100 0 1 {name=p3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 30 0 0 {name=MSW
+L=0.18
 W=2
 nf=1
 mult=1
-ad=0.725
-pd=5.58
-as=0.725
-ps=5.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 70 0 1 {name=l0a sig_type=std_logic lab=RSL}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l0b sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l0c sig_type=std_logic lab=SWON}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l0d sig_type=std_logic lab=VSS}
-T {4 of 16 read currents, the current density of a row switch (8 um)} 160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MCL
-L=0.15
+N 220 0 220 -40 {}
+N 220 30 220 60 {}
+N 220 60 220 100 {}
+N 180 30 160 30 {}
+N 160 30 160 160 {}
+N 0 -40 220 -40 {}
+N 220 -40 400 -40 {}
+N 400 -40 440 -40 {}
+N 0 100 220 100 {}
+N 220 100 440 100 {}
+N 0 160 160 160 {}
+T {one finger of the row switch:
+4 of 16 read currents at the same density} 160 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 30 0 0 {name=MCL
+L=16
 W=0.42
 nf=1
 mult=1
@@ -43,8 +51,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 70 0 1 {name=l1a sig_type=std_logic lab=RSL}
-C {devices/lab_pin.sym} 480 130 0 1 {name=l1b sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 100 0 0 {name=l1c sig_type=std_logic lab=RSL}
-C {devices/lab_pin.sym} 480 100 0 1 {name=l1d sig_type=std_logic lab=VSS}
-T {as in the row clamp} 520 140 0 0 0.2 0.2 {}
+N 440 0 440 -40 {}
+N 400 30 400 -40 {}
+N 440 30 440 60 {}
+N 440 60 440 100 {}
+T {as in the row clamp} 480 20 0 0 0.2 0.2 {}
