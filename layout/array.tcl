@@ -192,24 +192,28 @@ proc paint_labels {labels} {
     }
 }
 
-# The frame is fixed for the array column and holds up to eight fingers of
-# 1.6 um beside the clamp. Nothing is shared across the row edges except the
-# SWON and VSS metal2 lines, so gates of different sizes can abut.
-
-proc sl_gate_size {} { return {5.87 2.27} }
+# The gate frame is one row tall. Nothing is shared across the row edges except
+# the SWON and VSS metal2 lines, so gates of different sizes can abut.
+proc sl_gate_height {} { return 2.27 }
 
 # x of the metal2 lines and the y band of the SL metal3 bar
 proc sl_gate_vss_x {} { return 0.35 }
 proc sl_gate_swon_x {} { return 0.75 }
 proc sl_gate_sl_band {} { return {0.80 1.13} }
 
-proc sl_gate_shapes {fingers finger_width {clamp_width 0.42} {clamp_length 0.15}} {
-    set h [lindex [sl_gate_size] 1]
+# the switch from x 1.03, then the clamp with its channel along the row
+proc sl_gate_width {fingers length clamp_length} {
+    set region 0.28
+    set switch_right [expr {1.03 + $region + $fingers * ($region + $length)}]
+    return [expr {$switch_right + 0.27 + 2 * $region + $clamp_length + 0.135}]
+}
+
+proc sl_gate_shapes {fingers finger_width length clamp_width clamp_length} {
+    set h [sl_gate_height]
     lassign [sl_gate_sl_band] sl_low sl_high
     set sl [expr {($sl_low + $sl_high) / 2.0}]
     set vss [sl_gate_vss_x]
     set swon [sl_gate_swon_x]
-    set length 0.15
 
     # contact column of 0.17 and 0.055 to each gate
     set region 0.28
@@ -223,9 +227,6 @@ proc sl_gate_shapes {fingers finger_width {clamp_width 0.42} {clamp_length 0.15}
         error "sl_gate: fingers of $finger_width um do not fit the frame"
     }
     set diff_right [expr {$diff_left + $region + $fingers * $pitch}]
-    if {$diff_right + 2 * $region + $clamp_length + 0.27 + 0.135 > [lindex [sl_gate_size] 0] + 1e-6} {
-        error "sl_gate: $fingers fingers and the clamp do not fit the frame"
-    }
 
     # source bus, with the drain stripes kept below it
     set bus_low 2.02
@@ -311,6 +312,12 @@ proc sl_gate_shapes {fingers finger_width {clamp_width 0.42} {clamp_length 0.15}
     lappend shapes [list m2 [expr {$drain - 0.14}] [expr {$sl - 0.185}] [expr {$drain + 0.14}] [expr {$sl + 0.185}]]
     lappend shapes [list via2 [expr {$drain - 0.14}] [expr {$sl - 0.14}] [expr {$drain + 0.14}] [expr {$sl + 0.14}]]
     lappend shapes [list m1 [expr {$source - 0.13}] [expr {$sl - 0.145}] [expr {$source + 0.13}] $bus_high]
+
+    # a second substrate tap above the clamp source, for the long clamp
+    lappend shapes [list psubdiff [expr {$source - 0.205}] 1.70 [expr {$source + 0.205}] 1.95]
+    lappend shapes [list psubdiffcont [expr {$source - 0.085}] 1.74 [expr {$source + 0.085}] 1.91]
+    lappend shapes [list li [expr {$source - 0.085}] 1.66 [expr {$source + 0.085}] 2.17]
+    lappend shapes [list mcon [expr {$source - 0.085}] 1.97 [expr {$source + 0.085}] 2.14]
 
     # SL bar from the left edge over every drain
     lappend shapes [list m3 0 $sl_low [expr {$drain + 0.165}] $sl_high]
@@ -400,9 +407,13 @@ proc draw_array {name rows replica row_gate replica_gate} {
     }
     lappend straps $x
     set gate_x [expr {$x + $strap}]
-    lassign [sl_gate_size] gate_w
+    set gate_w 0
+    foreach gate [list $row_gate $replica_gate] {
+        lassign $gate fingers finger_width length clamp_width clamp_length
+        set gate_w [expr {max($gate_w, [sl_gate_width $fingers $length $clamp_length])}]
+    }
+    set gate_w [expr {ceil($gate_w / 0.01) * 0.01}]
     set right [expr {$gate_x + $gate_w}]
-    lassign $row_gate fingers finger_width
 
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $h}]
@@ -417,7 +428,7 @@ proc draw_array {name rows replica row_gate replica_gate} {
             lappend labels {*}[place_labels [storage_labels $prefix] $column_x($column) $y $w $h $mirror $flip]
         }
         lappend shapes {*}[place_shapes [spacer_shapes] $spacer $y [spacer_width] $h 0 $flip]
-        lappend shapes {*}[place_shapes [sl_gate_shapes $fingers $finger_width] $gate_x $y $gate_w $h 0 $flip]
+        lappend shapes {*}[place_shapes [sl_gate_shapes {*}$row_gate] $gate_x $y $gate_w $h 0 $flip]
 
         # source line over the replica column and the last strap, on metal3
         lassign [lsort -real [list [row_y $row 0.80] [row_y $row 1.13]]] low high
@@ -446,8 +457,7 @@ proc draw_array {name rows replica row_gate replica_gate} {
         lappend shapes [list m2 [expr {$replica_x + 1.58}] -1.15 [expr {$replica_x + 1.86}] [expr {[row_y [expr {$rows - 1}] 0.965] + 0.185}]]
         lappend shapes [list via2 [expr {$replica_x + 1.58}] -1.105 [expr {$replica_x + 1.86}] -0.825]
         lappend shapes [list m3 [expr {$replica_x + 1.555}] -1.13 $gate_x -0.80]
-        lassign $replica_gate fingers finger_width
-        lappend shapes {*}[place_shapes [sl_gate_shapes $fingers $finger_width] $gate_x [expr {-$h}] $gate_w $h 0 1]
+        lappend shapes {*}[place_shapes [sl_gate_shapes {*}$replica_gate] $gate_x [expr {-$h}] $gate_w $h 0 1]
         lappend labels [list RWL m2 [expr {$replica_x + 1.0}] [expr {2 * $h}] 1]
         lappend labels [list RBL m2 [expr {$replica_x + 0.445}] [expr {$rows * $h - $h / 2.0}] 1]
         lappend labels [list RBLB m2 [expr {$replica_x + $w - 0.445}] [expr {$rows * $h - $h / 2.0}] 1]
@@ -480,9 +490,10 @@ proc draw_array {name rows replica row_gate replica_gate} {
     paint_labels $labels
 }
 
-# switch fingers and their width, as in the sl_gate and replica_gate schematics
-set row_gate {5 1.6}
-set replica_gate {2 1.0}
+# switch fingers, finger width and length, clamp width and length, as in the
+# sl_gate and replica_gate schematics
+set row_gate {5 1.6 0.18 0.42 16}
+set replica_gate {2 1.0 0.18 0.42 16}
 
 draw_array array 16 1 $row_gate $replica_gate
 gds write array.gds
