@@ -137,7 +137,6 @@ save clk sleep ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.
 + xdut.xcore.blb8 xdut.xcore.blb9 xdut.xcore.blb10 xdut.xcore.blb11 xdut.xcore.blb12 xdut.xcore.blb13 xdut.xcore.blb14 xdut.xcore.blb15
 + xdut.xcore.wl0 xdut.xcore.wl1 xdut.xcore.wl2 xdut.xcore.wl3 xdut.xcore.wl4 xdut.xcore.wl5 xdut.xcore.wl6 xdut.xcore.wl7
 + xdut.xcore.wl8 xdut.xcore.wl9 xdut.xcore.wl10 xdut.xcore.wl11 xdut.xcore.wl12 xdut.xcore.wl13 xdut.xcore.wl14 xdut.xcore.wl15
-+ xdut.xcore.xarray.sl0 xdut.xcore.xarray.sl1 xdut.xcore.xarray.sl2 xdut.xcore.xarray.sl3 xdut.xcore.xarray.sl4 xdut.xcore.xarray.sl5 xdut.xcore.xarray.sl6 xdut.xcore.xarray.sl7 xdut.xcore.xarray.sl8 xdut.xcore.xarray.sl9 xdut.xcore.xarray.sl10 xdut.xcore.xarray.sl11 xdut.xcore.xarray.sl12 xdut.xcore.xarray.sl13 xdut.xcore.xarray.sl14 xdut.xcore.xarray.sl15 xdut.xcore.xarray.rsl xdut.swon_in
 tran 20p $&t_stop 0 100p
 set wr_singlescale
 set wr_vecnames

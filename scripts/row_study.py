@@ -14,8 +14,18 @@ COLUMNS = 16
 ENDS = {"c": 0.29, "s": 0.145, "i": 0.2}
 CELL_DEVICES = ("pul", "pur", "pdl", "pdr", "pgl", "pgr")
 
+# diffusions of an interior cell of the drawn array as Magic extracts them, (ad, pd, as, ps);
+# each shared diffusion is split between the devices on it and perimeters include the gate edge
+DRAWN = {"pu": (0.1113, 1.37, 0.0588, 0.70), "pd": (0.09575, 0.965, 0.21875, 2.15),
+         "pg": (0.0588, 0.70, 0.09575, 0.965)}
 
-def fet(name, drain, gate, source, body, model, width, length, drain_end="c", source_end="c"):
+
+def fet(name, drain, gate, source, body, model, width, length, drain_end="c", source_end="c", drawn=None):
+    if drawn:
+        ad, pd, as_, ps = drawn
+        return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} W={width} L={length} "
+                f"nf=1 ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
+
     def junction(end):
         depth = ENDS[end]
         area = width * depth
@@ -37,20 +47,23 @@ def switch_fingers(width, length, fingers):
     return lines
 
 
-def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib):
+def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, drawn=False):
     switch_width, switch_length, fingers = switch
+
+    def cell(kind):
+        return DRAWN[kind] if drawn else None
     vdd = CORNERS[corner]
     lines = [f"row study {corner}", f".lib {lib} {corner}", f".temp {temperature}",
              f"vdd vdd 0 {vdd}", f"vbl bl 0 {vdd}", "vswon swon 0 0", "vbody body 0 0",
              # probes on the off devices of a cell storing 1: right pull-up, left pull-down, right access
              ".subckt cell bl blb wl sl vdd q qb body",
              "vpu vdd puqb 0", "vpd pdq sl 0", "vpg blb pgqb 0",
-             fet("pul", "q", "qb", "vdd", "vdd", "pfet_01v8_hvt", 0.42, pull_up_length, "i", "s"),
-             fet("pur", "qb", "q", "puqb", "vdd", "pfet_01v8_hvt", 0.42, pull_up_length, "i", "s"),
-             fet("pdl", "q", "qb", "pdq", "body", "nfet_01v8", 0.64, 0.15, "i", "s"),
-             fet("pdr", "qb", "q", "sl", "body", "nfet_01v8", 0.64, 0.15, "i", "s"),
-             fet("pgl", "bl", "wl", "q", "body", "nfet_01v8", 0.42, 0.15, "s", "i"),
-             fet("pgr", "pgqb", "wl", "qb", "body", "nfet_01v8", 0.42, 0.15, "s", "i"),
+             fet("pul", "q", "qb", "vdd", "vdd", "pfet_01v8_hvt", 0.42, pull_up_length, "i", "s", cell("pu")),
+             fet("pur", "qb", "q", "puqb", "vdd", "pfet_01v8_hvt", 0.42, pull_up_length, "i", "s", cell("pu")),
+             fet("pdl", "q", "qb", "pdq", "body", "nfet_01v8", 0.64, 0.15, "i", "s", cell("pd")),
+             fet("pdr", "qb", "q", "sl", "body", "nfet_01v8", 0.64, 0.15, "i", "s", cell("pd")),
+             fet("pgl", "bl", "wl", "q", "body", "nfet_01v8", 0.42, 0.15, "s", "i", cell("pg")),
+             fet("pgr", "pgqb", "wl", "qb", "body", "nfet_01v8", 0.42, 0.15, "s", "i", cell("pg")),
              ".ends"]
     for column in range(COLUMNS):
         lines.append(f"xc{column} bl bl 0 sl vdd q{column} qb{column} body cell")
@@ -94,11 +107,11 @@ def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length,
 
 
 def run(job):
-    corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, folder = job
+    corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, folder, drawn = job
     name = "_".join(str(value) for value in (corner, pull_up_length, *switch, clamp_width, clamp_length))
     path = os.path.join(folder, f"row_{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib))
+        handle.write(deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, drawn))
     output = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True).stdout
     result = {}
     for line in output.splitlines():
@@ -124,6 +137,8 @@ def main(argv):
     parser.add_argument("--temperature", type=float, default=85)
     parser.add_argument("--shares", action="store_true",
                         help="print the sleeping current by device and junction, with the bound it leaves")
+    parser.add_argument("--drawn", action="store_true",
+                        help="the bit cell's diffusions as extracted from the drawn array")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
     lib = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
@@ -139,7 +154,8 @@ def main(argv):
             for clamp in args.clamp:
                 clamp_width, clamp_length = (float(value) for value in clamp.split("/"))
                 for corner in CORNERS:
-                    jobs.append((corner, args.temperature, length, switch, clamp_width, clamp_length, lib, folder))
+                    jobs.append((corner, args.temperature, length, switch, clamp_width, clamp_length, lib, folder,
+                                 args.drawn))
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(run, jobs))
     if args.shares:

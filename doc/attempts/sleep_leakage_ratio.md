@@ -32,11 +32,41 @@ Switch 2 um and clamp 0.42/8 um (`python3 scripts/row_study.py --switch-width 2 
 
 Only the corners with fast NMOS (ff, sf) reach 5, and only with a switch that fails the read.
 
-## Analysis
+## Attempt 4: the drawn cell's own junctions
 
-Asleep, the NMOS junctions carry 56% to 90% of the row's current at tt, ss and fs (the junction column). Two groups of junctions set this floor. The drains held at VDD (the storage node at 1 and both bitlines' access drains) leak exactly as much asleep as awake. The junctions on the lifted line (the pull-down sources and the node at 0) are reverse biased as soon as the line rises by a few thermal voltages, and their saturation current then sinks the cells' channel current before the clamp does, so the line cannot rise to one threshold. At fs and 85 C the junctions already carry 40% of the awake current, so even a sleeping current made of junctions alone would give a ratio of at most 2.5. At ss the bound is 3.5. No size of switch or clamp moves these bounds. The junction areas and perimeters of the schematic are estimates for a compact mirrored cell, and the drawn array will set them.
+The array is drawn by layout/array.tcl, and the leakage bench runs on its extraction. Each storage node of the drawn cell is one diffusion shared by the pull-down drain and the access source, 0.19 um2 and 1.93 um together against 0.21 um2 and 2.92 um in the schematic, and each bitline contact is shared by two rows. The pull-down source, however, runs to the side edge for the contact that two cells share, so the drawn line junction is 0.22 um2 and 2.15 um for each pull-down against 0.09 um2 and 0.93 um in the schematic. Magic splits a shared diffusion equally between the devices on it, and its perimeters include the gate edge, as the kit's model (permod 1) expects. The gate is that of attempt 5, drawn as five 1.6/0.18 um fingers in the same width bin (1 to 3 um) with the 0.42/16 um clamp.
 
-The row stays unmet. In the whole CI run of 2026-12-25 on the schematic, the leakage bench gave 4.45 at ff_hot, 2.69 at tt and 1.19 at fs_hot, all at 85 C. Lowering the bitline precharge in sleep, which the specification leaves to later work, removes the bitline junctions and access leakage from the sleeping current and is the step that can move the bound.
+Leakage bench of the extracted array at 85 C, from the whole run of the array's own configuration (`signoff run signoff/sram16x16_array.toml`, 2026-12-25):
+
+| corner | awake pA | asleep pA | line V | replica line V | ratio | schematic ratio, same gate |
+|---|---|---|---|---|---|---|
+| tt | 1883.0 | 703.7 | 0.159 | 0.160 | 2.68 | 2.79 |
+| ss_cold | 655.4 | 493.4 | 0.064 | 0.063 | 1.33 | 1.45 |
+| ff_hot | 9703.5 | 1715.7 | 0.239 | 0.241 | 5.66 | 5.65 |
+| sf_cold | 10274.2 | 1786.6 | 0.219 | 0.223 | 5.75 | 5.74 |
+| fs_hot | 460.7 | 396.2 | 0.037 | 0.035 | 1.16 | 1.23 |
+
+The one-row study with the interior cell's extracted diffusions in place of the schematic's (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16 --shares --drawn`) gives the shares of the sleeping current and the bound, the awake current over the junctions of the nodes held at VDD:
+
+| corner | switch W/L | clamp W/L | asleep pA | bitline junction % | node at 1 junction % | node at 0 junction % | line junction % | switch channel % | switch junction % | clamp % | pull-up % | pull-down % | access % | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.6/0.18 x5 | 0.42/16.0 | 40.3 | 8.0 | 12.7 | 12.5 | 35.8 | 7.3 | 3.0 | 20.6 | 0.1 | 41.7 | 4.4 | 2.73 | 13.23 |
+| ss | 1.6/0.18 x5 | 0.42/16.0 | 27.6 | 11.6 | 18.5 | 15.4 | 44.4 | 2.5 | 3.7 | 3.8 | 0.1 | 25.5 | 6.0 | 1.37 | 4.55 |
+| ff | 1.6/0.18 x5 | 0.42/16.0 | 101.6 | 3.2 | 5.0 | 5.0 | 14.4 | 11.3 | 1.2 | 59.9 | 0.0 | 72.9 | 1.9 | 5.61 | 68.50 |
+| sf | 1.6/0.18 x5 | 0.42/16.0 | 104.3 | 3.1 | 4.9 | 4.9 | 14.0 | 10.5 | 1.2 | 61.4 | 0.0 | 80.0 | 1.9 | 5.79 | 72.56 |
+| fs | 1.6/0.18 x5 | 0.42/16.0 | 22.5 | 14.3 | 22.7 | 14.3 | 41.1 | 2.4 | 3.5 | 1.7 | 0.6 | 10.8 | 9.1 | 1.18 | 3.18 |
+
+The same study with the schematic's diffusions (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16 --shares`):
+
+| corner | switch W/L | clamp W/L | asleep pA | bitline junction % | node at 1 junction % | node at 0 junction % | line junction % | switch channel % | switch junction % | clamp % | pull-up % | pull-down % | access % | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.6/0.18 x5 | 0.42/16.0 | 40.1 | 8.3 | 20.6 | 20.4 | 10.3 | 7.6 | 3.0 | 29.7 | 0.1 | 48.9 | 4.4 | 2.81 | 9.72 |
+| ss | 1.6/0.18 x5 | 0.42/16.0 | 27.1 | 12.3 | 30.6 | 28.4 | 14.4 | 2.8 | 4.2 | 7.3 | 0.1 | 31.3 | 6.2 | 1.50 | 3.49 |
+| ff | 1.6/0.18 x5 | 0.42/16.0 | 102.4 | 3.2 | 8.1 | 8.1 | 4.1 | 11.3 | 1.2 | 64.1 | 0.0 | 75.9 | 1.9 | 5.59 | 49.35 |
+| sf | 1.6/0.18 x5 | 0.42/16.0 | 105.1 | 3.2 | 7.9 | 7.8 | 4.0 | 10.5 | 1.2 | 65.5 | 0.0 | 82.6 | 1.9 | 5.77 | 52.26 |
+| fs | 1.6/0.18 x5 | 0.42/16.0 | 23.6 | 14.1 | 35.0 | 27.5 | 13.9 | 2.8 | 4.1 | 2.5 | 0.6 | 18.8 | 8.0 | 1.23 | 2.51 |
+
+The drawn cell raises the bound from 9.7 to 13.2 at tt, 3.5 to 4.6 at ss and 2.5 to 3.2 at fs, because its storage nodes and bitline drains have less junction. It loses as much again on the line. The larger line junction sinks the cells' current before the clamp does, so the line settles at 0.04 V at fs and 0.07 V at ss, and the ratio falls slightly at tt, ss and fs. The row is met at ff_hot and sf_cold only.
 
 ## Attempt 5: less sink on the source line
 
@@ -170,3 +200,31 @@ The longer clamp does not lift the line further when cold. The snm bench at tt (
 The read penalty with the chosen gate is 0.78% at ss_cold (`signoff sim signoff/sram16x16.toml penalty --corner ss_cold`, 2.0615 ns against 2.0456 ns with the lines tied), against 0.70% for the 8/0.15 um switch.
 
 The row is met at ff (5.65) and sf (5.74) and missed at tt (2.79), ss (1.45) and fs (1.23). The stretch row is missed at every corner. The cells' own junctions set the limit at tt, ss and fs, as the analysis above found, so the next step remains the drawn junctions and the bitline level in sleep, not the gate.
+
+The drawn gate has the same switch as five 1.6/0.18 um fingers (8 um), because the row pitch holds no finger wider than 1.6 um, and the replica gate two 1/0.18 um fingers. Both widths lie in the same bin (1 to 3 um at 0.18 to 0.25 um). The one-row study of the drawn switch (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16`, schematic diffusions) gave 2.81 at tt, 1.50 at ss, 5.59 at ff, 5.77 at sf and 1.23 at fs, within 0.03 of the four 2/0.18 um fingers. The 16 um clamp is drawn with its channel along the row, which makes the gate column 21 um wide.
+
+## Attempt 6: less junction on the line
+
+The analysis of attempt 4 points at the line junction, now the largest share of the sleeping current at tt, ss and fs (36% to 44%). A pull-down turned so that its source is a contacted end shared with the neighbouring cell would carry the schematic's source diffusion, 0.093 um2 and 0.93 um. The one-row study with the drawn diffusions and that source (a copy of scripts/row_study.py with the pull-down source of DRAWN set to 0.0928 um2 and 0.93 um, run with `--switch 1.6/0.18/5 --clamp 0.42/16 --drawn --shares`) gave:
+
+| corner | switch W/L | clamp W/L | asleep pA | bitline junction % | node at 1 junction % | node at 0 junction % | line junction % | switch channel % | switch junction % | clamp % | pull-up % | pull-down % | access % | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.6/0.18 x5 | 0.42/16.0 | 36.1 | 8.9 | 14.1 | 14.0 | 11.5 | 8.6 | 3.4 | 39.5 | 0.1 | 51.2 | 4.7 | 3.05 | 13.23 |
+| ss | 1.6/0.18 x5 | 0.42/16.0 | 22.5 | 14.3 | 22.7 | 21.9 | 17.9 | 3.6 | 5.3 | 14.4 | 0.1 | 30.0 | 7.2 | 1.68 | 4.55 |
+| ff | 1.6/0.18 x5 | 0.42/16.0 | 98.8 | 3.3 | 5.2 | 5.2 | 4.2 | 11.7 | 1.2 | 69.2 | 0.0 | 77.8 | 1.9 | 5.77 | 68.50 |
+| sf | 1.6/0.18 x5 | 0.42/16.0 | 101.5 | 3.2 | 5.0 | 5.0 | 4.1 | 10.9 | 1.2 | 70.6 | 0.0 | 84.6 | 1.9 | 5.95 | 72.56 |
+| fs | 1.6/0.18 x5 | 0.42/16.0 | 19.4 | 16.5 | 26.3 | 23.5 | 19.2 | 3.8 | 5.7 | 5.0 | 0.7 | 16.4 | 8.8 | 1.36 | 3.18 |
+
+The line rises and the ratio gains 10% to 23% at tt, ss and fs (3.05, 1.68 and 1.36), still far below 5, since the bound itself is 13.2, 4.6 and 3.2. The cell was therefore not redrawn, and keeps the side-edge source contact that two cells share.
+
+## Analysis
+
+At tt, ss and fs the sleeping row is mostly junction current. The drains held at VDD (the storage node at 1 and both bitlines' access drains) leak as much asleep as awake, and no switch, clamp or line voltage changes them, so the ratio can never exceed the awake current over their current: 13.2 at tt, 4.6 at ss and 3.2 at fs for the drawn cell at 85 C. The junctions on the lifted line (the pull-down sources and the node at 0) are reverse biased once the line rises by a few thermal voltages, and their saturation current then sinks the cells' channel current before the clamp does, so the line cannot rise to one threshold. With both groups, the ratio reached 2.68 at tt, 1.33 at ss_cold and 1.16 at fs_hot on the extracted array. Six attempts on the gate, the clamp and the drawn cell moved it by at most a quarter at those corners, against a bound below 5 at ss and fs. The row is met at ff_hot and sf_cold, where the channel current is large enough to dominate.
+
+The row stays unmet at tt, ss_cold and fs_hot. Lowering the bitline precharge in sleep, which the specification leaves to later work, removes the bitline junctions and the access leakage from the sleeping current and is the step that moves the bound itself.
+
+The analysis of the first three attempts, on the schematic:
+
+Asleep, the NMOS junctions carry 56% to 90% of the row's current at tt, ss and fs (the junction column). Two groups of junctions set this floor. The drains held at VDD (the storage node at 1 and both bitlines' access drains) leak exactly as much asleep as awake. The junctions on the lifted line (the pull-down sources and the node at 0) are reverse biased as soon as the line rises by a few thermal voltages, and their saturation current then sinks the cells' channel current before the clamp does, so the line cannot rise to one threshold. At fs and 85 C the junctions already carry 40% of the awake current, so even a sleeping current made of junctions alone would give a ratio of at most 2.5. At ss the bound is 3.5. No size of switch or clamp moves these bounds. The junction areas and perimeters of the schematic are estimates for a compact mirrored cell, and the drawn array will set them.
+
+The row stays unmet. In the whole CI run of 2026-12-25 on the schematic, the leakage bench gave 4.45 at ff_hot, 2.69 at tt and 1.19 at fs_hot, all at 85 C. Lowering the bitline precharge in sleep, which the specification leaves to later work, removes the bitline junctions and access leakage from the sleeping current and is the step that can move the bound.
