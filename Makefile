@@ -37,6 +37,8 @@ benches/march_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xdut.xcore.xarray --pattern zeros --keyword both > $@
 benches/leakage_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xarray --pattern checkerboard --keyword .nodeset > $@
+benches/read_disturb_states.sp: scripts/gen_array.py
+	$(PYTHON) $< states --prefix xarray --pattern checkerboard --keyword .ic > $@
 benches/sleeping_row.sp: scripts/gen_array.py
 	$(PYTHON) $< sleeping-row > $@
 

@@ -32,6 +32,13 @@ xc7 bl blb 0 0 vdd 0 bitcell
 cbl bl 0 9f
 cblb blb 0 9f
 cq q 0 10f
+
+* idle cells in alternating states; left to the operating point, they sit at their trip point at ff
+.ic v(xc0.q)=0 v(xc0.qb)={vdd} v(xc1.q)={vdd} v(xc1.qb)=0
+.ic v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)={vdd} v(xc3.qb)=0
+.ic v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)={vdd} v(xc5.qb)=0
+.ic v(xc6.q)=0 v(xc6.qb)={vdd} v(xc7.q)={vdd} v(xc7.qb)=0
+
 vbl bl_src 0 pwl(0 {vdd} 2n {vdd} 2.1n {vdd-split_cm+dv/2})
 rbl bl_src bl 1k
 vblb blb_src 0 pwl(0 {vdd} 2n {vdd} 2.1n {vdd-split_cm-dv/2})

@@ -11,6 +11,10 @@ vdd vdd 0 {vdd}
 vclk clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 rclk clk_src clk 100
 xfwr clk vdd done_n 0 0 vdd vdd wr sky130_fd_sc_hd__dfrtp_1
+* the register powers up in either state under mismatch, so it is cleared until 0.5 ns
+vclear clear 0 pwl(0 1 0.5n 1 0.55n 0)
+.model clearsw sw vt=0.5 vh=0.1 ron=10 roff=1e18
+sclear done_n 0 clear 0 clearsw
 xtc clk 0 wr 0 pch_n wlen wen done_n vdd 0 timing_ctrl
 xpd 0 0 wlen p0 p1 p2 p3 vdd 0 predecoder
 xwd p0 vdd wla vdd 0 wl_driver
@@ -120,14 +124,29 @@ end
 alterparam width = $&high
 reset
 tran 5p 6n 0 20p
+let shortest = -1
 meas tran shortest trig v(wlb) val=$&half rise=1 targ v(wlb) val=$&half fall=1
+if shortest < 0
+  echo "note: no pulse on the bench wordline"
+  quit 1
+end
 let value = shortest
 set shortest = $&value
 
 * designed pulse
 tran 5p 6n 0 20p
+let designed = -1
 meas tran designed trig v(wla) val=$&half rise=1 targ v(wla) val=$&half fall=1
+if designed < 0
+  echo "note: no designed pulse on the wordline"
+  quit 1
+end
+let written_a = -1
 meas tran written_a find v(xa0.q) at=5.9n
+if written_a < -0.5
+  echo "note: no final state of the written cell"
+  quit 1
+end
 let value = designed
 set designed = $&value
 let value = written_a
