@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp
+GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp benches/array_states.sp
 STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp
 CONFIG := signoff/sram16x16.toml
 
@@ -52,6 +52,8 @@ spice/array_row.sp: scripts/gen_array.py
 	$(PYTHON) $< row > $@
 benches/snm_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xrow --pattern checkerboard --hold .ic --single-row > $@
+benches/array_states.sp: scripts/gen_array.py
+	$(PYTHON) $< states --prefix xarray --pattern checkerboard --hold .ic > $@
 
 benches/%_stim.sp: scripts/march.py
 	$(PYTHON) $< stim $* $@
