@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by readers who had no part in it, and their findings were fixed in the plan before design work began. The table keeps every finding, those found later by simulation, and the cases of the second reading, with the run or test that covers each. Figures are from the schematic.
+The plan was read against the specification by readers who had no part in it, and their findings were fixed in the plan before design work began. The table keeps every finding, those found later by simulation, and the cases of the second and third readings, with the run or test that covers each. Figures are from the schematic unless a row names the drawn array.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ The plan was read against the specification by readers who had no part in it, an
      - One-row study (``scripts/row_study.py``), recorded in the row study note.
    * - An open switch wide enough for 16 read currents leaks as much as its row.
      - serious
-     - Switch nfet_01v8 8/0.15 um, at most 21.5% of the sleeping row current (ss, 85 C). A thick-oxide switch leaked more per micrometre and was not used.
-     - One-row study; penalty bench, 0.70% at ss_cold in the whole sign-off run.
+     - Switch of five nfet_01v8 1.6/0.18 um fingers, chosen from a map of the kit's off current by bin, and a 0.42/16 um clamp. The switch sinks about 8% of the sleeping row at ss and fs. A thick-oxide switch leaked more per micrometre and was not used.
+     - Off-current map and one-row study, in the row's attempt record (attempt 5); penalty bench at ss_cold on the drawn array.
    * - gmin sets the sleeping state.
      - serious
      - Sleep decks set gmin to 1e-16 and fail when a figure moves by 2% or more at 1e-17.
@@ -65,8 +65,8 @@ The plan was read against the specification by readers who had no part in it, an
      - Directed Icarus test, which checks that no request is raised while RST_N or READY is low; the reset bench at tt presents a write at the reset edge.
    * - Junction leakage bounds the sleep ratio.
      - serious
-     - No fix within the array. The junctions of the nodes held at VDD and of the lifted line carry 56% to 90% of the sleeping current at tt, ss and fs, so the ratio is 1.2 to 4.5 against 5. The row stays unmet; lowering the bitline precharge in sleep is the next step.
-     - Leakage bench at every corner; one-row study; three attempts in the row's attempt record.
+     - No fix within the array. With the drawn cell, the junctions of the nodes held at VDD bound the ratio at 13.2 at tt, 4.6 at ss and 3.2 at fs (85 C), and those of the lifted line keep the line low. The row is met at ff_hot and sf_cold and missed at tt, ss_cold and fs_hot on the extracted array. Lowering the bitline precharge in sleep is the next step.
+     - Leakage bench at every corner on the extracted array; one-row study with the drawn diffusions; six attempts in the row's attempt record.
    * - A 0.42/0.5 um hvt pull-up has no valid model at ss.
      - serious
      - Pull-up length 0.65 um; every device geometry of the leaf cells solved without a model error at the five corners at -40 C and 85 C.
@@ -77,5 +77,29 @@ The plan was read against the specification by readers who had no part in it, an
      - Sense-path bench at sf_cold, recorded in the failure note on the access register reset.
    * - The sleeping operating point falls to the cells' trip point at sf_cold in signoff's compatibility mode.
      - serious
-     - Bench switches hold each sleeping-row cell's high node at VDD, and the decks solve at gmin 1e-12 before 1e-16.
+     - Each sleeping cell's high node is held at VDD by .ic during the operating point, where the cell holds it anyway. The first fix used bench switches on the schematic row.
      - SNM bench at sf_cold, 40 of 40 samples; the march at sf_cold; the failure note on the cold operating point.
+   * - Once the array is drawn, the penalty bench compares the extracted macro with a twin whose array is a schematic, so the penalty includes the extraction.
+     - serious
+     - Both runs use the extracted array. The twin ties the 17 labelled source lines to VSS in the deck through bench switches that close at 0.85 ns. The tie node sits at VDD until then, and the bench fails when any line reads above VDD/2 at 0 s, so a line that is not a net of the array cannot pass as tied.
+     - Tests of the line check (``tests/test_penalty.py``); penalty bench at ss_cold.
+   * - The march's source-line preset and the SNM deck's hold switches reach nodes by the schematic's hierarchy, which the extracted array does not have. A switch on a missing node connects to nothing and no error is given.
+     - serious
+     - Cells are held and set by .ic and .nodeset, which ngspice under signoff refuses on a missing node, and every node that a bench reads is checked before use. The march's preset sources start at VDD, so a line that is not a net of the array reads high at the first solution and the march stops. The extracted nets carry the schematic's names, as signoff gives them after LVS, and the labels of the drawn top cell repeat them.
+     - A copy whose array netlist names the cells XB0_0 to XB15_15 and the source lines LINE0 to LINE15: the leakage bench and the march at tt stopped on the first missing node and gave no figure (review runs note).
+   * - The march and the SNM bench take the settled source line from a separate schematic row, not from the drawn array.
+     - serious
+     - The march takes every line from the array's own sleeping operating point, with the control held idle, and presets each line to its own value (failure note on the march's control state). The SNM bench takes its line from a single row drawn by the same script as the array, because the whole array in each of its 200 runs would cost about a minute of setup each.
+     - March and SNM benches at every corner.
+   * - A layout slip that DRC cannot see: a cell's source-line contact joined to the substrate tap beside it.
+     - serious
+     - The drawn array is matched to its schematic by LVS in its own configuration.
+     - Planted fault ``tests/cases/layout_source_line_on_tap.patch``, which fails LVS of the array in the configuration's faults check.
+   * - The corners leave out the crossings of the ranges: slow and cold, fast and hot at low supply, fast devices with slow wires and the reverse.
+     - minor
+     - Each block's shortest bench was run there once. No block stopped working; the write-margin, sense-path and offset benches were mended where their idle cells or the access register started in an undetermined state.
+     - Crossing runs note, on the schematic and, for the replica timing, on the extracted array.
+   * - Read disturb and the write pulse under mismatch.
+     - minor
+     - None needed. At ff_hot, the worst of four candidates, the highest 0 node over 40 samples was 464 mV with no cell flipped in 640 cell reads. At sf_cold the designed write pulse was 21 to 30 times the shortest that writes over 40 samples.
+     - Read-disturb and write-margin benches, 40 samples each, in the crossing runs note.

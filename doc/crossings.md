@@ -158,7 +158,22 @@ All 40 samples of the mended bench passed. The designed pulse ranged from 2.286 
 | write_margin | under mismatch at sf_cold, the access register powered up set in 11 of 40 samples, and the designed pulse was not measured | a bench switch clears the register until 0.5 ns, and the deck quits with an error when the bench pulse, the designed pulse or the written cell's state is not measured |
 | sense_check | at ff, the initial operating point left the column's 8 idle cells at their trip point | .ic sets the idle cells to alternating states |
 | sa_offset | at ff_hot_low, the operating point left the 16 idle cells at their trip point | .ic sets the idle cells to alternating states |
-| read_disturb (new) | its first version set the array by .nodeset, and at ff_cold_high gmin stepping dropped the nodesets, so the cells started at their trip point and the deck stopped at its own check | the array is set by .ic, from `benches/read_disturb_states.sp`, written by `scripts/gen_array.py` |
+| read_disturb (new) | its first version set the array by .nodeset, and at ff_cold_high gmin stepping dropped the nodesets, so the cells started at their trip point and the deck stopped at its own check | the array is set by .ic, from `benches/array_states.sp`, written by `scripts/gen_array.py` |
+
+## Replica timing on the drawn array
+
+Once the array was drawn, the replica read bench was changed to instantiate the whole array, so that signoff simulates its extraction (with the schematics of the decoder, timing control, replica detector and column around it), and it was run again at the same corners. The scratch configuration of these runs (`build/crossings.toml`, not committed) is the one above with the array and the single row listed with their layouts. The extracted netlist is the same at every corner: its capacitance does not follow the res and cap settings, so the rc crossings again repeat ff_hot and ss_cold. Slow and fast wires were therefore run by scaling every capacitor of the extracted array by 1.25 and by 0.75, in two more scratch configurations that list the scaled netlist in place of the layout (`build/crossings_slow.toml` and `build/crossings_fast.toml`, the netlist written from `build/cross/rr_tt/netlists/array.spice` by a one-line scaling of each capacitor value).
+
+| Corner | Wires | Bitline split at SAE (mV) | SAE width (ns) | Read wordline (ns) | Read errors |
+|---|---|---|---|---|---|
+| tt | extracted | 1191 | 1.195 | 1.118 | 0 |
+| ss_cold | extracted | 1195 | 1.778 | 1.693 | 0 |
+| ss_cold | extracted, C x 0.75 | 1331 | 1.778 | 1.676 | 0 |
+| ff_hot | extracted | 1227 | 0.922 | 0.848 | 0 |
+| ff_hot | extracted, C x 1.25 | 1074 | 0.925 | 0.858 | 0 |
+| ff, 1.62 V, 85 C | extracted | 1021 | 1.251 | 1.142 | 0 |
+
+The commands were `signoff sim build/crossings.toml replica_read --corner NAME -j 1 --out build/cross/rr_NAME`, with `build/crossings_slow.toml` at ff_hot and `build/crossings_fast.toml` at ss_cold. The extracted bitlines carry more capacitance than the schematic's estimate, so the split at SAE is 400 to 500 mV lower than on the schematic, and fast devices with slow wires lower it by another 150 mV. The smallest split, 1021 mV at ff and 1.62 V, is ten times the limit of 100 mV, and SAE lasts at least 0.92 ns.
 
 ## Misses
 
@@ -167,7 +182,7 @@ The sleep leakage ratio at 85 C misses its limit of 5 at every crossing run: 1.3
 ## Not run
 
 - The march, the power, penalty and reset benches, which are long. The bitline split and SAE width come from the replica read bench instead.
-- Fast devices with slow wires and the reverse. The runs were made, but the schematic's wiring does not follow the res and cap settings, so they repeat ff_hot and ss_cold.
+- Fast devices with slow wires and the reverse on the schematic. The runs were made, but the schematic's wiring does not follow the res and cap settings, so they repeat ff_hot and ss_cold. On the drawn array they were run with the extracted capacitance scaled (section Replica timing on the drawn array).
 - The SNM bench at ss_cold, ff_hot_low and the rc crossings, and the sense path, write and replica read benches under mismatch.
 - The sleep ratio at -40 C, which the leakage bench refuses (see above) and which is no row of the specification.
 - The power-up state of the macro's own access registers. They are the same kit registers, cleared only by DONE_N, and in these benches they powered up set in some samples. Whether the macro then runs an access at power-up was not checked.

@@ -48,3 +48,11 @@ The same run's march printed the longest delay from the addressed wordline risin
 ## Planted precharge fault
 
 The configuration's circuit fault ties the gate of every column's precharge to VSS (`tests/cases/precharge_gate_grounded.patch`), a slip copied from the standby loads of the leakage bench. `signoff sim signoff/sram16x16.toml power --corner tt` gave 0.446 mW on the clean project and 1.153 mW on a patched copy, because precharge and equalize then fight every read and every write. The power row at tt, which is the only corner of that row, therefore fails under the fault. Each run took 5 to 6 minutes on one thread. The leakage row is not the fault's target, because it is unmet at every corner and a fault must turn a passing item into a failing one.
+
+## Nodes missing from the array
+
+The extracted array carries the schematic's net names, as signoff gives them after LVS (XR3C4/Q becomes xr3c4_q). To see what a bench does when a node it needs is missing, a copy of the project was made in which `scripts/gen_array.py` names the cells XB0_0 to XB15_15 and the source lines LINE0 to LINE15, and the layout, LVS and extraction were rebuilt from it (`make all`, then `signoff sim signoff/sram16x16.toml leakage --corner tt` and `signoff sim signoff/sram16x16.toml march --corner tt` in the copy). Both stopped at once with an ngspice error on the first .nodeset or .ic of a missing cell node (`.nodeset v(xarray.xr0c0_qb)` and `.ic v(xdut.xcore.xarray.xr0c0_qb)`), and neither printed a figure, so every row of those benches was reported as not measured. A label renamed in the layout alone changes nothing, because the extracted nets take the schematic's names.
+
+## Layout fault
+
+`signoff run signoff/sram16x16_array.toml --only drc,lvs` on a copy patched with `tests/cases/layout_source_line_on_tap.patch` (the source-line contact of row 5's first cell strapped to the substrate tap of the strap beside it) passed DRC and failed LVS. The layout had 1121 nfet_01v8 against 1122 in the schematic (parallel devices counted as one) and 614 nets against 615, with VSS holding source and drain terminals that belong to the source lines. The configuration's faults check applies the same patch and passed in the run of the array's configuration of 2026-12-25.
