@@ -2,6 +2,8 @@
 
 sram16x16 is a 16-word by 16-bit single-port 6T SRAM hard macro for SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C), the scratchpad of a small processor, clocked at 100 MHz. Each row of cells ties its pull-down sources to a source line of its own. While awake, an NMOS switch holds that line at VSS. Asleep, the switches open and a diode-connected NMOS clamp lets the lines rise, so the cells keep their data at a lower leakage. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
 
+The array, with its source-line gates, clamps and replica column, is drawn by one Magic script under the kit's ordinary logic rules, and the benches simulate its extraction.
+
 ```
             CLK RST_N SLEEP CE WE                 A[3:0]           D[15:0]
                   |                                 |                 |
@@ -27,28 +29,36 @@ sram16x16 is a 16-word by 16-bit single-port 6T SRAM hard macro for SKY130 at 1.
                            Q[15:0]
 ```
 
+## Layout
+
+The array is drawn flat by `layout/array.tcl` (71.5 um by 39.3 um). Bit cells of 2.72 um by 2.27 um are tiled in mirrored pairs, so that neighbours in a row share their source-line contacts and neighbours in a column share their bitline contacts. Each storage node is one diffusion shared by the pull-down and the access device. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3. The gate column at the right end holds one sl_gate for each row (five 1.6/0.18 um switch fingers and a 0.42/16 um clamp), and the replica column sits beside column 15 with its replica_gate below row 0. The script also draws a single row with its gate (array_row), which the SNM bench uses as its sleeping row.
+
+![Drawn array](doc/array_layout.png)
+
+The top cell labels every port, each row's source line (SL0 to SL15), the replica's line (RSL) and every storage node (xr0c0_q to xr15c15_qb), and signoff names the extracted nets after the schematic, so benches reach these nets by name.
+
 ## Results
 
-Every figure below is from the schematic, with estimated junction areas and wire loads, and comes from the whole `signoff run` made by .ci/run on a clean clone on 2026-12-25, at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). That run ended in SIGNOFF OPEN. Limits are the specification's. Worst and Best are the extremes over corners and, where a row has 40 mismatch samples, over samples.
+The figures below come from the whole of .ci/run on a clean clone of commit 81af044 with an empty HOME, run on 2026-12-25, at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). Both configurations ended in SIGNOFF OPEN. Limits are the specification's. Worst and Best are the extremes over corners and, where a row has 40 mismatch samples, over samples. The Source column says what was simulated. "Extracted array" means the drawn array's extraction (devices with Magic's diffusions and the wiring capacitance), with the decoder, columns, timing control, sequencer and registers as schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout.
 
-| Figure | Limit | Worst | Where | Best | Bench |
-|---|---|---|---|---|---|
-| March, bits read back correctly | 512 | 512 | every corner | 512 | march |
-| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 2.07 ns | ss_cold | 1.05 ns (ff_hot) | march |
-| Bitline split at SAE | at least 100 mV | 1195 mV | fs_hot | 1704 mV (ff_hot) | march |
-| Wordline to SAE, longest (the plan's budget, not a limit) | 0.6 ns | 0.523 ns | ss_cold | 0.275 ns (ff_hot) | march |
-| Wake request to first valid read | 20 ns | 13.1 ns | ss_cold | 12.0 ns (ff_hot) | march |
-| Read access penalty of the switch | 10% | 0.70% | ss_cold | | penalty |
-| Sense amplifier offset, sigma of 40 | 15 mV | 7.95 mV | tt | | sa_offset |
-| Hold SNM asleep, worst of 40 | at least 60 mV | 396 mV | sf_cold | 656 mV | snm |
-| Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.19, unmet | fs_hot | 4.45 (ff_hot) | leakage |
-| Power, alternating read and write | 1 mW | 0.446 mW | tt | | power |
+| Figure | Limit | Worst | Where | Best | Source | Bench |
+|---|---|---|---|---|---|---|
+| March, bits read back correctly | 512 | 512 | every corner | 512 | extracted array | march |
+| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 2.11 ns | ss_cold | 1.06 ns (ff_hot) | extracted array | march |
+| Bitline split at SAE | at least 100 mV | 865 mV | fs_hot | 1317 mV (sf_cold) | extracted array | march |
+| Wordline to SAE, longest (the plan's budget, not a limit) | 0.6 ns | 0.523 ns | ss_cold | 0.275 ns (ff_hot) | extracted array | march |
+| Wake request to first valid read | 20 ns | 13.2 ns | ss_cold | 12.1 ns (ff_hot) | extracted array | march |
+| Read access penalty of the switch | 10% | -0.05% | ss_cold | | extracted array, both runs | penalty |
+| Sense amplifier offset, sigma of 40 | 15 mV | 7.95 mV | tt | | schematic | sa_offset |
+| Hold SNM asleep, worst of 40 | at least 60 mV | 399 mV | sf_cold | 657 mV | line from the drawn row, butterfly from the half-cell schematic | snm |
+| Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, unmet | fs_hot | 5.75 (sf_cold) | extracted array | leakage |
+| Power, alternating read and write | 1 mW | 0.453 mW | tt | | extracted array | power |
 
-The sleep leakage ratio is not met at any corner, because junction leakage sets a floor under the sleeping current. The one-row study and the attempt record of that row, both in doc/, give the analysis. Every unmet row and every part not built yet is listed in signoff/pending.
+The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the six attempts and the analysis. The same row in the array's own configuration, on the drawn array alone, gave the same figures. That run also found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The read penalty is below the timing resolution of its two runs: on the extracted array the switch lifts the read row's line by 122 mV at ss_cold, but the access time is set by the replica path, whose own line rises by 70 mV. Every unmet row and every part not built yet is listed in signoff/pending.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification at its corners from the project's own benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, yosys, Icarus Verilog and the sky130A PDK under `PDK_ROOT`, all part of the machine image, and Python 3 with numpy and pytest.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification at its corners from the project's own benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, Magic, Netgen, KLayout, yosys, Icarus Verilog and the sky130A PDK under `PDK_ROOT`, all part of the machine image, and Python 3 with numpy and pytest.
 
 ## Use
 
@@ -56,18 +66,21 @@ Set up and run the march at the typical corner:
 
     make all && signoff sim signoff/sram16x16.toml march --corner tt
 
-Run the tests and the whole sign-off (the command CI runs):
+Run the tests and the whole sign-off of both configurations, the drawn array alone and the macro (the commands CI runs):
 
-    make all && python3 -m pytest -q tests && signoff run signoff/sram16x16.toml
+    make all && python3 -m pytest -q tests && signoff run signoff/sram16x16_array.toml && signoff run signoff/sram16x16.toml
+
+Redraw the layout picture after a change to the layout (`make plots`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | leaf cells as xschem schematics |
-| spice | the levels above, hand-written (row_decoder, column, sram_core, sram16x16) or written by `scripts/gen_array.py` (array, tied twins, one row) |
+| spice | the levels above, hand-written (row_decoder, column, sram_core, sram16x16) or written by `scripts/gen_array.py` (array, one row) |
+| layout | the Magic script that draws the array and the single row |
 | rtl | the sleep sequencer in SystemVerilog |
 | benches | ngspice decks of every bench, and generated stimuli and cell states |
 | scripts | measurement scripts, generators and the one-row study |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review, row study, attempt records and failure notes |
+| signoff | the two configurations, the locked limits and the pending list |
+| doc | design review, review runs, crossing runs, row study, attempt records, failure notes and the layout picture |

@@ -21,7 +21,7 @@ The table below was made by `python3 scripts/row_study.py --pull-up-length 0.15 
 
 The pull-up is a pfet_01v8_hvt of 0.42/0.65 um. At minimum length it carries 29% of the awake row current at ff and 93% at fs, and at fs the sleeping row then falls to a state with a cell at its trip point. At 0.65 um it carries at most 0.5%, inside the budget of 20% of the awake cell leakage (9% for the stretch ratio). A length of 0.5 um was tried first, but the kit's ss model of that geometry (phighvt_model.46) stops ngspice with negative Dsub and Pclm, so the next safe length was taken (see the failure note on the pull-up length).
 
-The switch is four nfet_01v8 fingers of 2/0.18 um, drawn as repeated devices with their drains shared in pairs, and the clamp an nfet_01v8 of 0.42/16 um. They replaced a single 8/0.15 um switch and a 0.42/0.15 um clamp (the defaults of the script and the gate of the table above). The fingers sit in a bin whose channel leaks a third as much as 8/0.15 um at ss, and the shared drains halve the junction on the line. The long clamp sinks a quarter to a seventh of the current of the short one at ff and sf, which brings those corners over a ratio of 5. The read penalty at ss_cold rose from 0.70% to 0.78%. The map behind the choice and its figures are in the attempt record of the sleep_leakage_ratio row, attempt 5.
+The switch was chosen as four nfet_01v8 fingers of 2/0.18 um, drawn as repeated devices with their drains shared in pairs, and the clamp an nfet_01v8 of 0.42/16 um. They replaced a single 8/0.15 um switch and a 0.42/0.15 um clamp (the defaults of the script and the gate of the table above). The fingers sit in a bin whose channel leaks a third as much as 8/0.15 um at ss, and the shared drains halve the junction on the line. The long clamp sinks a quarter to a seventh of the current of the short one at ff and sf, which brings those corners over a ratio of 5. The read penalty at ss_cold rose from 0.70% to 0.78% on the schematic. The drawn gate holds the same switch as five 1.6/0.18 um fingers in the same bin, because the row pitch of 2.27 um takes no wider finger, and the one-row study gives the same ratios within 0.03 (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16`). The map behind the choice and its figures are in the attempt record of the sleep_leakage_ratio row, attempt 5.
 
 A single-device sweep made earlier (a scratch deck at tt and 85 C, 1 um wide devices, not committed) showed a thick-oxide nfet_g5v0d10v5 leaking more per micrometre than nfet_01v8 (22 pA/um against 1.5 pA/um at 0.4 V), with a lower on-conductance, so it was not used.
 
