@@ -194,7 +194,7 @@ proc paint_labels {labels} {
 
 # The gate frame is one row tall. Nothing is shared across the row edges except
 # the SWON and VSS metal2 lines, so gates of different sizes can abut.
-proc sl_gate_height {} { return 2.27 }
+proc sl_gate_height {} { return [lindex [bitcell_size] 1] }
 
 # x of the metal2 lines and the y band of the SL metal3 bar
 proc sl_gate_vss_x {} { return 0.35 }

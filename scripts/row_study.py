@@ -47,11 +47,11 @@ def switch_fingers(width, length, fingers):
     return lines
 
 
-def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, drawn=False):
+def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, drawn=None):
     switch_width, switch_length, fingers = switch
 
     def cell(kind):
-        return DRAWN[kind] if drawn else None
+        return drawn[kind] if drawn else None
     vdd = CORNERS[corner]
     lines = [f"row study {corner}", f".lib {lib} {corner}", f".temp {temperature}",
              f"vdd vdd 0 {vdd}", f"vbl bl 0 {vdd}", "vswon swon 0 0", "vbody body 0 0",
@@ -139,8 +139,17 @@ def main(argv):
                         help="print the sleeping current by device and junction, with the bound it leaves")
     parser.add_argument("--drawn", action="store_true",
                         help="the bit cell's diffusions as extracted from the drawn array")
+    parser.add_argument("--pull-down-source", help="area/perimeter of each pull-down source, with --drawn")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
+    drawn = None
+    if args.drawn:
+        drawn = dict(DRAWN)
+        if args.pull_down_source:
+            area, perimeter = (float(value) for value in args.pull_down_source.split("/"))
+            drawn["pd"] = drawn["pd"][:2] + (area, perimeter)
+    elif args.pull_down_source:
+        parser.error("--pull-down-source goes with --drawn")
     lib = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     folder = tempfile.mkdtemp(prefix="row_study_")
     if args.switch:
@@ -155,7 +164,7 @@ def main(argv):
                 clamp_width, clamp_length = (float(value) for value in clamp.split("/"))
                 for corner in CORNERS:
                     jobs.append((corner, args.temperature, length, switch, clamp_width, clamp_length, lib, folder,
-                                 args.drawn))
+                                 drawn))
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(run, jobs))
     if args.shares:

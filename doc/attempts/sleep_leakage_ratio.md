@@ -205,7 +205,7 @@ The drawn gate has the same switch as five 1.6/0.18 um fingers (8 um), because t
 
 ## Attempt 6: less junction on the line
 
-The analysis of attempt 4 points at the line junction, now the largest share of the sleeping current at tt, ss and fs (36% to 44%). A pull-down turned so that its source is a contacted end shared with the neighbouring cell would carry the schematic's source diffusion, 0.093 um2 and 0.93 um. The one-row study with the drawn diffusions and that source (a copy of scripts/row_study.py with the pull-down source of DRAWN set to 0.0928 um2 and 0.93 um, run with `--switch 1.6/0.18/5 --clamp 0.42/16 --drawn --shares`) gave:
+The analysis of attempt 4 points at the line junction, now the largest share of the sleeping current at tt, ss and fs (36% to 44%). A pull-down turned so that its source is a contacted end shared with the neighbouring cell would carry the schematic's source diffusion, 0.093 um2 and 0.93 um. The one-row study with the drawn diffusions and that source (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16 --drawn --pull-down-source 0.0928/0.93 --shares`) gave:
 
 | corner | switch W/L | clamp W/L | asleep pA | bitline junction % | node at 1 junction % | node at 0 junction % | line junction % | switch channel % | switch junction % | clamp % | pull-up % | pull-down % | access % | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
