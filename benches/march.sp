@@ -37,44 +37,45 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 cready ready 0 5f
 
-* source-line preset: every line of the sleeping macro starts at its own settled value
-* each preset source starts at VDD, so a line that is not a net of the array reads high at the first solution
+* source-line preset, each line to its own settled value
+* Each preset source starts at VDD, so a line that is not a net of the array reads high at the
+* first solution and the march stops there.
 vpctl pctl 0 pwl(0 0 {t_preset_on} 0 {t_preset_on+50p} 1 {t_preset_off} 1 {t_preset_off+50p} 0)
 .model preset sw vt=0.5 vh=0.1 ron=200 roff=1e18
-vpresl0 presl0 0 {vdd}
-spresl0 xdut.xcore.xarray.sl0 presl0 pctl 0 preset
-vpresl1 presl1 0 {vdd}
-spresl1 xdut.xcore.xarray.sl1 presl1 pctl 0 preset
-vpresl2 presl2 0 {vdd}
-spresl2 xdut.xcore.xarray.sl2 presl2 pctl 0 preset
-vpresl3 presl3 0 {vdd}
-spresl3 xdut.xcore.xarray.sl3 presl3 pctl 0 preset
-vpresl4 presl4 0 {vdd}
-spresl4 xdut.xcore.xarray.sl4 presl4 pctl 0 preset
-vpresl5 presl5 0 {vdd}
-spresl5 xdut.xcore.xarray.sl5 presl5 pctl 0 preset
-vpresl6 presl6 0 {vdd}
-spresl6 xdut.xcore.xarray.sl6 presl6 pctl 0 preset
-vpresl7 presl7 0 {vdd}
-spresl7 xdut.xcore.xarray.sl7 presl7 pctl 0 preset
-vpresl8 presl8 0 {vdd}
-spresl8 xdut.xcore.xarray.sl8 presl8 pctl 0 preset
-vpresl9 presl9 0 {vdd}
-spresl9 xdut.xcore.xarray.sl9 presl9 pctl 0 preset
-vpresl10 presl10 0 {vdd}
-spresl10 xdut.xcore.xarray.sl10 presl10 pctl 0 preset
-vpresl11 presl11 0 {vdd}
-spresl11 xdut.xcore.xarray.sl11 presl11 pctl 0 preset
-vpresl12 presl12 0 {vdd}
-spresl12 xdut.xcore.xarray.sl12 presl12 pctl 0 preset
-vpresl13 presl13 0 {vdd}
-spresl13 xdut.xcore.xarray.sl13 presl13 pctl 0 preset
-vpresl14 presl14 0 {vdd}
-spresl14 xdut.xcore.xarray.sl14 presl14 pctl 0 preset
-vpresl15 presl15 0 {vdd}
-spresl15 xdut.xcore.xarray.sl15 presl15 pctl 0 preset
-vprersl prersl 0 {vdd}
-sprersl xdut.xcore.xarray.rsl prersl pctl 0 preset
+vpre_sl0 pre_sl0 0 {vdd}
+spre_sl0 xdut.xcore.xarray.sl0 pre_sl0 pctl 0 preset
+vpre_sl1 pre_sl1 0 {vdd}
+spre_sl1 xdut.xcore.xarray.sl1 pre_sl1 pctl 0 preset
+vpre_sl2 pre_sl2 0 {vdd}
+spre_sl2 xdut.xcore.xarray.sl2 pre_sl2 pctl 0 preset
+vpre_sl3 pre_sl3 0 {vdd}
+spre_sl3 xdut.xcore.xarray.sl3 pre_sl3 pctl 0 preset
+vpre_sl4 pre_sl4 0 {vdd}
+spre_sl4 xdut.xcore.xarray.sl4 pre_sl4 pctl 0 preset
+vpre_sl5 pre_sl5 0 {vdd}
+spre_sl5 xdut.xcore.xarray.sl5 pre_sl5 pctl 0 preset
+vpre_sl6 pre_sl6 0 {vdd}
+spre_sl6 xdut.xcore.xarray.sl6 pre_sl6 pctl 0 preset
+vpre_sl7 pre_sl7 0 {vdd}
+spre_sl7 xdut.xcore.xarray.sl7 pre_sl7 pctl 0 preset
+vpre_sl8 pre_sl8 0 {vdd}
+spre_sl8 xdut.xcore.xarray.sl8 pre_sl8 pctl 0 preset
+vpre_sl9 pre_sl9 0 {vdd}
+spre_sl9 xdut.xcore.xarray.sl9 pre_sl9 pctl 0 preset
+vpre_sl10 pre_sl10 0 {vdd}
+spre_sl10 xdut.xcore.xarray.sl10 pre_sl10 pctl 0 preset
+vpre_sl11 pre_sl11 0 {vdd}
+spre_sl11 xdut.xcore.xarray.sl11 pre_sl11 pctl 0 preset
+vpre_sl12 pre_sl12 0 {vdd}
+spre_sl12 xdut.xcore.xarray.sl12 pre_sl12 pctl 0 preset
+vpre_sl13 pre_sl13 0 {vdd}
+spre_sl13 xdut.xcore.xarray.sl13 pre_sl13 pctl 0 preset
+vpre_sl14 pre_sl14 0 {vdd}
+spre_sl14 xdut.xcore.xarray.sl14 pre_sl14 pctl 0 preset
+vpre_sl15 pre_sl15 0 {vdd}
+spre_sl15 xdut.xcore.xarray.sl15 pre_sl15 pctl 0 preset
+vpre_rsl pre_rsl 0 {vdd}
+spre_rsl xdut.xcore.xarray.rsl pre_rsl pctl 0 preset
 
 * The control state is unknown at the first solution, so the macro is held idle and asleep there:
 * switches open, wordlines low, precharge on, write drivers and sense amplifiers off.
@@ -103,7 +104,7 @@ foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl
     echo "note: the source line $line is not a net of the array, the march is not run"
     quit
   end
-  alter vpre$line dc = $&value
+  alter vpre_$line dc = $&value
   if value > vsl
     let vsl = value
   end
