@@ -62,3 +62,5 @@ The extracted array carries the schematic's net names, as signoff gives them aft
 The whole of .ci/run on a clean clone of commit 81af044 with an empty HOME, run on 2026-12-25, took 33 minutes 55 seconds on 8 cores and ended with exit status 0: SIGNOFF OPEN for both the array's configuration (about 2 minutes, its faults check catching the layout fault) and the macro's (its faults check catching the precharge fault on the power row in 380 s). The processes used 10275 s of user time and 114 s of system time, 173 CPU-minutes in all, against about 25 minutes of wall time for the previous run on the schematic. The runs of the macro's configuration, summed from the times of their run folders, took 91 minutes for the five marches (17 to 20 minutes each, against about 13 to 17 on the schematic), 47 minutes for the 200 SNM runs, 7 for the penalty, 7 for the power bench, 4 for the leakage bench and 4 for the offset samples.
 
 The same run's march printed, at tt, ss_cold, ff_hot, sf_cold and fs_hot: read access 1.37, 2.11, 1.06, 1.86 and 1.72 ns; bitline split 1202, 1206, 1269, 1317 and 865 mV; SAE 1.27, 1.88, 0.98, 1.66 and 1.63 ns wide; the longest delay from the addressed wordline to SAE 0.346, 0.523, 0.275, 0.472 and 0.448 ns, inside the plan's budget of 0.6 ns; wake to data 12.4, 13.2, 12.1, 12.9 and 12.8 ns; and a highest settled source line of 0.208, 0.261, 0.241, 0.218 and 0.037 V at its first solution.
+
+The run was repeated on a clean clone of commit 95e580c (the march's preset sources renamed, the row study's new option, and CI printing the pending list) with its processes held to six cores (`taskset -c 2-7`), because a measurement of the 2-core time held the other two. It took 38 minutes 37 seconds, ended with exit status 0 and SIGNOFF OPEN in both configurations, and printed the same figures as the run of 81af044.

@@ -36,9 +36,9 @@ Only the corners with fast NMOS (ff, sf) reach 5, and only with a switch that fa
 
 The array is drawn by layout/array.tcl, and the leakage bench runs on its extraction. Each storage node of the drawn cell is one diffusion shared by the pull-down drain and the access source, 0.19 um2 and 1.93 um together against 0.21 um2 and 2.92 um in the schematic, and each bitline contact is shared by two rows. The pull-down source, however, runs to the side edge for the contact that two cells share, so the drawn line junction is 0.22 um2 and 2.15 um for each pull-down against 0.09 um2 and 0.93 um in the schematic. Magic splits a shared diffusion equally between the devices on it, and its perimeters include the gate edge, as the kit's model (permod 1) expects. The gate is that of attempt 5, drawn as five 1.6/0.18 um fingers in the same width bin (1 to 3 um) with the 0.42/16 um clamp.
 
-Leakage bench of the extracted array at 85 C, from the whole run of the array's own configuration (`signoff run signoff/sram16x16_array.toml`, 2026-12-25):
+Leakage bench of the extracted array at 85 C, from the array's own configuration in the whole CI run of 2026-12-25 on commit 81af044 (`signoff run signoff/sram16x16_array.toml`; the macro's configuration gave the same figures in the same run). The last column is the schematic with the gate of attempt 5 as first chosen (four 2/0.18 um fingers):
 
-| corner | awake pA | asleep pA | line V | replica line V | ratio | schematic ratio, same gate |
+| corner | awake pA | asleep pA | line V | replica line V | ratio | schematic ratio |
 |---|---|---|---|---|---|---|
 | tt | 1883.0 | 703.7 | 0.159 | 0.160 | 2.68 | 2.79 |
 | ss_cold | 655.4 | 493.4 | 0.064 | 0.063 | 1.33 | 1.45 |
