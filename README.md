@@ -39,7 +39,7 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The figures below come from the whole of .ci/run on a clean clone of commit 81af044 with an empty HOME, run on 2026-12-25, at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). Both configurations ended in SIGNOFF OPEN. The same run on commit 95e580c, whose changes touch only names in the march deck, the row study and the CI script, gave the same figures to the last printed digit. Limits are the specification's. Worst and Best are the extremes over corners and, where a row has 40 mismatch samples, over samples. The Source column says what was simulated. "Extracted array" means the drawn array's extraction (devices with Magic's diffusions and the wiring capacitance), with the decoder, columns, timing control, sequencer and registers as schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout.
+The figures below come from the whole of .ci/run on a clean clone of commit 81af044 with an empty HOME, run on 2026-12-25, at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). Both configurations ended in SIGNOFF OPEN. The same run on commit 95e580c, whose changes touch only names in the march deck, the row study, the CI script and a constant of the layout script that leaves the GDS unchanged (compared with KLayout's LayoutDiff), gave the same figures to the last printed digit. Limits are the specification's. Worst and Best are the extremes over corners and, where a row has 40 mismatch samples, over samples. The Source column says what was simulated. "Extracted array" means the drawn array's extraction (devices with Magic's diffusions and the wiring capacitance), with the decoder, columns, timing control, sequencer and registers as schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout.
 
 | Figure | Limit | Worst | Where | Best | Source | Bench |
 |---|---|---|---|---|---|---|

@@ -63,6 +63,6 @@ The whole of .ci/run on a clean clone of commit 81af044 with an empty HOME, run 
 
 The same run's march printed, at tt, ss_cold, ff_hot, sf_cold and fs_hot: read access 1.37, 2.11, 1.06, 1.86 and 1.72 ns; bitline split 1202, 1206, 1269, 1317 and 865 mV; SAE 1.27, 1.88, 0.98, 1.66 and 1.63 ns wide; the longest delay from the addressed wordline to SAE 0.346, 0.523, 0.275, 0.472 and 0.448 ns, inside the plan's budget of 0.6 ns; wake to data 12.4, 13.2, 12.1, 12.9 and 12.8 ns; and a highest settled source line of 0.208, 0.261, 0.241, 0.218 and 0.037 V at its first solution.
 
-The run was repeated on a clean clone of commit 95e580c (the march's preset sources renamed, the row study's new option, and CI printing the pending list) with its processes held to six cores (`taskset -c 2-7`), because a measurement of the 2-core time held the other two. It took 38 minutes 37 seconds, ended with exit status 0 and SIGNOFF OPEN in both configurations, and printed the same figures as the run of 81af044.
+The run was repeated on a clean clone of commit 95e580c (the march's preset sources renamed, the row study's new option, the gate frame's height taken from the cell, which leaves the GDS unchanged, and CI printing the pending list) with its processes held to six cores (`taskset -c 2-7`), because a measurement of the 2-core time held the other two. It took 38 minutes 37 seconds, ended with exit status 0 and SIGNOFF OPEN in both configurations, and printed the same figures as the run of 81af044.
 
 The 2-core time was measured on a clean clone of commit cb1065f (the same benches and figures as 81af044), with the whole of .ci/run held to two cores (`taskset -c 0,1`) and an empty HOME, while other work ran on the remaining six. It took 1 hour 24 minutes 35 seconds, ended with exit status 0 and SIGNOFF OPEN in both configurations, and used 9194 s of user time. The five marches (about 19 minutes each) and the 200 SNM runs (about 13 seconds each) take most of it, and the faults check adds about 6 minutes. That leaves about 35 minutes of the 120 that CI allows. The run was not made on a machine that has only two cores.
