@@ -89,7 +89,7 @@ The plan was read against the specification by readers who had no part in it, an
      - A copy whose array netlist names the cells XB0_0 to XB15_15 and the source lines LINE0 to LINE15: the leakage bench and the march at tt stopped on the first missing node and gave no figure (review runs note).
    * - The march and the SNM bench take the settled source line from a separate schematic row, not from the drawn array.
      - serious
-     - The march takes every line from the array's own sleeping operating point, with the control held idle, and presets each line to its own value (failure note on the march's control state). The SNM bench takes its line from a single row drawn by the same script as the array, because the whole array in each of its 200 runs would cost about a minute of setup each.
+     - The march takes every line from the array's own sleeping operating point, with the control held idle, and presets each line to its own value (failure note on the march's control state). The SNM bench takes its line from a single row drawn by the same script as the array, because the whole array in each of its 200 runs would cost about a minute of setup each (ngspice took 55 s to read a deck of the SNM bench with a flat stand-in of the array made from the schematic, in a scratch run at tt that was not committed).
      - March and SNM benches at every corner.
    * - A layout slip that DRC cannot see: a cell's source-line contact joined to the substrate tap beside it.
      - serious
@@ -101,5 +101,5 @@ The plan was read against the specification by readers who had no part in it, an
      - Crossing runs note, on the schematic and, for the replica timing, on the extracted array.
    * - Read disturb and the write pulse under mismatch.
      - minor
-     - None needed. At ff_hot, the worst of four candidates, the highest 0 node over 40 samples was 464 mV with no cell flipped in 640 cell reads. At sf_cold the designed write pulse was 21 to 30 times the shortest that writes over 40 samples.
+     - None needed. At ff_hot, the worst of four candidates, the highest 0 node over 40 samples was 464 mV on the schematic and 484 mV on the drawn array, with no cell flipped in 640 cell reads either time. At sf_cold the designed write pulse was 21 to 30 times the shortest that writes over 40 samples.
      - Read-disturb and write-margin benches, 40 samples each, in the crossing runs note.

@@ -73,28 +73,34 @@ def steps(start, stop, step):
     return np.round(np.arange(start, stop + step / 2, step), 6)
 
 
+def sweep_decks(args, lib, folder, name, source, values, step, devices):
+    """One deck a corner: each device's drain on node d through its own probe, d swept by source."""
+    decks = []
+    for corner in args.corners:
+        lines = header(f"{name} map {corner}", corner, args.temperature, lib)
+        lines.append(f"{source} d 0 {values[0]}")
+        probes = []
+        for probe, device_lines in devices:
+            probes.append(probe)
+            lines += [f"v{probe} d d{probe} 0", *device_lines]
+        lines += footer(f"dc {source} {values[0]} {values[-1]} {step}", probes)
+        decks.append((os.path.join(folder, f"{name}_{corner}.sp"), "\n".join(lines) + "\n"))
+    return dict(zip(args.corners, run_all(decks, args.jobs)))
+
+
 def off_map(args, lib, folder):
     vds = steps(0.1, 0.5, 0.1)
     devices = [(width, length) for width in args.widths for length in args.lengths]
-    decks = []
-    for corner in args.corners:
-        lines = header(f"off current map {corner}", corner, args.temperature, lib)
-        lines.append(f"vds d 0 {vds[0]}")
-        probes = []
-        for index, (width, length) in enumerate(devices):
-            for kind, drawn in (("j", True), ("c", False)):
-                probe = f"p{kind}{index}"
-                probes.append(probe)
-                lines += [f"v{probe} d d{probe} 0", fet(probe, f"d{probe}", "0", "0", width, length, drawn)]
-                if args.stack:
-                    probe = f"p{kind}s{index}"
-                    probes.append(probe)
-                    lines += [f"v{probe} d d{probe} 0",
-                              fet(f"{probe}a", f"d{probe}", "0", f"m{probe}", width, length, drawn),
-                              fet(f"{probe}b", f"m{probe}", "0", "0", width, length, drawn)]
-        lines += footer(f"dc vds {vds[0]} {vds[-1]} 0.1", probes)
-        decks.append((os.path.join(folder, f"off_{corner}.sp"), "\n".join(lines) + "\n"))
-    results = dict(zip(args.corners, run_all(decks, args.jobs)))
+    probed = []
+    for index, (width, length) in enumerate(devices):
+        for kind, drawn in (("j", True), ("c", False)):
+            probe = f"p{kind}{index}"
+            probed.append((probe, [fet(probe, f"d{probe}", "0", "0", width, length, drawn)]))
+            if args.stack:
+                probe = f"p{kind}s{index}"
+                probed.append((probe, [fet(f"{probe}a", f"d{probe}", "0", f"m{probe}", width, length, drawn),
+                                       fet(f"{probe}b", f"m{probe}", "0", "0", width, length, drawn)]))
+    results = sweep_decks(args, lib, folder, "off", "vds", vds, 0.1, probed)
 
     volts = " | ".join(f"{value:.1f} V" for value in vds)
     print(f"Off current at {args.temperature:g} C, Vgs = 0, in pA per um of width (drawn = channel + drain junction).\n")
@@ -116,18 +122,9 @@ def off_map(args, lib, folder):
 def clamp_map(args, lib, folder):
     volts = steps(0.05, 0.5, 0.05)
     devices = [tuple(float(value) for value in clamp.split("/")) for clamp in args.clamps]
-    decks = []
-    for corner in args.corners:
-        lines = header(f"clamp map {corner}", corner, args.temperature, lib)
-        lines.append(f"vline d 0 {volts[0]}")
-        probes = []
-        for index, (width, length) in enumerate(devices):
-            probe = f"p{index}"
-            probes.append(probe)
-            lines += [f"v{probe} d d{probe} 0", fet(probe, f"d{probe}", f"d{probe}", "0", width, length)]
-        lines += footer(f"dc vline {volts[0]} {volts[-1]} 0.05", probes)
-        decks.append((os.path.join(folder, f"clamp_{corner}.sp"), "\n".join(lines) + "\n"))
-    results = dict(zip(args.corners, run_all(decks, args.jobs)))
+    probed = [(f"p{index}", [fet(f"p{index}", f"dp{index}", f"dp{index}", "0", width, length)])
+              for index, (width, length) in enumerate(devices)]
+    results = sweep_decks(args, lib, folder, "clamp", "vline", volts, 0.05, probed)
 
     print(f"Diode-connected nfet_01v8 (gate = drain) with drawn junctions at {args.temperature:g} C, current in pA.\n")
     print("| W/L um | corner | " + " | ".join(f"{value:.2f} V" for value in volts) + " |")

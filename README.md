@@ -54,7 +54,7 @@ The figures below come from the whole of .ci/run on a clean clone of commit 81af
 | Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, unmet | fs_hot | 5.75 (sf_cold) | extracted array | leakage |
 | Power, alternating read and write | 1 mW | 0.453 mW | tt | | extracted array | power |
 
-The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the six attempts and the analysis. The same row in the array's own configuration, on the drawn array alone, gave the same figures. That run also found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The read penalty is below the timing resolution of its two runs: on the extracted array the switch lifts the read row's line by 122 mV at ss_cold, but the access time is set by the replica path, whose own line rises by 70 mV. Every unmet row and every part not built yet is listed in signoff/pending.
+The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the six attempts and the analysis. The same row in the array's own configuration, on the drawn array alone, gave the same figures. That run also found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The read penalty is below the timing resolution of its two runs. On the extracted array the switch lifts the read row's line by 122 mV at ss_cold, but the access time is set by the replica path, whose own line rises by 70 mV (lines saved by `signoff sim signoff/sram16x16.toml penalty --corner ss_cold` on the working tree of commit 81af044, which gave the same access times as the CI run). Every unmet row and every part not built yet is listed in signoff/pending.
 
 ## Tools
 

@@ -175,7 +175,18 @@ Once the array was drawn, the replica read bench was changed to instantiate the 
 
 The commands were `signoff sim build/crossings.toml replica_read --corner NAME -j 1 --out build/cross/rr_NAME`, with `build/crossings_slow.toml` at ff_hot and `build/crossings_fast.toml` at ss_cold. The extracted bitlines carry more capacitance than the schematic's estimate, so the split at SAE is 400 to 500 mV lower than on the schematic, and fast devices with slow wires lower it by another 150 mV. The smallest split, 1021 mV at ff and 1.62 V, is ten times the limit of 100 mV, and SAE lasts at least 0.92 ns.
 
-## Misses
+## Read disturb on the drawn array
+
+The read-disturb deck now instantiates the drawn array, so signoff simulates its extraction, and shares `benches/array_states.sp` with the other array benches: each cell's high node is held by .ic and its low node set by .nodeset, where the runs above set both nodes by .ic. It was run again with the scratch configuration of the drawn array (`signoff sim build/crossings.toml read_disturb --corner NAME -j 1 --out build/cross/rd_NAME`, and `--samples 40 -j 3 --out build/cross/rd_mc` for the mismatch run).
+
+| Corner | Highest 0 node (mV) | Source line peak (mV) | Cells flipped |
+|---|---|---|---|
+| ff_hot | 445.1 | 255.3 | 0 of 16 |
+| ff, 1.98 V, -40 C (ff_cold_high) | 374.3 | 210.4 | 0 of 16 |
+| ff_hot, 40 samples | 452.6 to 484.4 (sigma 7.6) | 249.9 to 264.0 | 0 in 640 cell reads |
+
+The line rises 25 to 30 mV higher than in the schematic runs above, which had the earlier 8/0.15 um switch (97 ohm, against 118 ohm for the five 1.6/0.18 um fingers now drawn), and the 0 node rises with it. ff at 85 C stays the worst of the two, and no cell flipped in any sample.
+
 
 The sleep leakage ratio at 85 C misses its limit of 5 at every crossing run: 1.38 at ss and 1.62 V, 4.25 at ff and 1.62 V, and 4.45 at ff and 1.98 V. It is already pending with its best and worst figures, and these runs change neither. Every other figure met its limit or its design target at every crossing run.
 

@@ -55,7 +55,7 @@ The extracted array carries the schematic's net names, as signoff gives them aft
 
 ## Layout fault
 
-`signoff run signoff/sram16x16_array.toml --only drc,lvs` on a copy patched with `tests/cases/layout_source_line_on_tap.patch` (the source-line contact of row 5's first cell strapped to the substrate tap of the strap beside it) passed DRC and failed LVS. The layout had 1121 nfet_01v8 against 1122 in the schematic (parallel devices counted as one) and 614 nets against 615, with VSS holding source and drain terminals that belong to the source lines. The configuration's faults check applies the same patch and passed in the run of the array's configuration of 2026-12-25.
+`signoff run signoff/sram16x16_array.toml --only drc,lvs` on a copy patched with `tests/cases/layout_source_line_on_tap.patch` (the source-line contact of row 5's first cell strapped to the substrate tap of the strap beside it) passed DRC and failed LVS. The layout had 1121 nfet_01v8 against 1122 in the schematic (parallel devices counted as one) and 614 nets against 615, with VSS holding source and drain terminals that belong to the source lines. The configuration's faults check applies the same patch, and it passed in the CI runs of commits 81af044 and 95e580c.
 
 ## CI time with the drawn array
 
