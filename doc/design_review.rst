@@ -38,11 +38,11 @@ The plan was read against the specification by readers who had no part in it, an
    * - Wake during DRAIN misses 20 ns.
      - serious
      - DRAIN returns to AWAKE when SLEEP is low at its end.
-     - Directed Icarus test under pytest (``tests/test_sequencer.py``) with SLEEP changing in every state and a one-cycle sleep request.
+     - Directed Icarus test under pytest (``tests/test_sequencer.py``) with SLEEP changing in every state and a one-cycle sleep request. The sequencer bench of signoff compares every cycle with a reference model, with directed and random inputs, on the RTL and the gate netlist.
    * - Reset during an access.
      - minor
      - Synchronous reset.
-     - Directed Icarus test with reset in every state; the reset bench at tt, in the review runs note.
+     - Directed Icarus test and the sequencer bench with reset in every state; the reset bench at tt, in the review runs note.
    * - A read of the march that flips nothing.
      - minor
      - Every read of the march flips every Q bit.
@@ -62,7 +62,7 @@ The plan was read against the specification by readers who had no part in it, an
    * - An access presented at the edge that samples reset runs while the switch opens.
      - serious
      - The sequencer's access requests are gated by RST_N as well as READY, so such an access is ignored.
-     - Directed Icarus test, which checks that no request is raised while RST_N or READY is low; the reset bench at tt presents a write at the reset edge.
+     - Directed Icarus test, which checks that no request is raised while RST_N or READY is low, and the sequencer bench, which presents reads and writes at reset edges while READY is high; the reset bench at tt presents a write at the reset edge.
    * - Junction leakage bounds the sleep ratio.
      - serious
      - No fix within the array. With the drawn cell, the junctions of the nodes held at VDD bound the ratio at 13.2 at tt, 4.6 at ss and 3.2 at fs (85 C), and those of the lifted line keep the line low. The row is met at ff_hot and sf_cold and missed at tt, ss_cold and fs_hot on the extracted array. Lowering the bitline precharge in sleep is the next step.

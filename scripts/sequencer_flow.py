@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Place and route the sleep sequencer with OpenROAD-flow-scripts, then time both corners and count route violations."""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "sequencer" / "config.mk"
+CORNERS = ("slow", "fast")
+CHECKS = ("setup", "hold")
+
+STA = ROOT / "flow" / "sequencer" / "sta.tcl"
+
+SLACK_LINE = re.compile(r"^slack (\S+) (\S+) (\S+)$")
+VIOLATION_LINE = re.compile(r"^\s*violation type: \S")
+ROUTER_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$", re.MULTILINE)
+BOX_LINE = re.compile(r"^\s*bbox = \( [-\d.]+, [-\d.]+ \) - \( [-\d.]+, [-\d.]+ \) on Layer \S+$")
+
+
+class FlowError(Exception):
+    pass
+
+
+def read_slack(path):
+    """Worst setup and hold slack in ns over the corners, each corner and check given exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no slack report")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = SLACK_LINE.match(line.strip())
+        if not match:
+            raise FlowError(f"{path}:{number}: unreadable line {line!r}")
+        corner, check, text = match.groups()
+        if corner not in CORNERS or check not in CHECKS:
+            raise FlowError(f"{path}:{number}: unknown corner or check in {line!r}")
+        if (corner, check) in found:
+            raise FlowError(f"{path}:{number}: {corner} {check} given twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise FlowError(f"{path}:{number}: slack {text!r} is not a number") from None
+        # an unconstrained check reads as a huge slack
+        if not math.isfinite(value) or abs(value) > 1e3:
+            raise FlowError(f"{path}:{number}: {corner} {check} has no constrained path ({text})")
+        found[corner, check] = value
+    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in found]
+    if missing:
+        raise FlowError(f"{path}: no slack for {', '.join(missing)}")
+    return tuple(min(found[corner, check] for corner in CORNERS) for check in CHECKS)
+
+
+def read_violations(report, log):
+    """Violations in the detailed router's DRC report, which is empty for a clean route, checked against its log."""
+    report, log = Path(report), Path(log)
+    if not report.is_file():
+        raise FlowError(f"{report}: no DRC report from the detailed router")
+    if not log.is_file():
+        raise FlowError(f"{log}: no log from the detailed router")
+    lines = [line for line in report.read_text().splitlines() if line.strip()]
+    violations = sum(1 for line in lines if VIOLATION_LINE.match(line))
+    boxes = sum(1 for line in lines if BOX_LINE.match(line))
+    if lines and (violations == 0 or boxes != violations):
+        raise FlowError(f"{report}: {violations} violations with {boxes} boxes, so the report is unreadable")
+
+    # the last count the router logged belongs to its last iteration
+    counts = ROUTER_COUNT.findall(log.read_text())
+    if not counts:
+        raise FlowError(f"{log}: the router logged no count of violations")
+    if int(counts[-1]) != violations:
+        raise FlowError(f"{report} holds {violations} violations, the router's log {counts[-1]}")
+    return violations
+
+
+def environment(work, cores):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set")
+    for tool in ("openroad", "yosys", "sta"):
+        if not shutil.which(tool):
+            raise FlowError(f"{tool} is not on PATH")
+    return dict(os.environ, WORK_HOME=str(work), DESIGN_CONFIG=str(CONFIG), NUM_CORES=str(cores),
+                OPENROAD_EXE=shutil.which("openroad"), OPENSTA_EXE=shutil.which("sta"),
+                YOSYS_EXE=shutil.which("yosys"), TMPDIR="/tmp")
+
+
+def run(command, log, env, cwd=None):
+    with open(log, "w") as output:
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=env, cwd=cwd)
+    if result.returncode != 0:
+        tail = Path(log).read_text().splitlines()[-30:]
+        raise FlowError(f"{' '.join(map(str, command))} failed ({result.returncode}), see {log}:\n" + "\n".join(tail))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", help="run folder, by default $SIGNOFF_DIR/orfs")
+    parser.add_argument("--cores", type=int, default=2)
+    args = parser.parse_args()
+
+    try:
+        if args.work:
+            work = Path(args.work).resolve()
+        elif os.environ.get("SIGNOFF_DIR"):
+            work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "orfs"
+        else:
+            raise FlowError("give --work or run under signoff")
+        env = environment(work, args.cores)
+
+        # the flow skips steps whose results it finds, so every run starts empty
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
+        run(["make", "-C", env["FLOW_HOME"], "finish"], work / "flow.log", env)
+
+        results, reports, logs = (work / folder / "sky130hd" / "sleep_sequencer" / "base"
+                                  for folder in ("results", "reports", "logs"))
+        for name in ("6_final.odb", "6_final.spef"):
+            if not (results / name).is_file():
+                raise FlowError(f"the flow wrote no {results / name}")
+        run(["make", "-C", env["FLOW_HOME"], "run", f"RUN_SCRIPT={STA}"], work / "sta.log", env)
+
+        setup, hold = read_slack(work / "slack.rpt")
+        violations = read_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
+    except FlowError as error:
+        print(f"sequencer_flow: {error}", file=sys.stderr)
+        return 1
+
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"route_violations = {violations}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -58,7 +58,7 @@ The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification at its corners from the project's own benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, Magic, Netgen, KLayout, yosys, Icarus Verilog and the sky130A PDK under `PDK_ROOT`, all part of the machine image, and Python 3 with numpy and pytest.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification at its corners from the project's own benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, Magic, Netgen, KLayout, yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the sky130A PDK under `PDK_ROOT`, all part of the machine image, and Python 3 with numpy and pytest.
 
 ## Use
 
@@ -80,7 +80,8 @@ Redraw the layout picture after a change to the layout (`make plots`).
 | spice | the levels above, hand-written (row_decoder, column, sram_core, sram16x16) or written by `scripts/gen_array.py` (array, one row) |
 | layout | the Magic script that draws the array and the single row |
 | rtl | the sleep sequencer in SystemVerilog |
-| benches | ngspice decks of every bench, and generated stimuli and cell states |
+| flow | the sequencer's OpenROAD-flow-scripts configuration, constraints and timing script |
+| benches | ngspice decks of every bench, generated stimuli and cell states, and the sequencer's Icarus testbenches |
 | scripts | measurement scripts, generators and the one-row study |
 | signoff | the two configurations, the locked limits and the pending list |
 | doc | design review, review runs, crossing runs, row study, attempt records, failure notes and the layout picture |
