@@ -190,10 +190,23 @@ The line rises 25 to 30 mV higher than in the schematic runs above, which had th
 
 The sleep leakage ratio at 85 C misses its limit of 5 at every crossing run: 1.38 at ss and 1.62 V, 4.25 at ff and 1.62 V, and 4.45 at ff and 1.98 V. It is already pending with its best and worst figures, and these runs change neither. Every other figure met its limit or its design target at every crossing run.
 
+## Access registers powered up set
+
+The macro's read and write registers (sky130_fd_sc_hd__dfrtp_1) are cleared only by DONE_N, and under mismatch the same register powered up set in the write-margin bench. `benches/powerup.sp` runs the reset bench's schedule on the whole macro with the extracted array, with both registers held set by .ic at the operating point before time zero, and the reset bench's check reads back every word written after the reset. It is run outside CI by `signoff sim benches/powerup.toml powerup --corner C` at the five corners (working tree of commit 5073d08 with the bench added):
+
+| Corner | WLEN and WEN before the first edge | Supply current before the first edge | DONE_N before the first edge | Bits read back after reset |
+|---|---|---|---|---|
+| tt | high | 9.71 uA | high | 96 of 96 |
+| ss_cold | high | 8.97 uA | high | 96 of 96 |
+| ff_hot | high | 16.3 uA | high | 96 of 96 |
+| sf_cold | high | 0.012 uA | high | 96 of 96 |
+| fs_hot | high | 2.67 uA | high | 96 of 96 |
+
+With both registers set, timing_ctrl holds the wordline enable and the write pulse on from power-up, so the word at the address register's power-up value is written with the data register's power-up value, and the write drivers hold one line of each pair low against the cells while the precharge stays off. No access completes, since DONE_N is made only after a clock edge. The first rising edge of CLK loads both registers from the sequencer, whose requests are low while RST_N is low, and ends that state. The memory's contents are undefined at power-up, so the write loses nothing, and the current lasts only until the clock starts. The datasheet states that the clock must run with RST_N low after power-up.
+
 ## Not run
 
 - The march, the power, penalty and reset benches, which are long. The bitline split and SAE width come from the replica read bench instead.
 - Fast devices with slow wires and the reverse on the schematic. The runs were made, but the schematic's wiring does not follow the res and cap settings, so they repeat ff_hot and ss_cold. On the drawn array they were run with the extracted capacitance scaled (section Replica timing on the drawn array).
 - The SNM bench at ss_cold, ff_hot_low and the rc crossings, and the sense path, write and replica read benches under mismatch.
 - The sleep ratio at -40 C, which the leakage bench refuses (see above) and which is no row of the specification.
-- The power-up state of the macro's own access registers. They are the same kit registers, cleared only by DONE_N, and in these benches they powered up set in some samples. Whether the macro then runs an access at power-up was not checked.

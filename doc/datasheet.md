@@ -1,0 +1,112 @@
+# sram16x16 datasheet
+
+sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.11 ns at its slowest corner. Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
+
+The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um) and every figure of the array on this page comes from its extraction. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
+
+## Block diagram
+
+```
+            CLK RST_N SLEEP CE WE                 A[3:0]           D[15:0]
+                  |                                 |                 |
+          +-------v--------+   rd_req, wr_req  +----v----+       +----v----+
+          | sleep_sequencer|------------------>| access  |       |  data   |
+          |  (kit cells)   |---READY           |registers|       |registers|
+          +-------+--------+                   +----+----+       +----+----+
+             SWON |                                 |                 |
+          +-------v--------+   +-------------+  +---v----------------v----+
+          |  sleep_driver  |   | row_decoder |<-|       timing_ctrl       |
+          +-------+--------+   +------+------+  | PCH_N WLEN WEN DONE_N   |
+                  |                   | WL[15:0], RWL                    |
+          +-------v-------------------v-----------------------------+  |
+          | array: 16 x 16 bitcell, one sl_gate per row,             |  |
+          |        replica column (4 active cells, own replica_gate) |  |
+          +-------------------+------------------------------+------+  |
+                    BL, BLB   |                          RBL |         |
+          +-------------------v--------------+   +-----------v-------+ |
+          | column x16: precharge, write_driver,|   | replica_sense:  |<+
+          | sense_amp, dout_latch             |<--| detector, SAE   |
+          +-------------------+--------------+ SAE +-----------------+
+                              v
+                           Q[15:0]
+```
+
+## Blocks
+
+### Bit-cell array with row source-line switches and clamp
+
+The array holds 16 rows of 16 6T cells. Each cell has a long high-threshold pull-up (pfet_01v8_hvt, 0.42/0.65 um), so that the pull-up carries under 0.5% of the cell's leakage awake, a pull-down of 0.64/0.15 um and an access device of 0.42/0.15 um (nfet_01v8), a cell ratio of 1.5. The cell is drawn under the kit's ordinary logic rules, 2.72 um by 2.27 um, and tiled in mirrored pairs that share their bitline and source-line contacts. Each storage node is one diffusion shared by the pull-down and the access device, so that its junction, which leaks whether the macro sleeps or not, stays small.
+
+At the end of each row, one sl_gate ties the row's source line (SL0 to SL15) to VSS. Its switch is five nfet_01v8 fingers of 1.6/0.18 um on SWON, 8 um in all, which carries the read current of 16 cells at ss and -40 C. The width bin and the length of 0.18 um give the lowest off current for its on-resistance. Its clamp is a diode-connected nfet_01v8 of 0.42/16 um from the line to VSS, which sinks least current at the 0.2 V that the line reaches at the fast corners. A 17th, replica column beside column 15 holds 16 replica cells on their own line (RSL) with their own replica_gate (two 1.0/0.18 um fingers and the same clamp), so that the replica sees the same line bounce as a read row. Four of its cells are read on the replica wordline RWL.
+
+### Row decoder and wordline drivers
+
+Two 2-to-4 predecoders decode A[3:0] into two one-hot groups of four. Sixteen wordline drivers, each a NAND2 of one line of each group followed by an inverter (3.0/0.15 um pull-up, 1.5/0.15 um pull-down), drive 32 access gates and the wordline wire with edges near 60 ps. The wordline enable (WLEN) from timing_ctrl gates the predecoders, and a 17th driver raises RWL with every read.
+
+### Bitline precharge and equalize with the write drivers
+
+Each column has two PMOS precharge devices of 1.0/0.15 um and a 0.42/0.15 um equalizer, which restore a fully discharged bitline within 1 ns, on PCH_N. Its write driver pulls one line of the pair low through a two-device NMOS stack of 1.5/0.15 um, gated by the write pulse WEN and the registered data bit, and pulls it below 0.1 V within 0.2 ns.
+
+### Latch-type sense amplifier timed by a replica bitline
+
+Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.15 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed. The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (2.0/0.15 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
+
+### Control and sequencer
+
+timing_ctrl makes PCH_N, WLEN, WEN and DONE_N from CLK and the two access flags. A read ends when SAE has fired, and a write has its own delay, sized at sf_cold to at least 1.5 times the shortest pulse that writes. DONE_N clears the access registers (sky130_fd_sc_hd__dfrtp_1) after each access. The address and data registers are sky130_fd_sc_hd__dfxtp_1. The sleep driver is two inverters that drive SWON onto the 82 switch fingers of the array. The sleep sequencer is synthesisable SystemVerilog, mapped by yosys to sky130_fd_sc_hd cells, and the macro's benches simulate it as the kit's transistor netlists of those cells.
+
+## Pins
+
+Every input is sampled at the rising edge of CLK.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | clock, 100 MHz |
+| RST_N | in | synchronous reset, active low, held for two edges or more |
+| CE | in | access enable |
+| WE | in | 1 writes, 0 reads |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held until the next read |
+| SLEEP | in | 1 requests sleep, 0 requests wake |
+| READY | out | 1 while an access presented at the next edge is accepted |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground, and the substrate of the array |
+
+An access presented while READY is low is ignored, and Q keeps its value. The macro is asleep after reset, with SWON and READY low. The benches drive every input through 100 ohm with 125 ps edges, A, D, CE and WE 5 ns before the edge and SLEEP 1 ns before it, and load each Q with 10 fF.
+
+## Operation
+
+### Read
+
+A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. Then the wordline falls, the precharge returns and DONE_N clears the access register. Q changes once, 1.06 to 2.11 ns after the edge, and holds until the next read.
+
+### Write
+
+A write is presented with CE and WE high while READY is high. At the rising edge the wordline rises and the write drivers pull one line of each pair low for the designed write pulse. The precharge returns only after the drivers release. Q does not change.
+
+### Sleep
+
+SLEEP sampled high while the macro is awake drops READY after that edge. An access accepted at that same edge completes. At the next edge the sequencer opens the switches (SWON falls) and the macro is asleep. If SLEEP is low again at that edge, the sequencer returns to awake with SWON still high. Asleep, each source line charges by leakage alone, over microseconds, to the voltage where the clamp's current, the open switch's leakage and the junctions of the line balance the row's cell leakage. The wordlines stay low and the bitlines stay precharged to VDD.
+
+### Wake
+
+SLEEP sampled low while asleep raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next edge accepts an access. The first read after a wake request gives valid data 12.1 to 13.2 ns after SLEEP falls.
+
+### Timing diagram
+
+The figure below is drawn from the march's own waveforms at tt.
+
+## Characteristics
+
+## Leakage against temperature and supply
+
+## Access time against supply
+
+## Layout
+
+![Drawn array](array_layout.png)
+
+The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. The array's own configuration (signoff/sram16x16_array.toml) finds no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses.
+
+## What is not met
