@@ -93,6 +93,10 @@ SLEEP sampled high while the macro is awake drops READY after that edge. An acce
 
 SLEEP sampled low while asleep raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next edge accepts an access. The first read after a wake request gives valid data 12.1 to 13.2 ns after SLEEP falls.
 
+### Power-up and reset
+
+After power-up the clock must run with RST_N low for two edges or more. The read and write registers are cleared only when an access ends, so either can power up set. With both set, the macro holds a write of its power-up address and data until the first clock edge and draws up to 16.3 uA from VDD meanwhile (ff_hot). The first edge clears both registers, and every word written after the reset reads back at all five corners ("Crossings and mismatch runs", section Access registers powered up set). Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
+
 ### Timing diagram
 
 The figure below is drawn from the march's own waveforms at tt.

@@ -4,4 +4,4 @@ Run with 40 mismatch samples at sf_cold (`signoff sim signoff/sram16x16.toml wri
 
 Cause: the bench's access register (sky130_fd_sc_hd__dfrtp_1) is cleared only by DONE_N, and its power-up state follows the sample's mismatch.
 
-Fix: a bench switch clears the register for the first 0.5 ns, and the deck quits with an error when the bench pulse, the designed pulse or the written cell's state is not measured. The same command then passed in 40 of 40 samples. The macro's own access registers are cleared the same way. What the macro does when both power up set was simulated afterwards at the five corners (crossings note, section Access registers powered up set): a write is held until the first clock edge, which clears it.
+Fix: a bench switch clears the register for the first 0.5 ns, and the deck quits with an error when the bench pulse, the designed pulse or the written cell's state is not measured. The same command then passed in 40 of 40 samples. The macro's own access registers are cleared the same way. What the macro does when both power up set was simulated afterwards at the five corners ("Crossings and mismatch runs", section Access registers powered up set): a write is held until the first clock edge, which clears it.
