@@ -6,7 +6,7 @@ GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/l
 STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: all netlists generated layout plots test signoff clean
+.PHONY: all netlists generated layout plots curves test signoff clean
 all: netlists generated seq layout
 
 include mk/sequencer.mk
@@ -41,6 +41,18 @@ plots: doc/array_layout.png
 doc/array_layout.png: build/layout/array.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=900
+
+# leakage curves of the datasheet: the model's lines with the leakage bench's points at 85 C (make -j3 curves)
+LEAKAGE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+CURVE_RUNS := $(addprefix build/curves/,$(addsuffix .log,$(LEAKAGE_CORNERS)))
+curves: all $(CURVE_RUNS)
+	$(PYTHON) model/curves.py --runs build/curves --png doc/leakage_curves.png
+
+# signoff exits 1 where the ratio row is missed, so the run's status is kept in its log
+# and curves.py fails on a run that printed no currents
+build/curves/%.log: benches/leakage.sp build/layout/array.gds
+	@mkdir -p build/curves
+	signoff sim $(CONFIG) leakage --corner $* --out build/curves/$* > $@ 2>&1; echo "status $$?" >> $@
 
 spice/array.sp: scripts/gen_array.py
 	$(PYTHON) $< array > $@

@@ -58,7 +58,7 @@ The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification at its corners from the project's own benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, Magic, Netgen, KLayout, yosys, Icarus Verilog and the sky130A PDK under `PDK_ROOT`, all part of the machine image, and Python 3 with numpy and pytest.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification at its corners from the project's own benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, Magic, Netgen, KLayout, yosys, Icarus Verilog and the sky130A PDK under `PDK_ROOT`, all part of the machine image, and Python 3 with numpy and pytest, and matplotlib for `make curves`.
 
 ## Use
 
@@ -70,7 +70,7 @@ Run the tests and the whole sign-off of both configurations, the drawn array alo
 
     make all && python3 -m pytest -q tests && signoff run signoff/sram16x16_array.toml && signoff run signoff/sram16x16.toml
 
-Redraw the layout picture after a change to the layout (`make plots`).
+Redraw the layout picture after a change to the layout (`make plots`). Redraw the leakage curves of the model with `make -j3 curves`, which also runs the leakage bench at the five corners (doc/leakage_model.md).
 
 ## Layout of the repository
 
@@ -82,5 +82,6 @@ Redraw the layout picture after a change to the layout (`make plots`).
 | rtl | the sleep sequencer in SystemVerilog |
 | benches | ngspice decks of every bench, and generated stimuli and cell states |
 | scripts | measurement scripts, generators and the one-row study |
+| model | the leakage model of the array, its bench and the generator of its curves |
 | signoff | the two configurations, the locked limits and the pending list |
 | doc | design review, review runs, crossing runs, row study, attempt records, failure notes and the layout picture |
