@@ -40,9 +40,10 @@ class SimulationError(Exception):
 
 
 def simulate(folder, name, text, marker=None):
-    path = Path(folder) / f"{name}.sp"
+    folder = Path(folder).resolve()
+    path = folder / f"{name}.sp"
     path.write_text(text)
-    log = Path(folder) / f"{name}.log"
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
@@ -74,7 +75,8 @@ def device_deck(preamble, geometries, vdds):
                      f"ad={TINY_AREA} pd=0 as={TINY_AREA} ps=0")
     currents = " ".join(f"i(vs{position}) i(vw{position})" for position in range(len(geometries)))
     drains = drain_steps(vdds)
-    lines += [f".option gmin={GMIN_DEVICES}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f".option gmin={GMIN_DEVICES}", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames"]
     for position, drain in enumerate(drains):
         lines += [f"alter vd dc={drain}",
                   f"dc vg {GATE_STEPS[0]} {GATE_STEPS[-1]} 0.05 vb 0 {-BODY_STEPS[-1]} -0.05",
@@ -145,7 +147,7 @@ def diode_deck(preamble, vdd):
         lines.append(f"xp{position} 0 0 0 p{position} {model_name('pfet_01v8_hvt')} "
                      f"w={width} l=0.65 ad={area} pd={perimeter} as={area} ps={perimeter}")
     currents = " ".join(f"i(vn{p}) i(vp{p})" for p in range(len(DIODES)))
-    lines += [f".option gmin={GMIN_DEVICES}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".option gmin={GMIN_DEVICES}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"dc vr 0.1 {vdd} {REVERSE_HIGH_STEP}", f"wrdata diodes_high.dat {currents}"]
     for position, bias in enumerate(REVERSE):
         lines += [f"alter vr dc={bias}", "op", f"wrdata diodes_{position}.dat {currents}"]
@@ -196,6 +198,7 @@ xsd swin swon vdd 0 sleep_driver
 .option klu
 
 .control
+set num_threads=1
 foreach state awake asleep
   strcmp sleeping $state asleep
   if $sleeping = 0

@@ -4,6 +4,7 @@ import argparse
 import os
 import subprocess
 import sys
+import shutil
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,8 +31,10 @@ def preamble(process, temp_c):
 
 
 def fit(job):
-    folder, devices, process, vdds, temp_c = job
+    folder, devices, process, vdds, temp_c, spiceinit = job
     folder.mkdir(parents=True, exist_ok=True)
+    # ngspice reads .spiceinit from its working folder: the same settings (HSPICE mode) as signoff's runs
+    shutil.copy(spiceinit, folder / ".spiceinit")
     fitted, _ = bench.parameters(str(folder), preamble(process, temp_c), devices, vdds, temp_c)
     return fitted
 
@@ -108,8 +111,11 @@ def main(argv):
     try:
         points = transistor_points(args.runs)
         devices = leakage.read_subckt(Path(args.runs) / "tt" / "netlists" / "array.spice", "array")
-        jobs = [(work / f"tt_{temp_c:g}", devices, "tt", SUPPLIES, temp_c) for temp_c in FIT_TEMPERATURES]
-        jobs += [(work / corner, devices, process, [vdd], MARKER_TEMPERATURE)
+        spiceinit = Path(args.runs) / "tt" / "spice" / ".spiceinit"
+        if not spiceinit.is_file():
+            raise bench.SimulationError(f"{spiceinit}: no ngspice settings of the leakage runs")
+        jobs = [(work / f"tt_{temp_c:g}", devices, "tt", SUPPLIES, temp_c, spiceinit) for temp_c in FIT_TEMPERATURES]
+        jobs += [(work / corner, devices, process, [vdd], MARKER_TEMPERATURE, spiceinit)
                  for corner, (process, vdd) in CORNERS.items()]
         with ThreadPoolExecutor(args.jobs) as pool:
             fits = list(pool.map(fit, jobs))
