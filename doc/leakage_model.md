@@ -35,7 +35,7 @@ The bench `model` (model/bench.py) runs at each corner's own supply and temperat
 
 ## Results
 
-Runs of `signoff sim signoff/sram16x16.toml model --corner C --out build/m_C` on the working tree of the model branch before its first commit:
+Runs of `signoff sim signoff/sram16x16.toml model --corner C --out build/m_C`, at tt, ff_hot and fs_hot on commit 1715e74 and at ss_cold and sf_cold on the working tree that became it (the same model and decks, before the decks set one thread and took absolute paths). One run takes about 70 s of CPU.
 
 | Corner | Error % | Model asleep pA | Transistors asleep pA | Model line V | Transistor line V | Model awake pA | Transistors awake pA |
 |---|---|---|---|---|---|---|---|
@@ -45,8 +45,18 @@ Runs of `signoff sim signoff/sram16x16.toml model --corner C --out build/m_C` on
 | sf_cold | 0.57 | 6.600 | 6.639 | 0.2185 | 0.2183 | 48.77 | 48.72 |
 | fs_hot | 1.38 | 401.5 | 396.1 | 0.0389 | 0.0374 | 469.4 | 460.5 |
 
-With the planted fault circuit_model applied to a copy, the same bench gave 91.3% at ss_cold and 79.0% at tt, because the transistors' lines stay at VSS.
+With the planted fault circuit_model applied to a copy of commit 33ca77d (its sleep_driver netlist rebuilt), the same bench gave 91.3% at ss_cold and 79.0% at tt, because the transistors' lines stay at VSS.
 
 ![Leakage curves](leakage_curves.png)
 
-The curves come from `make curves`, which runs the leakage bench at the five corners (85 C) and fits the model at tt at six temperatures from -40 to 125 C over the three supplies. Filled markers are the transistors, open markers the model fitted at that corner's own process and supply at 85 C.
+The curves come from `make -j3 curves` on commit 1715e74, which runs the leakage bench at the five corners (85 C) and fits the model at tt at six temperatures from -40 to 125 C over the three supplies. Filled markers are the transistors, open markers the model fitted at that corner's own process and supply at 85 C:
+
+| Corner | Model awake pA | Transistors awake pA | Model asleep pA | Transistors asleep pA |
+|---|---|---|---|---|
+| tt | 1956 | 1883 | 712.8 | 703.7 |
+| ss_cold | 673.4 | 655.4 | 500.6 | 493.4 |
+| ff_hot | 10111 | 9704 | 1700 | 1716 |
+| sf_cold | 10755 | 10274 | 1785 | 1787 |
+| fs_hot | 469.4 | 460.7 | 401.5 | 396.2 |
+
+The tt line, which carries temperature through its equations from a fit at 25 C, gives 1834 pA awake and 684 pA asleep at 85 C and 1.8 V, 6% and 4% from the fit made at 85 C. The fits run ngspice with the settings of the leakage runs (HSPICE compatibility mode), without which the devices leak about 6% less.
