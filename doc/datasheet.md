@@ -103,6 +103,42 @@ The figure below is drawn from the march's own waveforms at tt.
 
 ## Characteristics
 
+Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit CI_COMMIT with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage rows move every corner to 85 C. Limits are the specification's. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
+
+| Parameter | Limit | Worst | Where | Typical | Source | Bench |
+|---|---|---|---|---|---|---|
+| March, bits read back of 512 | 512 | 512 | every corner | 512 | extracted array | march |
+| Read access, clock to data | at most 4.5 ns (stretch 3.5 ns) | 2.11 ns | ss_cold | 1.37 ns | extracted array | march |
+| Read access penalty of the switch | at most 10% at ss_cold | -0.05% | ss_cold | | extracted array, both runs | penalty |
+| Bitline split at SAE | at least 100 mV | 865 mV | fs_hot | 1202 mV | extracted array | march |
+| Sense amplifier offset, sigma of 40 samples | at most 15 mV | 7.95 mV | tt | 7.95 mV | schematic | sa_offset |
+| Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | 2.68 | extracted array | leakage |
+| Hold SNM asleep, worst of 40 samples | at least 60 mV | 399 mV | sf_cold | 545 mV | line from the drawn row, butterfly from the half-cell schematic | snm |
+| Wake request to first valid read | at most 20 ns | 13.2 ns | ss_cold | 12.4 ns | extracted array | march |
+| Power, alternating read and write at 100 MHz | at most 1 mW at tt | 0.453 mW | tt | 0.453 mW | extracted array | power |
+| Model against transistors, sleeping array current | at most 15% | MODEL_WORST | MODEL_WHERE | MODEL_TT | model and extracted array | model |
+| Sequencer bench, mismatches | 0 | 0 | | | RTL and gate netlist | sequencer |
+| Sequencer bench, cycles compared | at least 1000 | 6138 | | | RTL and gate netlist | sequencer |
+| Sequencer outputs unknown after reset | 0 | 0 | | | RTL and gate netlist | sequencer |
+| Sequencer setup slack, slow and fast, 5% derate | at least 0 | 2.39 ns | slow | | routed layout | sequencer_flow |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.249 ns | fast | | routed layout | sequencer_flow |
+| Sequencer detailed-route violations | 0 | 0 | | | routed layout | sequencer_flow |
+
+Figures by corner:
+
+| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Read access (ns) | 1.37 | 2.11 | 1.06 | 1.86 | 1.72 |
+| Bitline split at SAE (mV) | 1202 | 1206 | 1269 | 1317 | 865 |
+| Wake request to first valid read (ns) | 12.4 | 13.2 | 12.1 | 12.9 | 12.8 |
+| Hold SNM asleep, worst of 40 (mV) | 545 | 465 | 570 | 399 | 597 |
+| Array current awake at 85 C (pA) | 1883 | 655 | 9704 | 10274 | 461 |
+| Array current asleep at 85 C (pA) | 704 | 493 | 1716 | 1787 | 396 |
+| Sleep leakage ratio at 85 C | 2.68 | 1.33 | 5.66 | 5.75 | 1.16 |
+| Model error, sleeping current at the corner's own temperature (%) | | | | | |
+
+The array currents are the current out of the array's VSS pin, with the cells holding a checkerboard, the bitlines precharged, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot.
+
 ## Leakage against temperature and supply
 
 ## Access time against supply
