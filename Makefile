@@ -10,6 +10,7 @@ CONFIG := signoff/sram16x16.toml
 all: netlists generated seq layout
 
 include mk/sequencer.mk
+include mk/figures.mk
 
 netlists: $(NETLISTS)
 
