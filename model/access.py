@@ -150,13 +150,13 @@ def fit(points):
     return Model(laws)
 
 
-def compare(model, points):
+def compare(model, points, role="fit"):
     """Model against every point: access in ns and error in percent."""
     rows = []
     for point in points:
         measured = sum(point["slowest"][stage] for stage in STAGES)
         predicted = float(model.access_time(point["process"], point["temp"], point["vdd"]))
-        rows.append({"corner": point["corner"], "process": point["process"], "temp": point["temp"],
+        rows.append({"role": role, "corner": point["corner"], "process": point["process"], "temp": point["temp"],
                      "vdd": point["vdd"], "measured_ns": measured, "model_ns": predicted,
                      "error_pct": (predicted / measured - 1) * 100})
     return rows
@@ -183,23 +183,32 @@ def load_points(folder):
     return points
 
 
+def gather(folders, expect):
+    points = [point for folder in folders for point in load_points(folder)]
+    if len(points) != expect:
+        raise FitError(f"{len(points)} points found under {', '.join(folders)}, {expect} expected; "
+                       "a run failed, see its command.log")
+    return points
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="access.py", description=__doc__)
-    parser.add_argument("folders", nargs="+", help="signoff output folders of the stage bench")
-    parser.add_argument("--expect", type=int, required=True, help="number of points the runs must give")
+    parser.add_argument("folders", nargs="+", help="signoff output folders of the stage bench, fitted")
+    parser.add_argument("--expect", type=int, required=True, help="number of points fitted")
+    parser.add_argument("--check", action="append", default=[],
+                        help="an output folder of points compared with the model, never fitted")
+    parser.add_argument("--expect-check", type=int, default=0, help="number of points compared")
     parser.add_argument("--out", required=True, help="fit and points, as JSON")
     args = parser.parse_args(argv)
     try:
-        points = [point for folder in args.folders for point in load_points(folder)]
-        if len(points) != args.expect:
-            raise FitError(f"{len(points)} points found, {args.expect} expected; "
-                           "a run failed, see its command.log")
+        points = gather(args.folders, args.expect)
+        checks = gather(args.check, args.expect_check) if args.check or args.expect_check else []
         model = fit(points)
+        rows = compare(model, points) + compare(model, checks, "check")
     except FitError as error:
         print(f"access.py: {error}", file=sys.stderr)
         return 1
-    rows = compare(model, points)
-    Path(args.out).write_text(json.dumps({"laws": model.to_json(), "points": points,
+    Path(args.out).write_text(json.dumps({"laws": model.to_json(), "points": points, "checks": checks,
                                           "comparison": rows}, indent=1) + "\n")
     for entry in model.to_json():
         for stage in STAGES:
@@ -207,7 +216,7 @@ def main(argv=None):
             print(f"{entry['process']} {entry['temp']:g} C {stage}: k {law['k']:.4f} ns, "
                   f"vt {law['vt']:.3f} V, alpha {law['alpha']:.3f}")
     for row in rows:
-        print(f"{row['corner']} {row['vdd']:.2f} V: transistors {row['measured_ns']:.3f} ns, "
+        print(f"{row['role']} {row['corner']} {row['vdd']:.2f} V: transistors {row['measured_ns']:.3f} ns, "
               f"model {row['model_ns']:.3f} ns, error {row['error_pct']:+.2f} %")
     return 0
 

@@ -16,7 +16,7 @@ import access  # noqa: E402
 import timing_diagram  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
-SUPPLY_SPAN = (1.55, 2.05)
+SUPPLY_SPAN = (1.58, 2.02)
 STAGE_LABELS = {"clk_to_wl": "CLK to wordline", "wl_to_sae": "wordline to SAE", "sae_to_q": "SAE to Q"}
 
 
@@ -47,7 +47,7 @@ def plot(fit, marches, png, caption):
 
     model = access.Model.from_json(fit["laws"])
     supply = np.linspace(*SUPPLY_SPAN, 60)
-    figure, axis = plt.subplots(figsize=(7, 4.6), dpi=90)
+    figure, axis = plt.subplots(figsize=(8.5, 4.6), dpi=90)
 
     process, temp = access.REFERENCE
     stages = model.stage_delays(process, temp, supply)
@@ -64,10 +64,12 @@ def plot(fit, marches, png, caption):
         axis.plot(supply, model.access_time(process, temp, supply), linewidth=0.9, linestyle="--",
                   label=f"model {process} {temp:g} C")
 
-    rows = fit["comparison"]
-    axis.plot([row["vdd"] for row in rows], [row["measured_ns"] for row in rows], "o",
-              color="black", markersize=4, label="transistors, read stimulus")
-    for row in rows:
+    for role, fill, label in (("fit", "black", "transistors, read stimulus, fitted"),
+                              ("check", "none", "transistors, read stimulus, not fitted")):
+        rows = [row for row in fit["comparison"] if row["role"] == role]
+        axis.plot([row["vdd"] for row in rows], [row["measured_ns"] for row in rows], "o",
+                  color="black", markerfacecolor=fill, markersize=4, label=label)
+    for row in fit["comparison"]:
         if row["corner"] != "tt":
             axis.annotate(row["corner"], (row["vdd"], row["measured_ns"]), fontsize=7,
                           xytext=(4, 2), textcoords="offset points")
@@ -80,9 +82,9 @@ def plot(fit, marches, png, caption):
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel("read access, CLK to Q (ns)")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=6.5, loc="upper right", ncol=2)
-    figure.text(0.01, 0.005, textwrap.fill(caption, 130), fontsize=6.5, va="bottom")
-    figure.subplots_adjust(left=0.1, right=0.98, top=0.97, bottom=0.17)
+    axis.legend(fontsize=6.5, loc="upper left", bbox_to_anchor=(1.02, 1.0))
+    figure.text(0.01, 0.005, textwrap.fill(caption, 160), fontsize=6.5, va="bottom")
+    figure.subplots_adjust(left=0.08, right=0.7, top=0.97, bottom=0.2)
     figure.savefig(png, dpi=90)
     plt.close(figure)
 
@@ -98,7 +100,7 @@ def notes(fit, marches, caption):
                          f"vt {law['vt']:.3f} V, alpha {law['alpha']:.3f}")
     lines += ["", "Model against transistors (slowest read of each run):", ""]
     for row in fit["comparison"]:
-        lines.append(f"  read stimulus {row['corner']} {row['vdd']:.2f} V: {row['measured_ns']:.3f} ns, "
+        lines.append(f"  read stimulus, {row['role']}, {row['corner']} {row['vdd']:.2f} V: {row['measured_ns']:.3f} ns, "
                      f"model {row['model_ns']:.3f} ns, error {row['error_pct']:+.2f} %")
     model = access.Model.from_json(fit["laws"])
     for corner, process, temp, vdd, value in marches:
