@@ -84,6 +84,33 @@ def fit_law(vdd, delay):
     return Law(k, float(vt), alpha)
 
 
+def fit_shift(vdd, delay, shape):
+    """The law of shape moved to other points by k and vt, alpha kept (two or more supplies)."""
+    vdd = np.asarray(vdd, dtype=float)
+    delay = np.asarray(delay, dtype=float)
+    if vdd.shape != delay.shape or np.unique(vdd).size < 2:
+        raise FitError("a shift needs two or more distinct supplies")
+
+    def cost(vt):
+        law = fit_scale(vdd, delay, Law(1.0, vt, shape.alpha))
+        return float(np.sum(np.log(law.delay(vdd) / delay) ** 2)), law
+
+    usable = VT_GRID[VT_GRID < vdd.min() - 0.05]
+    costs = [cost(vt)[0] for vt in usable]
+    best = int(np.argmin(costs))
+    low = usable[max(best - 1, 0)]
+    high = usable[min(best + 1, usable.size - 1)]
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(REFINE_STEPS):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if cost(left)[0] <= cost(right)[0]:
+            high = right
+        else:
+            low = left
+    return cost(float((low + high) / 2))[1]
+
+
 def fit_scale(vdd, delay, shape):
     """The law of shape moved to other points by its factor k alone (geometric mean of the ratios)."""
     vdd = np.asarray(vdd, dtype=float)
@@ -91,14 +118,14 @@ def fit_scale(vdd, delay, shape):
     if vdd.size < 1 or vdd.shape != delay.shape:
         raise FitError("a scale needs one or more points of supply and delay")
     unit = Law(1.0, shape.vt, shape.alpha).delay(vdd)
-    return Law(float(np.exp(np.mean(np.log(delay / unit)))), shape.vt, shape.alpha)
+    return Law(float(np.exp(np.mean(np.log(delay / unit)))), float(shape.vt), float(shape.alpha))
 
 
 # the model
 
 @dataclass
 class Model:
-    """Stage laws for each (process, temperature), the typical corner's shape carried to the others."""
+    """Stage laws for each (process, temperature), alpha carried from the typical corner to the others."""
     laws: dict
 
     def stage_delays(self, process, temp, vdd):
@@ -145,6 +172,8 @@ def fit(points):
         supplies = {point["vdd"] for point in group}
         if len(supplies) >= 3:
             laws[key] = {stage: fit_law(*arrays(group, stage)) for stage in STAGES}
+        elif len(supplies) == 2:
+            laws[key] = {stage: fit_shift(*arrays(group, stage), shape[stage]) for stage in STAGES}
         else:
             laws[key] = {stage: fit_scale(*arrays(group, stage), shape[stage]) for stage in STAGES}
     return Model(laws)

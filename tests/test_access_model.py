@@ -168,6 +168,14 @@ def test_scale_recovers_a_known_factor():
     assert law.k == pytest.approx(2 * TRUE.k, rel=1e-9)
 
 
+def test_shift_recovers_a_known_threshold():
+    moved = access.Law(k=0.15, vt=0.65, alpha=TRUE.alpha)
+    law = access.fit_shift([1.62, 1.98], moved.delay(np.array([1.62, 1.98])), TRUE)
+    assert law.vt == pytest.approx(0.65, abs=2e-3)
+    assert law.k == pytest.approx(0.15, rel=5e-3)
+    assert law.alpha == TRUE.alpha
+
+
 def test_fit_needs_three_supplies():
     with pytest.raises(access.FitError):
         access.fit_law([1.62, 1.8, 1.8], [0.5, 0.4, 0.4])
@@ -193,6 +201,15 @@ def test_model_sums_its_stages_and_carries_the_shape_to_a_corner():
         model.access_time("ff", 85, 1.98)
     assert access.Model.from_json(json.loads(json.dumps(model.to_json()))).access_time("ss", -40, 1.62) \
         == pytest.approx(model.access_time("ss", -40, 1.62))
+
+
+def test_corner_with_both_ends_takes_its_own_threshold():
+    points = [point("tt", "tt", 25.0, vdd) for vdd in SUPPLIES]
+    points += [point("ss_cold", "ss", -40.0, vdd, factor) for vdd, factor in ((1.62, 1.6), (1.98, 1.4))]
+    model = access.fit(points)
+    assert model.access_time("ss", -40, 1.62) == pytest.approx(sum(points[-2]["slowest"].values()), rel=0.02)
+    assert model.access_time("ss", -40, 1.98) == pytest.approx(sum(points[-1]["slowest"].values()), rel=0.02)
+    assert model.access_time("ss", -40, 1.62) > model.access_time("ss", -40, 1.98)
 
 
 def test_fit_without_typical_points_fails():
