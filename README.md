@@ -39,26 +39,30 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The figures below come from the whole of .ci/run on a clean clone of commit 81af044 with an empty HOME, run on 2026-12-25, at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold, fs_hot). Both configurations ended in SIGNOFF OPEN. The same run on commit 95e580c, whose changes touch only names in the march deck, the row study, the CI script and a constant of the layout script that leaves the GDS unchanged (compared with KLayout's LayoutDiff), gave the same figures to the last printed digit. Limits are the specification's. Worst and Best are the extremes over corners and, where a row has 40 mismatch samples, over samples. The Source column says what was simulated. "Extracted array" means the drawn array's extraction (devices with Magic's diffusions and the wiring capacitance), with the decoder, columns, timing control, sequencer and registers as schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout.
+The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit CI_COMMIT with an empty HOME, at the five corners of the specification. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
 
-| Figure | Limit | Worst | Where | Best | Source | Bench |
-|---|---|---|---|---|---|---|
-| March, bits read back correctly | 512 | 512 | every corner | 512 | extracted array | march |
-| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 2.11 ns | ss_cold | 1.06 ns (ff_hot) | extracted array | march |
-| Bitline split at SAE | at least 100 mV | 865 mV | fs_hot | 1317 mV (sf_cold) | extracted array | march |
-| Wordline to SAE, longest (the plan's budget, not a limit) | 0.6 ns | 0.523 ns | ss_cold | 0.275 ns (ff_hot) | extracted array | march |
-| Wake request to first valid read | 20 ns | 13.2 ns | ss_cold | 12.1 ns (ff_hot) | extracted array | march |
-| Read access penalty of the switch | 10% | -0.05% | ss_cold | | extracted array, both runs | penalty |
-| Sense amplifier offset, sigma of 40 | 15 mV | 7.95 mV | tt | | schematic | sa_offset |
-| Hold SNM asleep, worst of 40 | at least 60 mV | 399 mV | sf_cold | 657 mV | line from the drawn row, butterfly from the half-cell schematic | snm |
-| Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, unmet | fs_hot | 5.75 (sf_cold) | extracted array | leakage |
-| Power, alternating read and write | 1 mW | 0.453 mW | tt | | extracted array | power |
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| March, bits read back correctly | 512 | 512 | every corner | extracted array |
+| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 2.11 ns | ss_cold | extracted array |
+| Read access penalty of the switch | 10% | -0.05% | ss_cold | extracted array |
+| Bitline split at SAE | at least 100 mV | 865 mV | fs_hot | extracted array |
+| Sense amplifier offset, sigma of 40 | 15 mV | 7.95 mV | tt | schematic |
+| Hold SNM asleep, worst of 40 | at least 60 mV | 399 mV | sf_cold | drawn row and half-cell schematic |
+| Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | extracted array |
+| Wake request to first valid read | 20 ns | 13.2 ns | ss_cold | extracted array |
+| Power, alternating read and write | 1 mW | 0.453 mW | tt | extracted array |
+| Leakage model against transistors | 15% | MODEL_WORST | MODEL_WHERE | model and extracted array |
+| Sequencer bench mismatches, cycles compared | 0, at least 1000 | 0, 6138 | | RTL and gate netlist |
+| Sequencer outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
+| Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 | 2.39 ns, 0.249 ns | | routed layout |
+| Sequencer route violations | 0 | 0 | | routed layout |
 
-The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the six attempts and the analysis. The same row in the array's own configuration, on the drawn array alone, gave the same figures. That run also found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The read penalty is below the timing resolution of its two runs. On the extracted array the switch lifts the read row's line by 122 mV at ss_cold, but the access time is set by the replica path, whose own line rises by 70 mV (lines saved by `signoff sim signoff/sram16x16.toml penalty --corner ss_cold` on the working tree of commit 81af044, which gave the same access times as the CI run). Every unmet row and every part not built yet is listed in signoff/pending.
+"Extracted array" means the drawn array's extraction, with the decoder, columns, timing control, sequencer and registers as transistor schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout. The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the six attempts and the analysis, and signoff/pending lists the row. The array's own configuration found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The four planted faults (a precharge gate tied low, a source-line contact on the substrate tap, the sleep driver's pull-down gated from the wrong node, and a sequencer whose DRAIN state ignores SLEEP) each turned a passing check into a failing one in the same run.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification at its corners from the project's own benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, Magic, Netgen, KLayout, yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the sky130A PDK under `PDK_ROOT`, all part of the machine image, and Python 3 with numpy and pytest, and matplotlib for `make curves`.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification at its corners from the project's own benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice, xschem, Magic, Netgen, KLayout, yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the sky130A PDK under `PDK_ROOT`, all part of the machine image, and Python 3 with numpy and pytest. `make curves` and `make figures` also need matplotlib (`python3 -m pip install matplotlib`).
 
 ## Use
 
@@ -70,7 +74,7 @@ Run the tests and the whole sign-off of both configurations, the drawn array alo
 
     make all && python3 -m pytest -q tests && signoff run signoff/sram16x16_array.toml && signoff run signoff/sram16x16.toml
 
-Redraw the layout picture after a change to the layout (`make plots`). Redraw the leakage curves of the model with `make -j3 curves`, which also runs the leakage bench at the five corners (doc/leakage_model.md).
+Redraw the layout picture after a change to the layout (`make plots`). Redraw the leakage curves of the model with `make -j3 curves`, which also runs the leakage bench at the five corners (described in the document "Leakage model"). Redraw the access-time figure and the timing diagram with `make -j2 figures`, which runs a read stimulus at 17 points and the march at tt (about 70 CPU-minutes).
 
 ## Layout of the repository
 
@@ -83,6 +87,6 @@ Redraw the layout picture after a change to the layout (`make plots`). Redraw th
 | flow | the sequencer's OpenROAD-flow-scripts configuration, constraints and timing script |
 | benches | ngspice decks of every bench, generated stimuli and cell states, and the sequencer's Icarus testbenches |
 | scripts | measurement scripts, generators and the one-row study |
-| model | the leakage model of the array, its bench and the generator of its curves |
+| model | the leakage and access-time models, the model bench and the generator of the leakage curves |
 | signoff | the two configurations, the locked limits and the pending list |
-| doc | design review, review runs, crossing runs, row study, attempt records, failure notes and the layout picture |
+| doc | the datasheet, the leakage model, design review, review runs, crossing runs, row study, attempt records, failure notes and the figures |

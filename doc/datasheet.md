@@ -99,7 +99,9 @@ After power-up the clock must run with RST_N low for two edges or more. The read
 
 ### Timing diagram
 
-The figure below is drawn from the march's own waveforms at tt.
+![Timing diagram](timing_diagram.png)
+
+The diagram is drawn from the march at tt on the extracted array (`make figures`, at commit e87ca78, which runs a copy of the march deck that saves these nodes as well). The left window holds a write of word 15, a read of word 15 and the sleep entry, the right window the wake and the first read after it. The march bench presets each source line to its settled sleeping value for 2 ns after SWON falls, because the line charges by leakage alone over microseconds, so the step of SL0 and SL15 after SWON falls is the bench's preset. Q1 falls at the read of word 15 and rises at the first read after the wake, of word 0.
 
 ## Characteristics
 
@@ -141,7 +143,23 @@ The array currents are the current out of the array's VSS pin, with the cells ho
 
 ## Leakage against temperature and supply
 
+![Leakage curves](leakage_curves.png)
+
+The lines are the leakage model at tt, fitted at six temperatures from -40 to 125 C, for 1.62, 1.8 and 1.98 V. Filled markers are the leakage bench on the extracted array at the five corners moved to 85 C, and open markers the model fitted at each marker's own process and supply. The figure comes from `make -j3 curves` at commit 1715e74. Below about 25 C the awake current flattens, because the gate-induced drain leakage of the off pull-ups, which does not depend on temperature, takes over from the weak-inversion and junction currents. Above 85 C the junctions dominate awake and asleep alike, so the two currents approach each other.
+
+The model (model/leakage.py, described in "Leakage model") takes every transistor of the drawn array with its extracted diffusions. Each drawn geometry follows the weak-inversion current of equation (1) of "Analysis and Simulation of Subthreshold Leakage Current Reduction in IP3 SRAM Bit-Cell at 45 nm CMOS Technology for Multimedia Applications", section III, with body effect and drain-induced barrier lowering, plus gate-induced drain leakage and the junction current over area and perimeter. Each source line is solved for the voltage at which the currents into it balance those that leave it. The model bench fits these parameters at each corner from simulations of the single devices and test diodes made in the same run, and compares the predicted sleeping current with the extracted array on transistors.
+
+| Corner | Model asleep (pA) | Transistors asleep (pA) | Model line (V) | Transistors line (V) | Error (%) |
+|---|---|---|---|---|---|
+MODEL_TABLE
+
+These figures are at each corner's own temperature, so they are far below the 85 C figures of the leakage bench at the cold corners.
+
 ## Access time against supply
+
+![Access time](access_time.png)
+
+The access-time model (model/access.py) is the sum of three stages: CLK to the wordline at half swing (the access register, predecoder and wordline driver), the wordline to SAE (the bitline and the replica path), and SAE to the last Q bit at half swing (the sense amplifier and the output latch). Each stage follows t = k V / (V - Vt)^alpha. The fits come from a short read stimulus on the whole macro with the extracted array, at five supplies at tt and at both ends of the supply range at the other corners (`make figures`, at commit 65967ee, which writes the fitted laws and every point to doc/access_time.txt). At tt the model is within 0.9% of every point, and at the other corners within 4.1% of the points it was fitted to and within 2.3% of the 1.8 V points it was not fitted to. At 1.8 V and tt the three stages take 0.70, 0.35 and 0.32 ns. The read stimulus reads words 0 and 1 only, so its wordline-to-SAE delay at tt is 0.329 ns against the longest of the march, 0.346 ns.
 
 ## Layout
 
@@ -150,3 +168,7 @@ The array currents are the current out of the array's VSS pin, with the cells ho
 The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. The array's own configuration (signoff/sram16x16_array.toml) finds no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses.
 
 ## What is not met
+
+The sleep leakage ratio at 85 C is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16). The stretch ratio of 10 is met at no corner. The ratio is bound by junction leakage. The n+ junctions of the storage nodes held at VDD and of the bitline drains leak the same current awake and asleep, so the ratio can never exceed the awake current over that current, 13.2 at tt, 4.6 at ss and 3.2 at fs for the drawn cell. The junctions on the lifted source line and on the low storage nodes also sink the cells' current before the clamp does, so at ss and fs the line settles at only 0.04 to 0.07 V. Even a switch and clamp that sank nothing would leave the row at about 4.7 at tt, 1.7 at ss and 1.4 at fs.
+
+Six attempts are recorded in the attempt record of the row: the chosen devices, a smaller switch with a longer clamp, the weakest gate as a bound, the drawn cell's own junctions, less sink on the line from a map of the kit's leakage bins, and less junction on the line from a turned pull-down source. The row stays on the pending list with these figures. The lowered bitline precharge in sleep, planned as later work, removes the bitline junctions and the access devices' leakage from the sleeping current, and is the step that moves the bound itself.
