@@ -103,3 +103,7 @@ The plan was read against the specification by readers who had no part in it, an
      - minor
      - None needed. At ff_hot, the worst of four candidates, the highest 0 node over 40 samples was 464 mV on the schematic and 484 mV on the drawn array, with no cell flipped in 640 cell reads either time. At sf_cold the designed write pulse was 21 to 30 times the shortest that writes over 40 samples.
      - Read-disturb and write-margin benches, 40 samples each, in the crossing runs note.
+   * - The access registers can power up set, and nothing clears them before the first clock edge.
+     - minor
+     - None in the circuit. With both set, the macro holds a write of its power-up address until the first edge, drawing up to 16.3 uA (ff_hot), and the first edge clears both. The datasheet requires the clock to run with RST_N low after power-up.
+     - ``benches/powerup.sp`` at the five corners on the extracted array, every word written after the reset read back (crossing runs note, section Access registers powered up set).

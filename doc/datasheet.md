@@ -41,7 +41,7 @@ At the end of each row, one sl_gate ties the row's source line (SL0 to SL15) to 
 
 ### Row decoder and wordline drivers
 
-Two 2-to-4 predecoders decode A[3:0] into two one-hot groups of four. Sixteen wordline drivers, each a NAND2 of one line of each group followed by an inverter (3.0/0.15 um pull-up, 1.5/0.15 um pull-down), drive 32 access gates and the wordline wire with edges near 60 ps. The wordline enable (WLEN) from timing_ctrl gates the predecoders, and a 17th driver raises RWL with every read.
+Two 2-to-4 predecoders decode A[3:0] into two one-hot groups of four. Sixteen wordline drivers, each a NAND2 of one line of each group followed by an inverter (3.0/0.15 um pull-up, 1.5/0.15 um pull-down), drive 32 access gates and the wordline wire, sized for a 60 ps edge. The wordline enable (WLEN) from timing_ctrl gates the predecoders, and a 17th driver raises RWL with every read.
 
 ### Bitline precharge and equalize with the write drivers
 
