@@ -39,7 +39,7 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit CI_COMMIT with an empty HOME, at the five corners of the specification. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
+The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit e7378f0 with an empty HOME, at the five corners of the specification. The run took 40 minutes 8 seconds on 8 cores and ended with exit status 0. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pi
 | Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | extracted array |
 | Wake request to first valid read | 20 ns | 13.2 ns | ss_cold | extracted array |
 | Power, alternating read and write | 1 mW | 0.453 mW | tt | extracted array |
-| Leakage model against transistors | 15% | MODEL_WORST | MODEL_WHERE | model and extracted array |
+| Leakage model against transistors | 15% | 1.38% | fs_hot | model and extracted array |
 | Sequencer bench mismatches, cycles compared | 0, at least 1000 | 0, 6138 | | RTL and gate netlist |
 | Sequencer outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
 | Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 | 2.39 ns, 0.249 ns | | routed layout |

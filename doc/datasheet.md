@@ -105,7 +105,7 @@ The diagram is drawn from the march at tt on the extracted array (`make figures`
 
 ## Characteristics
 
-Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit CI_COMMIT with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage rows move every corner to 85 C. Limits are the specification's. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
+Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit e7378f0 with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage rows move every corner to 85 C. Limits are the specification's. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
 
 | Parameter | Limit | Worst | Where | Typical | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ Every figure in this table comes from the whole CI run (.ci/run, which runs `sig
 | Hold SNM asleep, worst of 40 samples | at least 60 mV | 399 mV | sf_cold | 545 mV | line from the drawn row, butterfly from the half-cell schematic | snm |
 | Wake request to first valid read | at most 20 ns | 13.2 ns | ss_cold | 12.4 ns | extracted array | march |
 | Power, alternating read and write at 100 MHz | at most 1 mW at tt | 0.453 mW | tt | 0.453 mW | extracted array | power |
-| Model against transistors, sleeping array current | at most 15% | MODEL_WORST | MODEL_WHERE | MODEL_TT | model and extracted array | model |
+| Model against transistors, sleeping array current | at most 15% | 1.38% | fs_hot | 0.05% | model and extracted array | model |
 | Sequencer bench, mismatches | 0 | 0 | | | RTL and gate netlist | sequencer |
 | Sequencer bench, cycles compared | at least 1000 | 6138 | | | RTL and gate netlist | sequencer |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL and gate netlist | sequencer |
@@ -137,7 +137,7 @@ Figures by corner:
 | Array current awake at 85 C (pA) | 1883 | 655 | 9704 | 10274 | 461 |
 | Array current asleep at 85 C (pA) | 704 | 493 | 1716 | 1787 | 396 |
 | Sleep leakage ratio at 85 C | 2.68 | 1.33 | 5.66 | 5.75 | 1.16 |
-| Model error, sleeping current at the corner's own temperature (%) | | | | | |
+| Model error, sleeping current at the corner's own temperature (%) | 0.05 | 0.74 | 0.90 | 0.56 | 1.38 |
 
 The array currents are the current out of the array's VSS pin, with the cells holding a checkerboard, the bitlines precharged, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot.
 
@@ -151,7 +151,11 @@ The model (model/leakage.py, described in "Leakage model") takes every transisto
 
 | Corner | Model asleep (pA) | Transistors asleep (pA) | Model line (V) | Transistors line (V) | Error (%) |
 |---|---|---|---|---|---|
-MODEL_TABLE
+| tt (25 C) | 44.67 | 44.69 | 0.208 | 0.208 | 0.05 |
+| ss_cold (-40 C) | 4.084 | 4.115 | 0.261 | 0.261 | 0.74 |
+| ff_hot (85 C) | 1700 | 1715 | 0.240 | 0.239 | 0.90 |
+| sf_cold (-40 C) | 6.601 | 6.639 | 0.219 | 0.218 | 0.56 |
+| fs_hot (85 C) | 401.5 | 396.1 | 0.039 | 0.037 | 1.38 |
 
 These figures are at each corner's own temperature, so they are far below the 85 C figures of the leakage bench at the cold corners.
 

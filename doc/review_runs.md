@@ -66,3 +66,7 @@ The same run's march printed, at tt, ss_cold, ff_hot, sf_cold and fs_hot: read a
 The run was repeated on a clean clone of commit 95e580c (the march's preset sources renamed, the row study's new option, the gate frame's height taken from the cell, which leaves the GDS unchanged, and CI printing the pending list) with its processes held to six cores (`taskset -c 2-7`), because a measurement of the 2-core time held the other two. It took 38 minutes 37 seconds, ended with exit status 0 and SIGNOFF OPEN in both configurations, and printed the same figures as the run of 81af044.
 
 The 2-core time was measured on a clean clone of commit cb1065f (the same benches and figures as 81af044), with the whole of .ci/run held to two cores (`taskset -c 0,1`) and an empty HOME, while other work ran on the remaining six. It took 1 hour 24 minutes 35 seconds, ended with exit status 0 and SIGNOFF OPEN in both configurations, and used 9194 s of user time. The five marches (about 19 minutes each) and the 200 SNM runs (about 13 seconds each) take most of it, and the faults check adds about 6 minutes. That leaves about 35 minutes of the 120 that CI allows. The run was not made on a machine that has only two cores.
+
+## CI time with the model and the sequencer
+
+The whole of .ci/run on a clean clone of commit e7378f0 with an empty HOME, run on 2026-12-25 with all 8 cores free of other simulations, took 40 minutes 8 seconds and ended with exit status 0: SIGNOFF OPEN for the array's configuration (its layout fault caught) and for the macro's, whose spec check took 1822 s and whose faults check took 471 s (the precharge fault on the power row, the sequencer fault on the sequencer bench and the model fault on the model row at the five corners, all caught). Every figure of the earlier benches was the same to the last printed digit as in the run of 95e580c. The model bench adds about 75 s of CPU at each corner and the flow about 50 s. The run is 10 minutes over the 30 minutes that CI aims at. The five marches set most of the spec check, and the faults check runs after it.
