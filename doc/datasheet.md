@@ -145,7 +145,7 @@ The array currents are the current out of the array's VSS pin, with the cells ho
 
 ![Leakage curves](leakage_curves.png)
 
-The lines are the leakage model at tt, fitted at six temperatures from -40 to 125 C, for 1.62, 1.8 and 1.98 V. Filled markers are the leakage bench on the extracted array at the five corners moved to 85 C, and open markers the model fitted at each marker's own process and supply. The figure comes from `make -j3 curves` at commit 1715e74. Below about 25 C the awake current flattens, because the gate-induced drain leakage of the off pull-ups, which does not depend on temperature, takes over from the weak-inversion and junction currents. Above 85 C the junctions dominate awake and asleep alike, so the two currents approach each other.
+The lines are the leakage model at tt, fitted at six temperatures from -40 to 125 C, for 1.62, 1.8 and 1.98 V. Filled markers are the leakage bench on the extracted array at the five corners moved to 85 C, and open markers the model fitted at each marker's own process and supply. The figure comes from `make -j3 curves` at commit 1715e74. Below about 25 C the awake current flattens, because the gate-induced drain leakage of the off pull-ups, which the kit's device model makes independent of temperature, takes over from the weak-inversion and junction currents. Above 85 C the junctions dominate awake and asleep alike, so the two currents approach each other.
 
 The model (model/leakage.py, described in "Leakage model") takes every transistor of the drawn array with its extracted diffusions. Each drawn geometry follows the weak-inversion current of equation (1) of "Analysis and Simulation of Subthreshold Leakage Current Reduction in IP3 SRAM Bit-Cell at 45 nm CMOS Technology for Multimedia Applications", section III, with body effect and drain-induced barrier lowering, plus gate-induced drain leakage and the junction current over area and perimeter. Each source line is solved for the voltage at which the currents into it balance those that leave it. The model bench fits these parameters at each corner from simulations of the single devices and test diodes made in the same run, and compares the predicted sleeping current with the extracted array on transistors.
 
@@ -169,7 +169,7 @@ The access-time model (model/access.py) is the sum of three stages: CLK to the w
 
 ![Drawn array](array_layout.png)
 
-The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. The array's own configuration (signoff/sram16x16_array.toml) finds no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses.
+The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. In the CI run of e7378f0 the array's own configuration (signoff/sram16x16_array.toml) found no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses, and its planted layout fault (a source-line contact strapped to the substrate tap beside it) failed LVS.
 
 ## What is not met
 
