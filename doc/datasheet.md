@@ -2,7 +2,7 @@
 
 sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.11 ns at its slowest corner. Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
 
-The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um) and every figure of the array on this page comes from its extraction. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
+The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um), and the benches simulate its extraction. The hold noise margin takes its source line from a drawn row and its butterfly curves from the half-cell schematic. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
 
 ## Block diagram
 
