@@ -52,6 +52,26 @@ def _cost(vdd, delay, vt):
     return residual, k, alpha
 
 
+def _search_vt(vdd, cost):
+    """Coarse grid on vt, then golden-section search around the best cell."""
+    usable = VT_GRID[VT_GRID < vdd.min() - 0.05]
+    costs = [cost(vt) for vt in usable]
+    best = int(np.argmin(costs))
+    if not np.isfinite(costs[best]):
+        raise FitError(f"no alpha within {ALPHA_RANGE} fits the points")
+    low = usable[max(best - 1, 0)]
+    high = usable[min(best + 1, usable.size - 1)]
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(REFINE_STEPS):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if cost(left) <= cost(right):
+            high = right
+        else:
+            low = left
+    return float((low + high) / 2)
+
+
 def fit_law(vdd, delay):
     """Alpha-power law through three or more (supply, delay) points."""
     vdd = np.asarray(vdd, dtype=float)
@@ -63,23 +83,7 @@ def fit_law(vdd, delay):
     if np.unique(vdd).size < 3:
         raise FitError("a law needs three or more distinct supplies")
 
-    # coarse grid on vt, then golden-section search around the best cell
-    usable = VT_GRID[VT_GRID < vdd.min() - 0.05]
-    costs = [_cost(vdd, delay, vt)[0] for vt in usable]
-    best = int(np.argmin(costs))
-    if not np.isfinite(costs[best]):
-        raise FitError(f"no alpha within {ALPHA_RANGE} fits the points")
-    low = usable[max(best - 1, 0)]
-    high = usable[min(best + 1, usable.size - 1)]
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(REFINE_STEPS):
-        left = high - ratio * (high - low)
-        right = low + ratio * (high - low)
-        if _cost(vdd, delay, left)[0] <= _cost(vdd, delay, right)[0]:
-            high = right
-        else:
-            low = left
-    vt = (low + high) / 2
+    vt = _search_vt(vdd, lambda vt: _cost(vdd, delay, vt)[0])
     _, k, alpha = _cost(vdd, delay, vt)
     return Law(k, float(vt), alpha)
 
@@ -95,20 +99,7 @@ def fit_shift(vdd, delay, shape):
         law = fit_scale(vdd, delay, Law(1.0, vt, shape.alpha))
         return float(np.sum(np.log(law.delay(vdd) / delay) ** 2)), law
 
-    usable = VT_GRID[VT_GRID < vdd.min() - 0.05]
-    costs = [cost(vt)[0] for vt in usable]
-    best = int(np.argmin(costs))
-    low = usable[max(best - 1, 0)]
-    high = usable[min(best + 1, usable.size - 1)]
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(REFINE_STEPS):
-        left = high - ratio * (high - low)
-        right = low + ratio * (high - low)
-        if cost(left)[0] <= cost(right)[0]:
-            high = right
-        else:
-            low = left
-    return cost(float((low + high) / 2))[1]
+    return cost(_search_vt(vdd, lambda vt: cost(vt)[0]))[1]
 
 
 def fit_scale(vdd, delay, shape):
