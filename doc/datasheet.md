@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.11 ns at its slowest corner. Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
+sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.11 ns at its slowest corner (march on the extracted array, CI run of e7378f0). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
 
 The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um), and the benches simulate its extraction. The hold noise margin takes its source line from a drawn row and its butterfly curves from the half-cell schematic. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
 
@@ -35,7 +35,7 @@ The array with its switches, clamps and replica column is drawn (71.5 um by 39.3
 
 ### Bit-cell array with row source-line switches and clamp
 
-The array holds 16 rows of 16 6T cells. Each cell has a long high-threshold pull-up (pfet_01v8_hvt, 0.42/0.65 um), so that the pull-up carries under 0.5% of the cell's leakage awake, a pull-down of 0.64/0.15 um and an access device of 0.42/0.15 um (nfet_01v8), a cell ratio of 1.5. The cell is drawn under the kit's ordinary logic rules, 2.72 um by 2.27 um, and tiled in mirrored pairs that share their bitline and source-line contacts. Each storage node is one diffusion shared by the pull-down and the access device, so that its junction, which leaks whether the macro sleeps or not, stays small.
+The array holds 16 rows of 16 6T cells. Each cell has a long high-threshold pull-up (pfet_01v8_hvt, 0.42/0.65 um), whose channel carries under 0.5% of the cell's awake leakage at 85 C in the one-row study on the schematic (its gate-induced drain leakage, which the channel figure leaves out, is most of the awake current at 25 C and below, see Leakage against temperature and supply), a pull-down of 0.64/0.15 um and an access device of 0.42/0.15 um (nfet_01v8), a cell ratio of 1.5. The cell is drawn under the kit's ordinary logic rules, 2.72 um by 2.27 um, and tiled in mirrored pairs that share their bitline and source-line contacts. Each storage node is one diffusion shared by the pull-down and the access device, so that its junction, which leaks whether the macro sleeps or not, stays small.
 
 At the end of each row, one sl_gate ties the row's source line (SL0 to SL15) to VSS. Its switch is five nfet_01v8 fingers of 1.6/0.18 um on SWON, 8 um in all, which carries the read current of 16 cells at ss and -40 C. The width bin and the length of 0.18 um give the lowest off current for its on-resistance. Its clamp is a diode-connected nfet_01v8 of 0.42/16 um from the line to VSS, which sinks least current at the 0.2 V that the line reaches at the fast corners. A 17th, replica column beside column 15 holds 16 replica cells on their own line (RSL) with their own replica_gate (two 1.0/0.18 um fingers and the same clamp), so that the replica sees the same line bounce as a read row. Four of its cells are read on the replica wordline RWL.
 
@@ -45,11 +45,11 @@ Two 2-to-4 predecoders decode A[3:0] into two one-hot groups of four. Sixteen wo
 
 ### Bitline precharge and equalize with the write drivers
 
-Each column has two PMOS precharge devices of 1.0/0.15 um and a 0.42/0.15 um equalizer, which restore a fully discharged bitline within 1 ns, on PCH_N. Its write driver pulls one line of the pair low through a two-device NMOS stack of 1.5/0.15 um, gated by the write pulse WEN and the registered data bit, and pulls it below 0.1 V within 0.2 ns.
+Each column has two PMOS precharge devices of 1.0/0.15 um and a 0.42/0.15 um equalizer, sized to restore a fully discharged bitline within 1 ns, on PCH_N. Its write driver pulls one line of the pair low through a two-device NMOS stack of 1.5/0.15 um, gated by the write pulse WEN and the registered data bit, sized to pull it below 0.1 V within 0.2 ns.
 
 ### Latch-type sense amplifier timed by a replica bitline
 
-Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.15 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed. The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (2.0/0.15 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
+Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.15 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed (schematic, CI run of e7378f0). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (2.0/0.15 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
 
 ### Control and sequencer
 
@@ -79,7 +79,7 @@ An access presented while READY is low is ignored, and Q keeps its value. The ma
 
 ### Read
 
-A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. Then the wordline falls, the precharge returns and DONE_N clears the access register. Q changes once, 1.06 to 2.11 ns after the edge, and holds until the next read.
+A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. Then the wordline falls, the precharge returns and DONE_N clears the access register. Q changes once, 1.06 to 2.11 ns after the edge over the five corners (march on the extracted array, CI run of e7378f0), and holds until the next read.
 
 ### Write
 
@@ -91,7 +91,7 @@ SLEEP sampled high while the macro is awake drops READY after that edge. An acce
 
 ### Wake
 
-SLEEP sampled low while asleep raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next edge accepts an access. The first read after a wake request gives valid data 12.1 to 13.2 ns after SLEEP falls.
+SLEEP sampled low while asleep raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next edge accepts an access. The first read after a wake request gives valid data 12.1 to 13.2 ns after SLEEP falls over the five corners (march on the extracted array, CI run of e7378f0).
 
 ### Power-up and reset
 
