@@ -1,78 +1,8 @@
-# sleep_leakage_ratio
-
-The row requires the array's supply current awake standby over asleep, settled, to be 5 or more at 85 C at every process and supply corner (10 for the stretch row). It is not met.
-
-## Attempt 1: the chosen devices
-
-Pull-up pfet_01v8_hvt 0.42/0.65 um, switch nfet_01v8 10/0.15 um, clamp nfet_01v8 0.42/0.15 um. The leakage bench at tt and 85 C (`signoff sim signoff/sram16x16.toml leakage --corner tt`, schematic) gave 1917 pA awake, 713 pA asleep with the source lines at 0.167 V, a ratio of 2.69. The gmin check moved the sleeping current by 0.03%. The one-row study of the same devices gave 2.73 (tt), 1.39 (ss), 4.46 (ff), 4.14 (sf) and 1.20 (fs).
-
-## Attempt 2: a smaller switch and a long clamp
-
-To let the line rise further, the switch was cut to 4 um and the clamp lengthened to 4 um (`python3 scripts/row_study.py --switch-width 4 --clamp 0.42/4`, schematic). The line moved by less than 20 mV at every corner and the ratio did not improve:
-
-| corner | pull-up L | switch W | clamp W/L | awake pA | pull-up % | pull-down % | access % | junction % | asleep pA | line V | switch % | clamp % | junction % | ratio |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.65 | 4.0 | 0.42/4.0 | 112.8 | 0.0 | 57.0 | 21.6 | 10.3 | 47.8 | 0.135 | 25.0 | 25.6 | 49.4 | 2.36 |
-| ss | 0.65 | 4.0 | 0.42/4.0 | 40.5 | 0.0 | 53.4 | 5.6 | 28.7 | 29.8 | 0.076 | 18.3 | 7.1 | 74.6 | 1.36 |
-| ff | 0.65 | 4.0 | 0.42/4.0 | 572.5 | 0.0 | 55.1 | 37.1 | 2.0 | 128.5 | 0.194 | 23.2 | 58.1 | 18.6 | 4.46 |
-| sf | 0.65 | 4.0 | 0.42/4.0 | 606.4 | 0.0 | 54.8 | 42.5 | 1.9 | 132.2 | 0.178 | 22.7 | 59.2 | 18.1 | 4.59 |
-| fs | 0.65 | 4.0 | 0.42/4.0 | 29.1 | 0.5 | 31.7 | 10.8 | 39.9 | 24.7 | 0.045 | 15.8 | 3.0 | 81.2 | 1.18 |
-
-## Attempt 3: the weakest gate
-
-Switch 2 um and clamp 0.42/8 um (`python3 scripts/row_study.py --switch-width 2 --clamp 0.42/8`, schematic), a switch far too small for the read current, as a bound on what the gate can do:
-
-| corner | pull-up L | switch W | clamp W/L | awake pA | pull-up % | pull-down % | access % | junction % | asleep pA | line V | switch % | clamp % | junction % | ratio |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.65 | 2.0 | 0.42/8.0 | 112.8 | 0.0 | 57.0 | 21.6 | 10.3 | 42.5 | 0.164 | 11.4 | 32.4 | 56.1 | 2.65 |
-| ss | 0.65 | 2.0 | 0.42/8.0 | 40.5 | 0.0 | 53.4 | 5.6 | 28.7 | 27.4 | 0.102 | 6.9 | 8.8 | 84.3 | 1.48 |
-| ff | 0.65 | 2.0 | 0.42/8.0 | 572.5 | 0.0 | 55.1 | 37.1 | 2.0 | 113.6 | 0.219 | 13.9 | 65.0 | 21.1 | 5.04 |
-| sf | 0.65 | 2.0 | 0.42/8.0 | 606.4 | 0.0 | 54.8 | 42.5 | 1.9 | 115.6 | 0.204 | 11.6 | 67.6 | 20.7 | 5.24 |
-| fs | 0.65 | 2.0 | 0.42/8.0 | 29.1 | 0.5 | 31.7 | 10.8 | 39.9 | 23.7 | 0.060 | 7.1 | 3.2 | 89.8 | 1.23 |
-
-Only the corners with fast NMOS (ff, sf) reach 5, and only with a switch that fails the read.
-
-## Attempt 4: the drawn cell's own junctions
-
-The array is drawn by layout/array.tcl, and the leakage bench runs on its extraction. Each storage node of the drawn cell is one diffusion shared by the pull-down drain and the access source, 0.19 um2 and 1.93 um together against 0.21 um2 and 2.92 um in the schematic, and each bitline contact is shared by two rows. The pull-down source, however, runs to the side edge for the contact that two cells share, so the drawn line junction is 0.22 um2 and 2.15 um for each pull-down against 0.09 um2 and 0.93 um in the schematic. Magic splits a shared diffusion equally between the devices on it, and its perimeters include the gate edge, as the kit's model (permod 1) expects. The gate is that of attempt 5, drawn as five 1.6/0.18 um fingers in the same width bin (1 to 3 um) with the 0.42/16 um clamp.
-
-Leakage bench of the extracted array at 85 C, from the array's own configuration in the whole CI run of 2026-12-25 on commit 81af044 (`signoff run signoff/sram16x16_array.toml`; the macro's configuration gave the same figures in the same run). The last column is the schematic with the gate of attempt 5 as first chosen (four 2/0.18 um fingers):
-
-| corner | awake pA | asleep pA | line V | replica line V | ratio | schematic ratio |
-|---|---|---|---|---|---|---|
-| tt | 1883.0 | 703.7 | 0.159 | 0.160 | 2.68 | 2.79 |
-| ss_cold | 655.4 | 493.4 | 0.064 | 0.063 | 1.33 | 1.45 |
-| ff_hot | 9703.5 | 1715.7 | 0.239 | 0.241 | 5.66 | 5.65 |
-| sf_cold | 10274.2 | 1786.6 | 0.219 | 0.223 | 5.75 | 5.74 |
-| fs_hot | 460.7 | 396.2 | 0.037 | 0.035 | 1.16 | 1.23 |
-
-The one-row study with the interior cell's extracted diffusions in place of the schematic's (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16 --shares --drawn`) gives the shares of the sleeping current and the bound, the awake current over the junctions of the nodes held at VDD:
-
-| corner | switch W/L | clamp W/L | asleep pA | bitline junction % | node at 1 junction % | node at 0 junction % | line junction % | switch channel % | switch junction % | clamp % | pull-up % | pull-down % | access % | ratio | bound |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.6/0.18 x5 | 0.42/16.0 | 40.3 | 8.0 | 12.7 | 12.5 | 35.8 | 7.3 | 3.0 | 20.6 | 0.1 | 41.7 | 4.4 | 2.73 | 13.23 |
-| ss | 1.6/0.18 x5 | 0.42/16.0 | 27.6 | 11.6 | 18.5 | 15.4 | 44.4 | 2.5 | 3.7 | 3.8 | 0.1 | 25.5 | 6.0 | 1.37 | 4.55 |
-| ff | 1.6/0.18 x5 | 0.42/16.0 | 101.6 | 3.2 | 5.0 | 5.0 | 14.4 | 11.3 | 1.2 | 59.9 | 0.0 | 72.9 | 1.9 | 5.61 | 68.50 |
-| sf | 1.6/0.18 x5 | 0.42/16.0 | 104.3 | 3.1 | 4.9 | 4.9 | 14.0 | 10.5 | 1.2 | 61.4 | 0.0 | 80.0 | 1.9 | 5.79 | 72.56 |
-| fs | 1.6/0.18 x5 | 0.42/16.0 | 22.5 | 14.3 | 22.7 | 14.3 | 41.1 | 2.4 | 3.5 | 1.7 | 0.6 | 10.8 | 9.1 | 1.18 | 3.18 |
-
-The same study with the schematic's diffusions (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16 --shares`):
-
-| corner | switch W/L | clamp W/L | asleep pA | bitline junction % | node at 1 junction % | node at 0 junction % | line junction % | switch channel % | switch junction % | clamp % | pull-up % | pull-down % | access % | ratio | bound |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.6/0.18 x5 | 0.42/16.0 | 40.1 | 8.3 | 20.6 | 20.4 | 10.3 | 7.6 | 3.0 | 29.7 | 0.1 | 48.9 | 4.4 | 2.81 | 9.72 |
-| ss | 1.6/0.18 x5 | 0.42/16.0 | 27.1 | 12.3 | 30.6 | 28.4 | 14.4 | 2.8 | 4.2 | 7.3 | 0.1 | 31.3 | 6.2 | 1.50 | 3.49 |
-| ff | 1.6/0.18 x5 | 0.42/16.0 | 102.4 | 3.2 | 8.1 | 8.1 | 4.1 | 11.3 | 1.2 | 64.1 | 0.0 | 75.9 | 1.9 | 5.59 | 49.35 |
-| sf | 1.6/0.18 x5 | 0.42/16.0 | 105.1 | 3.2 | 7.9 | 7.8 | 4.0 | 10.5 | 1.2 | 65.5 | 0.0 | 82.6 | 1.9 | 5.77 | 52.26 |
-| fs | 1.6/0.18 x5 | 0.42/16.0 | 23.6 | 14.1 | 35.0 | 27.5 | 13.9 | 2.8 | 4.1 | 2.5 | 0.6 | 18.8 | 8.0 | 1.23 | 2.51 |
-
-The drawn cell raises the bound from 9.7 to 13.2 at tt, 3.5 to 4.6 at ss and 2.5 to 3.2 at fs, because its storage nodes and bitline drains have less junction. It loses as much again on the line. The larger line junction sinks the cells' current before the clamp does, so the line settles at 0.04 V at fs and 0.07 V at ss, and the ratio falls slightly at tt, ss and fs. The row is met at ff_hot and sf_cold only.
-
-## Attempt 5: less sink on the source line
+# Attempt 5: less sink on the source line
 
 The switch and clamp were chosen from a map of the off current of nfet_01v8 across the kit's bins. The kit fits the device in 48 bins (nshort_model.1 to .48), with width edges at 0.55, 1, 3, 5 and 7 um and length edges at 0.18, 0.25, 0.5, 1, 2, 4 and 8 um.
 
-### Map
+## Map
 
 Off current at Vgs = 0 and Vds = 0.2 V, 85 C, in pA per um of width. Each entry is the drawn device (ad = as = 0.29 um times W, pd = ps = 2(W + 0.29) um) with its channel part in parentheses (the same device with no junctions). The L = 0.15 um rows come from `python3 scripts/device_map.py off`, the others from `python3 scripts/device_map.py off --widths 0.42 2 4 8 --lengths 0.15 0.18 0.25 0.5 1 2 4 8 --stack`. Both runs print every step from 0.1 to 0.5 V.
 
@@ -130,7 +60,7 @@ Diode-connected clamp with drawn junctions at 85 C, current in pA at the line vo
 
 In the top length bin the clamp current falls about as 1/L. A 0.42/20 um clamp stops ngspice at ss (negative Pclm in nshort_model.41).
 
-### Choice
+## Choice
 
 | device | cell | geometry | reason |
 |---|---|---|---|
@@ -141,7 +71,7 @@ In the top length bin the clamp current falls about as 1/L. A 0.42/20 um clamp s
 
 A shared drain or inner source is given half its diffusion on each finger (0.29 um2 and 2.29 um), and the two outer sources 0.58 um2 and 4.58 um. The 2/0.18 um fingers leak more channel current than 8/0.15 um at ff and sf, where the clamp sets the line, so they cost little there. In a sweep of the one-row study (`python3 scripts/row_study.py --switch 8/0.15/1 7/0.15/1 6/0.15/1 2/0.18/4 2/0.18/2 2/0.18/1 0.42/0.18/16 --clamp 0.42/0.15 0.42/0.18 0.42/1 0.42/4 0.42/8`), sixteen 0.42/0.18 um fingers came within 0.06 of the chosen switch at every corner, with a third more on-resistance. Two 2/0.18 um fingers gained 0.02 to 0.10 with the chosen clamp (`python3 scripts/row_study.py --switch 2/0.18/4 2/0.18/2 --clamp 0.42/12 0.42/16`) for twice the on-resistance, and were not taken. A 0.42/0.18 um clamp would sink less at tt but more at ff and sf, the only corners where the ratio can reach 5.
 
-### Results
+## Results
 
 One-row study of the present gate, each change alone, and the chosen gate (`python3 scripts/row_study.py --switch 8/0.15/1 2/0.18/4 --clamp 0.42/0.15 0.42/16`, schematic):
 
@@ -202,29 +132,3 @@ The read penalty with the chosen gate is 0.78% at ss_cold (`signoff sim signoff/
 The row is met at ff (5.65) and sf (5.74) and missed at tt (2.79), ss (1.45) and fs (1.23). The stretch row is missed at every corner. The cells' own junctions set the limit at tt, ss and fs, as the analysis above found, so the next step remains the drawn junctions and the bitline level in sleep, not the gate.
 
 The drawn gate has the same switch as five 1.6/0.18 um fingers (8 um), because the row pitch holds no finger wider than 1.6 um, and the replica gate two 1/0.18 um fingers. Both widths lie in the same bin (1 to 3 um at 0.18 to 0.25 um). The one-row study of the drawn switch (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16`, schematic diffusions) gave 2.81 at tt, 1.50 at ss, 5.59 at ff, 5.77 at sf and 1.23 at fs, within 0.03 of the four 2/0.18 um fingers. The 16 um clamp is drawn with its channel along the row, which makes the gate column 21 um wide.
-
-## Attempt 6: less junction on the line
-
-The analysis of attempt 4 points at the line junction, now the largest share of the sleeping current at tt, ss and fs (36% to 44%). A pull-down turned so that its source is a contacted end shared with the neighbouring cell would carry the schematic's source diffusion, 0.093 um2 and 0.93 um. The one-row study with the drawn diffusions and that source (`python3 scripts/row_study.py --switch 1.6/0.18/5 --clamp 0.42/16 --drawn --pull-down-source 0.0928/0.93 --shares`) gave:
-
-| corner | switch W/L | clamp W/L | asleep pA | bitline junction % | node at 1 junction % | node at 0 junction % | line junction % | switch channel % | switch junction % | clamp % | pull-up % | pull-down % | access % | ratio | bound |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.6/0.18 x5 | 0.42/16.0 | 36.1 | 8.9 | 14.1 | 14.0 | 11.5 | 8.6 | 3.4 | 39.5 | 0.1 | 51.2 | 4.7 | 3.05 | 13.23 |
-| ss | 1.6/0.18 x5 | 0.42/16.0 | 22.5 | 14.3 | 22.7 | 21.9 | 17.9 | 3.6 | 5.3 | 14.4 | 0.1 | 30.0 | 7.2 | 1.68 | 4.55 |
-| ff | 1.6/0.18 x5 | 0.42/16.0 | 98.8 | 3.3 | 5.2 | 5.2 | 4.2 | 11.7 | 1.2 | 69.2 | 0.0 | 77.8 | 1.9 | 5.77 | 68.50 |
-| sf | 1.6/0.18 x5 | 0.42/16.0 | 101.5 | 3.2 | 5.0 | 5.0 | 4.1 | 10.9 | 1.2 | 70.6 | 0.0 | 84.6 | 1.9 | 5.95 | 72.56 |
-| fs | 1.6/0.18 x5 | 0.42/16.0 | 19.4 | 16.5 | 26.3 | 23.5 | 19.2 | 3.8 | 5.7 | 5.0 | 0.7 | 16.4 | 8.8 | 1.36 | 3.18 |
-
-The line rises and the ratio gains 10% to 23% at tt, ss and fs (3.05, 1.68 and 1.36), still far below 5, since the bound itself is 13.2, 4.6 and 3.2. The cell was therefore not redrawn, and keeps the side-edge source contact that two cells share.
-
-## Analysis
-
-At tt, ss and fs the sleeping row is mostly junction current. The drains held at VDD (the storage node at 1 and both bitlines' access drains) leak as much asleep as awake, and no switch, clamp or line voltage changes them, so the ratio can never exceed the awake current over their current: 13.2 at tt, 4.6 at ss and 3.2 at fs for the drawn cell at 85 C. The junctions on the lifted line (the pull-down sources and the node at 0) are reverse biased once the line rises by a few thermal voltages, and their saturation current then sinks the cells' channel current before the clamp does, so the line cannot rise to one threshold. With both groups, the ratio reached 2.68 at tt, 1.33 at ss_cold and 1.16 at fs_hot on the extracted array. Six attempts on the gate, the clamp and the drawn cell moved it by at most a quarter at those corners, against a bound below 5 at ss and fs. The row is met at ff_hot and sf_cold, where the channel current is large enough to dominate.
-
-The row stays unmet at tt, ss_cold and fs_hot. Lowering the bitline precharge in sleep, which the specification leaves to later work, removes the bitline junctions and the access leakage from the sleeping current and is the step that moves the bound itself.
-
-The analysis of the first three attempts, on the schematic:
-
-Asleep, the NMOS junctions carry 56% to 90% of the row's current at tt, ss and fs (the junction column). Two groups of junctions set this floor. The drains held at VDD (the storage node at 1 and both bitlines' access drains) leak exactly as much asleep as awake. The junctions on the lifted line (the pull-down sources and the node at 0) are reverse biased as soon as the line rises by a few thermal voltages, and their saturation current then sinks the cells' channel current before the clamp does, so the line cannot rise to one threshold. At fs and 85 C the junctions already carry 40% of the awake current, so even a sleeping current made of junctions alone would give a ratio of at most 2.5. At ss the bound is 3.5. No size of switch or clamp moves these bounds. The junction areas and perimeters of the schematic are estimates for a compact mirrored cell, and the drawn array will set them.
-
-The row stays unmet. In the whole CI run of 2026-12-25 on the schematic, the leakage bench gave 4.45 at ff_hot, 2.69 at tt and 1.19 at fs_hot, all at 85 C. Lowering the bitline precharge in sleep, which the specification leaves to later work, removes the bitline junctions and access leakage from the sleeping current and is the step that can move the bound.
