@@ -58,7 +58,7 @@ build/curves/%.log: benches/leakage.sp build/layout/array.gds
 spice/array.sp: scripts/gen_array.py
 	$(PYTHON) $< array > $@
 benches/march_states.sp: scripts/gen_array.py
-	$(PYTHON) $< states --prefix xdut.xcore.xarray --pattern zeros --hold .ic > $@
+	$(PYTHON) $< states --prefix xdut.xcore.xarray --pattern checkerboard --hold .ic > $@
 benches/leakage_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xarray --pattern checkerboard --hold .nodeset > $@
 spice/array_row.sp: scripts/gen_array.py
