@@ -16,7 +16,8 @@ NETLIST = ROOT / "build" / "seq" / "sleep_sequencer.v"
 NETLIST_WAKE_COUNT = ROOT / "build" / "seq" / "wake_count"
 LARGE_WAKE_COUNT = 4
 
-BENCH_SUMMARY = re.compile(r"^sequencer_tb (\S+): wake_count (\d+), (\d+) cycles checked, (\d+) comparisons, (\d+) failures$")
+BENCH_SUMMARY = re.compile(r"^sequencer_tb (\S+): wake_count (\d+), (\d+) forced captures, (\d+) cycles checked, "
+                           r"(\d+) comparisons, (\d+) failures$")
 RESET_SUMMARY = re.compile(r"^sequencer_reset (\S+): wake_count (\d+), (\d+) registered outputs unknown before reset, "
                            r"(\d+) samples, (\d+) unknown outputs$")
 
@@ -35,10 +36,12 @@ def summary(text, pattern, name):
 def parse_bench(text, name):
     """Cycles checked, failures and the mismatch lines of one run of the self-checking bench."""
     match = summary(text, BENCH_SUMMARY, name)
-    cycles, comparisons, failures = (int(match.group(index)) for index in (3, 4, 5))
+    forced, cycles, comparisons, failures = (int(match.group(index)) for index in (3, 4, 5, 6))
     mismatches = [line for line in text.splitlines() if line.startswith("MISMATCH")]
     if cycles == 0 or comparisons < cycles:
         raise BenchError(f"{name}: {cycles} cycles and {comparisons} comparisons, so nothing was checked")
+    if forced == 0:
+        raise BenchError(f"{name}: no forced capture, so the mixed and unused codes were not checked")
     if mismatches and failures == 0:
         raise BenchError(f"{name}: mismatch lines with no failure counted")
     return cycles, failures, mismatches
@@ -100,6 +103,30 @@ def netlist_wake_count():
     return int(text)
 
 
+# the kit cells hold the flops whose outputs synthesis keeps as swon_q, ready_q and waking_q
+CELL = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
+PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+
+
+def flop_inputs(netlist):
+    """Defines that point the self-checking bench's forced captures at the state flops' D pins."""
+    flops = {}
+    for cell, instance, pins in CELL.findall(Path(netlist).read_text()):
+        connections = dict(PIN.findall(pins))
+        if "D" in connections and connections.get("Q") in ("swon_q", "ready_q", "waking_q"):
+            if connections["Q"] in flops:
+                raise BenchError(f"{netlist}: two flops drive {connections['Q']}")
+            flops[connections["Q"]] = instance
+    for name in ("swon_q", "ready_q"):
+        if name not in flops:
+            raise BenchError(f"{netlist}: no flop drives {name}")
+    defines = []
+    for name, macro in (("swon_q", "SWON_D"), ("ready_q", "READY_D"), ("waking_q", "WAKING_D")):
+        if name in flops:
+            defines.append(f"-D{macro}=dut.{flops[name]}.D")
+    return defines
+
+
 def runs():
     """(name, kind, wake count, sources, defines): the RTL at the built and a larger wake count, and the gates."""
     built = netlist_wake_count()
@@ -109,7 +136,8 @@ def runs():
     for kind, bench in (("bench", BENCH), ("reset", RESET)):
         for wake_count in sorted({built, LARGE_WAKE_COUNT}):
             found.append((f"{kind}_rtl_wake{wake_count}", kind, wake_count, [RTL, bench], []))
-        found.append((f"{kind}_gates_wake{built}", kind, built, [*gates, bench], gate_defines))
+        defines = gate_defines + (flop_inputs(NETLIST) if kind == "bench" else [])
+        found.append((f"{kind}_gates_wake{built}", kind, built, [*gates, bench], defines))
     return found
 
 

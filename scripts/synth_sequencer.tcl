@@ -12,6 +12,13 @@ if {[info exists ::env(SEQ_NETLIST)]} {
 
 read_liberty -lib $liberty
 read_slang -G WAKE_COUNT=$wake_count --top sleep_sequencer rtl/sleep_sequencer.sv
+
+# the self-checking bench finds the state flops at gate level by their outputs
+setattr -set keep 1 w:swon_q w:ready_q w:early_q
+if {$wake_count > 1} {
+  setattr -set keep 1 w:waking_q
+}
+
 synth -top sleep_sequencer -flatten
 
 # map to kit cells

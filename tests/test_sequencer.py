@@ -66,7 +66,8 @@ def test_directed_gates(tmp_path, wake_count):
     assert cells, "no cells in the netlist"
     assert all(cell.startswith("sky130_fd_sc_hd__") for cell in cells), cells
     assert not [cell for cell in cells if re.search(r"__(conb|buf|clkbuf|lpflow)", cell)], cells
-    assert cells.count("sky130_fd_sc_hd__dfxtp_1") == (2 if wake_count == 1 else 4)
+    # swon, ready and the falling-edge flop, then waking and two count bits
+    assert cells.count("sky130_fd_sc_hd__dfxtp_1") == (3 if wake_count == 1 else 5)
 
     models = [kit_path("verilog", "primitives.v"), kit_path("verilog", "sky130_fd_sc_hd.v")]
     run_directed([*models, netlist, TESTBENCH], tmp_path, wake_count,

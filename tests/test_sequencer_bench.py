@@ -16,7 +16,7 @@ from sequencer_flow import FlowError  # noqa: E402
 BENCH_TEXT = """\
 MISMATCH rtl_wake1 cycle 13 (126.0 ns, after the edge, random): got swon 0 ready 0 rd_req 0 wr_req 0, want 1 1 0 0
 MISMATCH rtl_wake1 cycle 13 (132.0 ns, late in the cycle, random): got swon 0 ready 0 rd_req 0 wr_req 0, want 1 1 1 0
-sequencer_tb rtl_wake1: wake_count 1, 2041 cycles checked, 4082 comparisons, 7 failures
+sequencer_tb rtl_wake1: wake_count 1, 4 forced captures, 2041 cycles checked, 8164 comparisons, 7 failures
 """
 
 RESET_TEXT = """\
@@ -36,10 +36,11 @@ def test_bench_summary_read():
 @pytest.mark.parametrize("text", [
     "",
     "MISMATCH rtl cycle 1\n",
-    "sequencer_tb rtl: wake_count 1, 2041 cycles checked, 4082 comparisons, seven failures\n",
-    "sequencer_tb rtl: wake_count 1, 2041 cycles checked, 4082 comparisons\n",
-    BENCH_TEXT + "sequencer_tb rtl: wake_count 1, 2041 cycles checked, 4082 comparisons, 0 failures\n",
-    "sequencer_tb rtl: wake_count 1, 0 cycles checked, 0 comparisons, 0 failures\n",
+    "sequencer_tb rtl: wake_count 1, 4 forced captures, 2041 cycles checked, 8164 comparisons, seven failures\n",
+    "sequencer_tb rtl: wake_count 1, 4 forced captures, 2041 cycles checked, 8164 comparisons\n",
+    BENCH_TEXT + "sequencer_tb rtl: wake_count 1, 4 forced captures, 2041 cycles checked, 8164 comparisons, 0 failures\n",
+    "sequencer_tb rtl: wake_count 1, 4 forced captures, 0 cycles checked, 0 comparisons, 0 failures\n",
+    "sequencer_tb rtl: wake_count 1, 0 forced captures, 2041 cycles checked, 8164 comparisons, 0 failures\n",
     BENCH_TEXT.replace(", 7 failures", ", 0 failures"),
 ])
 def test_bench_missing_or_garbled_fails(text):

@@ -78,10 +78,15 @@ module sequencer_directed_tb;
     end
   end
 
-  // drive inputs at the falling edge, then look just after the next rising edge
+  // Drive the inputs 1 ns after the falling edge, so that only the next rising edge sees them, or
+  // at once (1 ns after the last rising edge) when the falling edge should see them too. Then
+  // look just after the next rising edge.
   task automatic cycle(input logic sleep_in, input logic rst_n_in = 1'b1,
-                       input logic ce_in = 1'b0, input logic we_in = 1'b0);
-    @(negedge clk);
+                       input logic ce_in = 1'b0, input logic we_in = 1'b0, input bit before_fall = 1'b0);
+    if (!before_fall) begin
+      @(negedge clk);
+      #1;
+    end
     sleep = sleep_in;
     rst_n = rst_n_in;
     ce = ce_in;
@@ -117,6 +122,26 @@ module sequencer_directed_tb;
     expect_state({label, " awake"}, 1'b1, 1'b1);
   endtask
 
+  // from ASLEEP: wake taken at the falling edge, first access WAKE_COUNT - 1 edges after the next rising edge
+  task automatic wake_at_fall(input string label, input logic we_in);
+    int wake_edge;
+    int start_count;
+    start_count = accepted;
+    cycle(1'b0, 1'b1, 1'b1, we_in, 1'b1);
+    wake_edge = edges;
+    check(swon_rise == wake_edge - 1, $sformatf("%s: swon rose at edge %0d, want after the falling edge before edge %0d",
+                                                label, swon_rise, wake_edge));
+    check(accepted == start_count + (WAKE_COUNT == 1), $sformatf("%s: access at the first rising edge", label));
+    expect_state({label, " rising edge"}, 1'b1, WAKE_COUNT <= 2);
+    for (int k = 1; k < WAKE_COUNT; k++) begin
+      cycle(1'b0, 1'b1, 1'b1, we_in);
+      expect_state($sformatf("%s wake cycle %0d", label, k), 1'b1, k >= WAKE_COUNT - 2);
+    end
+    check(accepted >= start_count + 1 && accepted_edge == wake_edge + WAKE_COUNT - 1 && accepted_write === we_in,
+          $sformatf("%s: first access at edge %0d, want %0d", label, accepted_edge, wake_edge + WAKE_COUNT - 1));
+    check(accepted == start_count + 1, $sformatf("%s: %0d accesses, want 1", label, accepted - start_count));
+  endtask
+
   task automatic go_asleep(input string label);
     cycle(1'b1);
     expect_state({label, " drain"}, 1'b1, 1'b0);
@@ -126,6 +151,7 @@ module sequencer_directed_tb;
 
   int start_count;
   int fall_edge;
+  int drain_edge;
 
   initial begin
     $display("sequencer_directed: WAKE_COUNT %0d", WAKE_COUNT);
@@ -158,6 +184,7 @@ module sequencer_directed_tb;
 
     // sleep request with a write at the same edge, then drain to asleep
     @(negedge clk);
+    #1;
     sleep = 1'b1;
     ce = 1'b1;
     we = 1'b1;
@@ -177,23 +204,70 @@ module sequencer_directed_tb;
     // wake with a write
     wake("wake write", 1'b1);
 
-    // one-cycle sleep request: drain and back, no wake
+    // one-cycle sleep request, the wake seen at drain's falling edge: back to awake, no wake count
     fall_edge = swon_fall;
     start_count = accepted;
     cycle(1'b1, 1'b1, 1'b1, 1'b0);
     check(accepted == start_count + 1, "read at the one-cycle sleep edge lost");
     expect_state("one-cycle sleep, drain", 1'b1, 1'b0);
-    cycle(1'b0, 1'b1, 1'b1, 1'b0);
+    drain_edge = edges;
+    cycle(1'b0, 1'b1, 1'b1, 1'b0, 1'b1);
     expect_state("one-cycle sleep, awake", 1'b1, 1'b1);
-    check(accepted == start_count + 1, "access accepted in drain");
+    check(accepted == start_count + 1 + (WAKE_COUNT == 1), "access at the end of drain");
     check(swon_fall == fall_edge, "swon fell on a one-cycle sleep request");
-    check(ready_rise - ready_fall == 1 && ready_rise - ready_fall <= WAKE_COUNT,
-          $sformatf("ready low for %0d edges on a one-cycle sleep request", ready_rise - ready_fall));
+    check(ready_rise == drain_edge + (WAKE_COUNT > 1),
+          $sformatf("ready rose %0d edges after drain began on a one-cycle sleep request", ready_rise - drain_edge));
+    start_count = accepted;
     cycle(1'b0, 1'b1, 1'b1, 1'b0);
-    check(accepted == start_count + 2, "access after the one-cycle sleep request lost");
+    check(accepted == start_count + 1, "access after the one-cycle sleep request lost");
+
+    // one-cycle sleep request, the wake after drain's falling edge: drain holds one more edge
+    start_count = accepted;
+    cycle(1'b1, 1'b1, 1'b1, 1'b0);
+    expect_state("late one-cycle sleep, drain", 1'b1, 1'b0);
+    drain_edge = edges;
+    cycle(1'b0, 1'b1, 1'b1, 1'b0);
+    expect_state("late one-cycle sleep, drain held", 1'b1, 1'b0);
+    cycle(1'b0, 1'b1, 1'b1, 1'b0);
+    expect_state("late one-cycle sleep, awake", 1'b1, 1'b1);
+    check(swon_fall == fall_edge, "swon fell on a late one-cycle sleep request");
+    check(accepted == start_count + 1 + (WAKE_COUNT == 1), "access at the end of the held drain");
+    check(ready_rise == drain_edge + 1 + (WAKE_COUNT > 1),
+          $sformatf("ready rose %0d edges after drain began on a late one-cycle sleep request", ready_rise - drain_edge));
+    check(ready_rise - drain_edge <= 2, "ready more than two edges after a one-cycle sleep request");
+    cycle(1'b0, 1'b1, 1'b1, 1'b0);
+
+    // wake taken at a falling edge
+    go_asleep("before falling-edge wake");
+    wake_at_fall("falling-edge read", 1'b0);
+    go_asleep("before falling-edge write");
+    wake_at_fall("falling-edge write", 1'b1);
+
+    // reset asserted after a falling-edge wake: the outputs follow the wake until the next falling edge
+    go_asleep("before reset after a falling-edge wake");
+    start_count = accepted;
+    sleep = 1'b0;
+    ce = 1'b1;
+    we = 1'b0;
+    @(negedge clk);
+    #1;
+    rst_n = 1'b0;
+    check(swon === 1'b1 && ready === (WAKE_COUNT == 1), "falling-edge wake before the reset");
+    @(posedge clk);
+    #1;
+    expect_state("reset after a falling-edge wake", 1'b1, WAKE_COUNT == 1);
+    check(accepted == start_count, "access accepted at a reset edge");
+    @(negedge clk);
+    #1;
+    expect_state("reset after a falling-edge wake, falling edge", 1'b0, 1'b0);
+    cycle(1'b1, 1'b0);
+    expect_state("reset after a falling-edge wake, second edge", 1'b0, 1'b0);
+    cycle(1'b1);
+    wake("wake after the reset", 1'b0);
 
     // sleep request during wake
     go_asleep("before wake sleep");
+    start_count = accepted;
     if (WAKE_COUNT == 1) begin
       $display("note: WAKE lasts no cycle with WAKE_COUNT 1, a request right after the wake edge drains instead");
       cycle(1'b0);
@@ -203,22 +277,22 @@ module sequencer_directed_tb;
       cycle(1'b1);
       expect_state("request after wake, asleep", 1'b0, 1'b0);
     end else begin
-      // held to the end of wake: straight to asleep
+      // held from before the last falling edge of wake to its end: straight to asleep
       cycle(1'b0, 1'b1, 1'b1, 1'b0);
       expect_state("wake sleep, wake edge", 1'b1, 1'b0);
       for (int k = 1; k < WAKE_COUNT; k++) begin
-        cycle(1'b1, 1'b1, 1'b1, 1'b0);
+        cycle(1'b1, 1'b1, 1'b1, 1'b0, 1'b1);
         if (k < WAKE_COUNT - 1) expect_state($sformatf("wake sleep, cycle %0d", k), 1'b1, 1'b0);
         else expect_state("wake sleep, end of wake", 1'b0, 1'b0);
       end
       check(ready_rise < swon_fall, "ready rose during a wake with a sleep request");
-      check(accepted == start_count + 2, "access accepted during wake");
+      check(accepted == start_count, "access accepted during wake");
 
       // pulse in the middle of wake only: ignored, wake ends awake
       if (WAKE_COUNT > 2) begin
         cycle(1'b0);
         for (int k = 1; k < WAKE_COUNT; k++) begin
-          cycle(k < WAKE_COUNT - 1);
+          cycle(k < WAKE_COUNT - 1, 1'b1, 1'b0, 1'b0, k == WAKE_COUNT - 1);
           expect_state($sformatf("mid-wake pulse, cycle %0d", k), 1'b1, k == WAKE_COUNT - 1);
         end
         go_asleep("after mid-wake pulse");
@@ -236,6 +310,7 @@ module sequencer_directed_tb;
 
     // reset in awake: the access at the reset edge is dropped
     @(negedge clk);
+    #1;
     sleep = 1'b0;
     rst_n = 1'b0;
     ce = 1'b1;
@@ -260,7 +335,8 @@ module sequencer_directed_tb;
       cycle(1'b0);
       expect_state("wake before reset", 1'b1, 1'b0);
       cycle(1'b0, 1'b0, 1'b1, 1'b1);
-      expect_state("reset in wake", 1'b0, 1'b0);
+      // the falling-edge flop saw a wake in WAKE, so SWON stays high until the next falling edge
+      expect_state("reset in wake", 1'b1, 1'b0);
       cycle(1'b1);
       expect_state("asleep after wake reset", 1'b0, 1'b0);
       wake("wake after wake reset", 1'b0);
@@ -269,7 +345,10 @@ module sequencer_directed_tb;
     end
 
     // sleep low in drain after a reset wake, then sleep for good
+    if (WAKE_COUNT == 1) wake("wake before the last drain", 1'b1);
     cycle(1'b1);
+    cycle(1'b0);
+    expect_state("drain held", 1'b1, 1'b0);
     cycle(1'b0);
     expect_state("drain back to awake", 1'b1, 1'b1);
     go_asleep("final");
