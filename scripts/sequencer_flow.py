@@ -13,10 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "sequencer" / "config.mk"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+PORTS = ("sleep", "rst_n")
+EDGES = ("rise", "fall")
 
 STA = ROOT / "flow" / "sequencer" / "sta.tcl"
 
 SLACK_LINE = re.compile(r"^slack (\S+) (\S+) (\S+)$")
+PIN_LINE = re.compile(r"^pin (\S+) (\S+) (\S+) (\S+) (\S+)$")
 VIOLATION_LINE = re.compile(r"^\s*violation type: \S")
 ROUTER_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$", re.MULTILINE)
 BOX_LINE = re.compile(r"^\s*bbox = \( [-\d.]+, [-\d.]+ \) - \( [-\d.]+, [-\d.]+ \) on Layer \S+$")
@@ -55,6 +58,37 @@ def read_slack(path):
     if missing:
         raise FlowError(f"{path}: no slack for {', '.join(missing)}")
     return tuple(min(found[corner, check] for corner in CORNERS) for check in CHECKS)
+
+
+def read_pins(path):
+    """Setup and hold in ns of SLEEP and RST_N against each capturing edge at each corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no pin timing report")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = PIN_LINE.match(line.strip())
+        if not match:
+            raise FlowError(f"{path}:{number}: unreadable line {line!r}")
+        corner, port, edge, setup, hold = match.groups()
+        if corner not in CORNERS or port not in PORTS or edge not in EDGES:
+            raise FlowError(f"{path}:{number}: unknown corner, port or edge in {line!r}")
+        if (corner, port, edge) in found:
+            raise FlowError(f"{path}:{number}: {corner} {port} {edge} given twice")
+        try:
+            times = float(setup), float(hold)
+        except ValueError:
+            raise FlowError(f"{path}:{number}: no timed path in {line!r}") from None
+        if not all(map(math.isfinite, times)) or max(map(abs, times)) > 1e3:
+            raise FlowError(f"{path}:{number}: {corner} {port} {edge} has no constrained path")
+        found[corner, port, edge] = times
+    missing = [" ".join(key) for key in
+               ((corner, port, edge) for corner in CORNERS for port in PORTS for edge in EDGES) if key not in found]
+    if missing:
+        raise FlowError(f"{path}: no setup and hold for {', '.join(missing)}")
+    return found
 
 
 def read_violations(report, log):
@@ -130,11 +164,15 @@ def main():
         run(["make", "-C", env["FLOW_HOME"], "run", f"RUN_SCRIPT={STA}"], work / "sta.log", env)
 
         setup, hold = read_slack(work / "slack.rpt")
+        pins = read_pins(work / "pins.rpt")
         violations = read_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
     except FlowError as error:
         print(f"sequencer_flow: {error}", file=sys.stderr)
         return 1
 
+    # the datasheet's input timing, printed as a table rather than as figures
+    for (corner, port, edge), (pin_setup, pin_hold) in pins.items():
+        print(f"pin timing: {corner} {port} against the {edge} edge, setup {pin_setup:.3f} ns, hold {pin_hold:.3f} ns")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")

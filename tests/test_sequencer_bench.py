@@ -175,3 +175,74 @@ def test_log_without_count_fails(tmp_path):
     log.write_text("[INFO DRT-0198] Complete detail routing.\n")
     with pytest.raises(FlowError):
         sequencer_flow.read_violations(CASES / "sequencer_route_drc.rpt", log)
+
+
+def test_pins_read():
+    pins = sequencer_flow.read_pins(CASES / "sequencer_pins.rpt")
+    assert len(pins) == 8
+    assert pins["slow", "sleep", "fall"] == (0.6211, -0.3698)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "",
+    lambda text: text.replace("pin fast rst_n fall 0.1800 -0.0900\n", ""),
+    lambda text: text + "pin fast rst_n fall 0.1800 -0.0900\n",
+    lambda text: text.replace("pin slow sleep rise 0.6593 -0.1836", "pin slow sleep rise none none"),
+    lambda text: text.replace("pin slow sleep rise 0.6593", "pin slow ce rise 0.6593"),
+    lambda text: text.replace("0.6593", "1e+30"),
+])
+def test_pins_missing_or_unconstrained_fails(tmp_path, edit):
+    path = tmp_path / "pins.rpt"
+    path.write_text(edit((CASES / "sequencer_pins.rpt").read_text()))
+    with pytest.raises(FlowError):
+        sequencer_flow.read_pins(path)
+
+
+def test_pins_missing_report_fails(tmp_path):
+    with pytest.raises(FlowError):
+        sequencer_flow.read_pins(tmp_path / "pins.rpt")
+
+
+# the forced captures find the state flops in the gate netlist by their kept outputs
+
+NETLIST = """\
+module sleep_sequencer(clk, d, q);
+  input clk;
+  input d;
+  output q;
+  wire swon_q;
+  wire ready_q;
+  sky130_fd_sc_hd__dfxtp_1 _25_ (
+    .CLK(clk),
+    .D(d),
+    .Q(ready_q)
+  );
+  sky130_fd_sc_hd__dfxtp_1 _26_ (
+    .CLK(clk),
+    .D(_01_),
+    .Q(swon_q)
+  );
+  sky130_fd_sc_hd__or2_0 _27_ (
+    .A(swon_q),
+    .B(ready_q),
+    .X(q)
+  );
+endmodule
+"""
+
+
+def test_flop_inputs_found(tmp_path):
+    path = tmp_path / "netlist.v"
+    path.write_text(NETLIST)
+    assert sequencer_bench.flop_inputs(path) == ["-DSWON_D=dut._26_.D", "-DREADY_D=dut._25_.D"]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(".Q(swon_q)", ".Q(other)"),
+    lambda text: text.replace(".Q(ready_q)", ".Q(swon_q)"),
+])
+def test_flop_inputs_missing_or_doubled_fails(tmp_path, edit):
+    path = tmp_path / "netlist.v"
+    path.write_text(edit(NETLIST))
+    with pytest.raises(BenchError):
+        sequencer_bench.flop_inputs(path)

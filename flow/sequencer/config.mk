@@ -16,6 +16,10 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# READY and SWON leave the falling-edge flop with half a period to go, so the ports drive their
+# loads straight from the logic, without the flow's port buffers
+export DONT_BUFFER_PORTS = 1
+
 # the power straps repeat every 27 um, so the core holds at least one of each
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5.52 5.44 44.16 43.52

@@ -24,3 +24,8 @@ set_load 0.03 [get_ports ready]
 set_output_delay -clock clk -max 2.0 [get_ports {rd_req wr_req swon}]
 set_output_delay -clock clk -max 3.0 [get_ports ready]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# READY falls after a falling edge only when a reset edge has cancelled a wake taken at the
+# falling edge before it, and RST_N then holds both requests low, so from the falling edge only
+# its rise is timed. The rise has half a period less the 3 ns budget.
+set_false_path -fall_from [get_clocks clk] -fall_to [get_ports ready]
