@@ -70,3 +70,22 @@ The 2-core time was measured on a clean clone of commit cb1065f (the same benche
 ## CI time with the model and the sequencer
 
 The whole of .ci/run on a clean clone of commit e7378f0 with an empty HOME, run on 2026-12-25 with all 8 cores free of other simulations, took 40 minutes 8 seconds and ended with exit status 0: SIGNOFF OPEN for the array's configuration (its layout fault caught) and for the macro's, whose spec check took 1822 s and whose faults check took 471 s (the precharge fault on the power row, the sequencer fault on the sequencer bench and the model fault on the model row at the five corners, all caught). Every figure of the earlier benches was the same to the last printed digit as in the run of 95e580c. The model bench adds about 75 s of CPU at each corner and the flow about 50 s. The run is 10 minutes over the 30 minutes that CI aims at. The five marches set most of the spec check, and the faults check runs after it.
+
+## Sequencer with the falling-edge wake
+
+The sequencer takes a wake request at the falling edge of CLK as well as at the rising edge. A falling-edge flop samples RST_N and not SLEEP while the state is ASLEEP or DRAIN (and WAKE with a wake count above 1). It raises SWON at once, and READY too with a wake count of 1, and the next rising edge commits the wake whatever SLEEP then is. DRAIN and WAKE end on that sample. The runs below were made on commit 12b67eb.
+
+`signoff sim signoff/sram16x16.toml sequencer --corner tt` compared 6309 cycles with no mismatch: the RTL at wake counts 1 and 4 and the gate netlist of `make seq` at 1, each with its forced captures (the mixed code with SLEEP low and high, a split capture of the wake each way, and at a wake count of 4 the unused codes 001, 011 and 111). The reset test found no unknown output after the first reset edge in any of the three. The same bench on a copy patched with the planted DRAIN fault gave 488 mismatches.
+
+`signoff sim signoff/sram16x16.toml sequencer_flow --corner tt` routed the sequencer with no violation, a worst setup slack of 0.1125 ns and a worst hold slack of 0.3132 ns over the slow and fast corners with the 5% derate. The worst setup path is the rise of READY from the falling-edge flop. The same run's timing script gave the setup and hold of the two asynchronous inputs at the block's pins. Each input is launched at the edge that captures it, and the times include the derate, the clock uncertainty (0.2 ns for setup, 0.05 ns for hold), the routed clock tree and the extracted wiring. A negative time means that the input may change that long before the edge (for hold) or after it (for setup).
+
+| Input | Capturing edge | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
+|---|---|---|---|---|---|
+| SLEEP | rising | 0.783 | 0.115 | 0.278 | 0.101 |
+| SLEEP | falling | 0.294 | 0.408 | 0.191 | 0.157 |
+| RST_N | rising | 0.554 | 0.071 | 0.240 | 0.093 |
+| RST_N | falling | 0.421 | 0.241 | 0.219 | 0.103 |
+
+The slow corner is the kit's ss Liberty at -40 C and 1.60 V, the fast corner its ff Liberty at 100 C and 1.95 V. A wake request that misses a falling edge by more than SLEEP's setup to it is taken at the next rising edge, one half period later, and that is the worst phase of the wake.
+
+`signoff sim signoff/sram16x16.toml march --corner tt --out build/work/sequencer/march_tt`, with the gate netlist of the same commit, read back 512 of 512 bits, with read access 1.374 ns, a bitline split of 1193 mV, SAE 1.27 ns wide and wake to data 12.4 ns. Its SLEEP falls 1 ns before a rising edge, after the falling edge, so the wake is taken at the rising edge as before. The run took about 18 minutes on one thread.
