@@ -73,11 +73,11 @@ The whole of .ci/run on a clean clone of commit e7378f0 with an empty HOME, run 
 
 ## Sequencer with the falling-edge wake
 
-The sequencer takes a wake request at the falling edge of CLK as well as at the rising edge. A falling-edge flop samples RST_N and not SLEEP while the state is ASLEEP or DRAIN (and WAKE with a wake count above 1). It raises SWON at once, and READY too with a wake count of 1, and the next rising edge commits the wake whatever SLEEP then is. DRAIN and WAKE end on that sample. The runs below were made on commit 12b67eb.
+The sequencer takes a wake request at the falling edge of CLK as well as at the rising edge. A falling-edge flop records a wake request (RST_N high and SLEEP low) while the state is ASLEEP or DRAIN, or WAKE with a wake count above 1. It raises SWON at once, and READY too with a wake count of 1, and the next rising edge commits the wake whatever SLEEP then is. DRAIN and WAKE end on that sample. The bench and flow runs below were made on commit 12b67eb.
 
 `signoff sim signoff/sram16x16.toml sequencer --corner tt` compared 6309 cycles with no mismatch: the RTL at wake counts 1 and 4 and the gate netlist of `make seq` at 1, each with its forced captures (the mixed code with SLEEP low and high, a split capture of the wake each way, and at a wake count of 4 the unused codes 001, 011 and 111). The reset test found no unknown output after the first reset edge in any of the three. The same bench on a copy patched with the planted DRAIN fault gave 488 mismatches.
 
-`signoff sim signoff/sram16x16.toml sequencer_flow --corner tt` routed the sequencer with no violation, a worst setup slack of 0.1125 ns and a worst hold slack of 0.3132 ns over the slow and fast corners with the 5% derate. The worst setup path is the rise of READY from the falling-edge flop. The same run's timing script gave the setup and hold of the two asynchronous inputs at the block's pins. Each input is launched at the edge that captures it, and the times include the derate, the clock uncertainty (0.2 ns for setup, 0.05 ns for hold), the routed clock tree and the extracted wiring. A negative time means that the input may change that long before the edge (for hold) or after it (for setup).
+`signoff sim signoff/sram16x16.toml sequencer_flow --corner tt` routed the sequencer with no violation, a worst setup slack of 0.1125 ns and a worst hold slack of 0.3132 ns over the slow and fast corners with the 5% derate. The worst setup path is the rise of READY from the falling-edge flop. The same run's timing script gave the setup and hold of the two asynchronous inputs at the block's pins. Each input is launched at the edge that captures it, and the times include the derate, the clock uncertainty (0.2 ns for setup, 0.05 ns for hold), the routed clock tree and the extracted wiring.
 
 | Input | Capturing edge | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
 |---|---|---|---|---|---|
@@ -88,4 +88,4 @@ The sequencer takes a wake request at the falling edge of CLK as well as at the 
 
 The slow corner is the kit's ss Liberty at -40 C and 1.60 V, the fast corner its ff Liberty at 100 C and 1.95 V. A wake request that misses a falling edge by more than SLEEP's setup to it is taken at the next rising edge, one half period later, and that is the worst phase of the wake.
 
-`signoff sim signoff/sram16x16.toml march --corner tt --out build/work/sequencer/march_tt`, with the gate netlist of the same commit, read back 512 of 512 bits, with read access 1.374 ns, a bitline split of 1193 mV, SAE 1.27 ns wide and wake to data 12.4 ns. Its SLEEP falls 1 ns before a rising edge, after the falling edge, so the wake is taken at the rising edge as before. The run took about 18 minutes on one thread.
+`signoff sim signoff/sram16x16.toml march --corner tt --out build/work/sequencer/march_tt`, run on commit 15bc786, whose sequencer netlist is the same, read back 512 of 512 bits, with read access 1.374 ns, a bitline split of 1193 mV, SAE 1.27 ns wide and wake to data 12.4 ns. Its SLEEP falls 1 ns before a rising edge, after the falling edge, so the wake is taken at the rising edge as before. The run took about 18 minutes on one thread.
