@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// the flops' inputs that the forced captures drive; the runner names the kit cells' pins at gate level
+// flop inputs for the forced captures, given by the runner as kit cell pins at gate level
 `ifndef SWON_D
 `define SWON_D dut.swon_d
 `define READY_D dut.ready_d

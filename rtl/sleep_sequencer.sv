@@ -16,7 +16,7 @@ module sleep_sequencer #(
     $error("sleep_sequencer: WAKE_COUNT must be at least 1");
   end
 
-  // the state code is {swon, ready, waking}; 010 is the mixed code of a split capture
+  // state code {swon, ready, waking}, with 010 left by a split capture
   localparam logic [2:0] ASLEEP = 3'b000;
   localparam logic [2:0] WAKE   = 3'b101;
   localparam logic [2:0] DRAIN  = 3'b100;
@@ -30,15 +30,16 @@ module sleep_sequencer #(
 
   logic swon_q, ready_q, waking_q, early_q;
   logic early_d;
+  // nets, so that the self-checking bench can force them
   wire swon_d, ready_d, waking_d;
   logic [2:0] state, state_next;
   logic [COUNT_WIDTH-1:0] count, count_next;
 
   assign state = {swon_q, ready_q, waking_q};
 
-  // Rising edges: each SLEEP-driven step changes one flop, except the wake from ASLEEP, whose
-  // split capture gives DRAIN or MIXED. DRAIN and WAKE end on the falling-edge sample instead,
-  // so that no split can raise ready while swon falls.
+  // Only the wake from ASLEEP takes SLEEP into two flops at one rising edge, and both can only
+  // rise there, so a split capture gives DRAIN or MIXED. DRAIN and WAKE end on the falling-edge
+  // sample, so that no split can set ready while it clears swon.
   always_comb begin
     state_next = state;
     count_next = count;
@@ -50,7 +51,7 @@ module sleep_sequencer #(
         else if (sleep) state_next = ASLEEP;
       ASLEEP:
         if (early_q) begin
-          // taken at the falling edge: half a period of the wake is already done
+          // a wake taken at the falling edge has had half a period already
           if (WAKE_COUNT > 2) begin
             state_next = WAKE;
             count_next = COUNT_LOAD_EARLY;
@@ -85,7 +86,7 @@ module sleep_sequencer #(
   assign ready_d = state_next[1];
   assign waking_d = state_next[0];
 
-  // falling edges: a wake request in ASLEEP, DRAIN or WAKE
+  // wake request at the falling edge
   assign early_d = rst_n & ~sleep & (state == ASLEEP || state == DRAIN || (WAKE_COUNT > 1 && state == WAKE));
 
   always_ff @(posedge clk) begin
@@ -102,8 +103,8 @@ module sleep_sequencer #(
 
   always_ff @(negedge clk) early_q <= early_d;
 
-  // Each output changes with one flop at a time: the falling-edge flop holds both high across a
-  // rising edge that moves the others, so neither output can glitch.
+  // The falling-edge flop is steady at a rising edge and, while set, holds both outputs high, so
+  // neither glitches while the other flops move.
   assign swon = swon_q | early_q;
   assign ready = (ready_q & swon_q & ~waking_q) | (WAKE_COUNT == 1 && early_q);
 
