@@ -107,3 +107,11 @@ The plan was read against the specification by readers who had no part in it, an
      - minor
      - None in the circuit. With both set, the macro holds a write of its power-up address until the first edge, drawing up to 16.3 uA (ff_hot), and the first edge clears both. The datasheet requires the clock to run with RST_N low after power-up.
      - ``benches/powerup.sp`` at the five corners on the extracted array, every word written after the reset read back (crossing runs note, section Access registers powered up set).
+   * - A SLEEP edge inside the state flops' setup and hold window takes one flop to its new value and leaves the other, so READY can be high for a cycle with SWON low, and an access then runs with every source line floating. The request gate looked at READY alone.
+     - serious
+     - The READY pin is the AND of the ready and swon flops (or the falling-edge wake flop, which raises SWON as well), and the access requests are gated by SWON as well as READY. The mixed code (ready set, swon clear) returns to AWAKE when SLEEP is low and to ASLEEP otherwise, and every unused code returns to ASLEEP. DRAIN and WAKE now end on the falling-edge sample, so the wake from ASLEEP is the only step in which two flops take SLEEP.
+     - Sequencer bench with forced captures at the state flops' inputs (the mixed code with SLEEP low and high, a split wake each way, and the unused codes 001, 011 and 111 at a wake count of 4), on the RTL and on the gate netlist, 6309 cycles with no mismatch; the bench checks on every cycle that READY is never high while SWON is low and that no request leaves the sequencer then (review runs note, section Sequencer with the falling-edge wake).
+   * - ASLEEP to AWAKE changes two flops that take SLEEP through different logic, so a SLEEP edge inside their capture skew gives the mixed code, and a write accepted on the strength of READY alone would be dropped without notice.
+     - serious
+     - The mixed code keeps READY low, because READY needs the swon flop as well, and it goes to AWAKE at the next edge when SLEEP is low. No access is accepted in it, so none is dropped.
+     - The forced split capture of the sequencer bench, which checks that READY stays low until SWON is high, on the RTL and on the gate netlist (same run as above).
