@@ -10,6 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.62, "fs": 1.62}
 COLUMNS = 16
 
+# bitline levels asleep: the precharge supply, one threshold below it through a diode-connected
+# nfet_01v8, the row's own source line, left floating, and VSS
+LEVELS = ("vdd", "diode", "line", "float", "vss")
+DIODE = ("nfet_01v8", 0.42, 0.5)
+
 # junction ends as in the bit cell schematic: contacted, shared contact, uncontacted
 ENDS = {"c": 0.29, "s": 0.145, "i": 0.2}
 CELL_DEVICES = ("pul", "pur", "pdl", "pdr", "pgl", "pgr")
@@ -47,26 +52,50 @@ def switch_fingers(width, length, fingers):
     return lines
 
 
-def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, drawn=None):
+def holder(level, vdd):
+    """The asleep bitline level, driving both lines through the probes vbl and vblb."""
+    if level == "vdd":
+        return [f"vhold hold 0 {vdd}"]
+    if level == "vss":
+        return ["vhold hold 0 0"]
+    if level == "line":
+        return ["ehold hold 0 sl 0 1"]
+    if level == "diode":
+        model, width, length = DIODE
+        return [f"vdiode diode 0 {vdd}", fet("dio", "diode", "diode", "hold", "0", model, width, length)]
+    if level == "float":
+        return []
+    raise ValueError(f"no bitline level {level!r}")
+
+
+def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, drawn=None, state="awake",
+         level="vdd"):
     switch_width, switch_length, fingers = switch
 
     def cell(kind):
         return drawn[kind] if drawn else None
     vdd = CORNERS[corner]
+    swon = vdd if state == "awake" else 0
+    if state == "awake":
+        level = "vdd"
     lines = [f"row study {corner}", f".lib {lib} {corner}", f".temp {temperature}",
-             f"vdd vdd 0 {vdd}", f"vbl bl 0 {vdd}", "vswon swon 0 0", "vbody body 0 0",
-             # probes on the off devices of a cell storing 1: right pull-up, left pull-down, right access
+             f"vdd vdd 0 {vdd}", f"vswon swon 0 {swon}", "vbody body 0 0",
+             # probes on the off devices of a cell storing 1: right pull-up, left pull-down, both access devices
              ".subckt cell bl blb wl sl vdd q qb body",
-             "vpu vdd puqb 0", "vpd pdq sl 0", "vpg blb pgqb 0",
+             "vpu vdd puqb 0", "vpd pdq sl 0", "vpg blb pgqb 0", "vpg1 bl pgq 0",
              fet("pul", "q", "qb", "vdd", "vdd", "pfet_01v8_hvt", 0.42, pull_up_length, "i", "s", cell("pu")),
              fet("pur", "qb", "q", "puqb", "vdd", "pfet_01v8_hvt", 0.42, pull_up_length, "i", "s", cell("pu")),
              fet("pdl", "q", "qb", "pdq", "body", "nfet_01v8", 0.64, 0.15, "i", "s", cell("pd")),
              fet("pdr", "qb", "q", "sl", "body", "nfet_01v8", 0.64, 0.15, "i", "s", cell("pd")),
-             fet("pgl", "bl", "wl", "q", "body", "nfet_01v8", 0.42, 0.15, "s", "i", cell("pg")),
+             fet("pgl", "pgq", "wl", "q", "body", "nfet_01v8", 0.42, 0.15, "s", "i", cell("pg")),
              fet("pgr", "pgqb", "wl", "qb", "body", "nfet_01v8", 0.42, 0.15, "s", "i", cell("pg")),
              ".ends"]
     for column in range(COLUMNS):
-        lines.append(f"xc{column} bl bl 0 sl vdd q{column} qb{column} body cell")
+        lines.append(f"xc{column} bl blb 0 sl vdd q{column} qb{column} body cell")
+    if level == "float":
+        lines += ["vbl blf bl 0", "vblb blbf blb 0", "rbl blf 0 1e18", "rblb blbf 0 1e18"]
+    else:
+        lines += ["vbl hold bl 0", "vblb hold blb 0", *holder(level, vdd)]
     lines += ["vclamp sl slc 0", "vswitch sl sls 0",
               *switch_fingers(switch_width, switch_length, fingers),
               fet("cl", "slc", "slc", "0", "0", "nfet_01v8", clamp_width, clamp_length)]
@@ -78,7 +107,7 @@ def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length,
         return f"@m.xc{column}.x{device}.msky130_fd_pr__{model}[ib{end}]"
 
     # reverse junction currents of a cell storing 1, grouped by node
-    groups = {"jbl": (("pgl", "d"), ("pgr", "d")), "jq": (("pdl", "d"), ("pgl", "s")),
+    groups = {"jbl": (("pgl", "d"), ("pgr", "d")), "jbl1": (("pgl", "d"),), "jq": (("pdl", "d"), ("pgl", "s")),
               "jqb": (("pdr", "d"), ("pgr", "s")), "jsl": (("pdl", "s"), ("pdr", "s"))}
 
     def measure(state):
@@ -93,33 +122,43 @@ def deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length,
                 out += [f"let {group} = {group} - {junction(column, device, end)}" for device, end in ends]
         out.append("let jsw = 0")
         out += [f"let jsw = jsw - @m.xsw{finger}.msky130_fd_pr__nfet_01v8[ibd]" for finger in range(fingers)]
-        out += ["let total = -i(vdd) - i(vbl)", "let body = -i(vbody)",
-                "let dq = abs(v(q0) - v(qb0))",
+        out.append("let pg1 = 0")
+        for column in range(COLUMNS):
+            out.append(f"let pg1 = pg1 - i(v.xc{column}.vpg1)")
+        # the array takes what the supply and each sourcing bitline deliver;
+        # a sinking bitline carries part of what leaves, which the VSS side then lacks
+        out += ["let intobl = i(vbl)", "let intoblb = i(vblb)",
+                "let total = -i(vdd) + (intobl + abs(intobl)) / 2 + (intoblb + abs(intoblb)) / 2",
+                "let leaving = (abs(intobl) - intobl) / 2 + (abs(intoblb) - intoblb) / 2",
+                "let body = -i(vbody)", "let dq = abs(v(q0) - v(qb0))",
                 "let clamp = i(vclamp)", "let switch = i(vswitch)", "let line = v(sl)",
-                f'echo "{state} total $&total pu $&pu pd $&pd pg $&pg body $&body '
-                f'clamp $&clamp switch $&switch sl $&line dq $&dq '
-                f'jbl $&jbl jq $&jq jqb $&jqb jsl $&jsl jsw $&jsw"']
+                "let levelbl = v(bl)", "let levelblb = v(blb)",
+                f'echo "{state} total $&total pu $&pu pd $&pd pg $&pg pg1 $&pg1 body $&body '
+                f'clamp $&clamp switch $&switch sl $&line dq $&dq leaving $&leaving '
+                f'vbl $&levelbl vblb $&levelblb jsw $&jsw '
+                + " ".join(f"{group} $&{group}" for group in groups) + '"']
         return out
-    lines += [f"alter vswon dc={vdd}", "op"] + measure("awake")
-    lines += ["alter vswon dc=0", "op"] + measure("asleep")
+    lines += ["op"] + measure(state)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run(job):
-    corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, folder, drawn = job
-    name = "_".join(str(value) for value in (corner, pull_up_length, *switch, clamp_width, clamp_length))
-    path = os.path.join(folder, f"row_{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, drawn))
-    output = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True).stdout
+    corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, folder, drawn, level = job
+    name = "_".join(str(value) for value in (corner, pull_up_length, *switch, clamp_width, clamp_length, level))
     result = {}
-    for line in output.splitlines():
-        words = line.split()
-        if words and words[0] in ("awake", "asleep"):
-            result[words[0]] = dict(zip(words[1::2], (float(value) for value in words[2::2])))
-    if set(result) != {"awake", "asleep"}:
-        raise RuntimeError(f"{path}: operating point failed")
+    for state in ("awake", "asleep"):
+        path = os.path.join(folder, f"row_{name}_{state}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(corner, temperature, pull_up_length, switch, clamp_width, clamp_length, lib, drawn,
+                              state, level))
+        output = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True).stdout
+        for line in output.splitlines():
+            words = line.split()
+            if words and words[0] == state:
+                result[state] = dict(zip(words[1::2], (float(value) for value in words[2::2])))
+        if state not in result:
+            raise RuntimeError(f"{path}: operating point failed")
     return job, result
 
 
@@ -140,6 +179,8 @@ def main(argv):
     parser.add_argument("--drawn", action="store_true",
                         help="the bit cell's diffusions as extracted from the drawn array")
     parser.add_argument("--pull-down-source", help="area/perimeter of each pull-down source, with --drawn")
+    parser.add_argument("--bitline", nargs="+", choices=LEVELS, default=["vdd"],
+                        help="bitline level asleep")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
     drawn = None
@@ -162,9 +203,10 @@ def main(argv):
         for switch in switches:
             for clamp in args.clamp:
                 clamp_width, clamp_length = (float(value) for value in clamp.split("/"))
-                for corner in CORNERS:
-                    jobs.append((corner, args.temperature, length, switch, clamp_width, clamp_length, lib, folder,
-                                 drawn))
+                for level in args.bitline:
+                    for corner in CORNERS:
+                        jobs.append((corner, args.temperature, length, switch, clamp_width, clamp_length, lib,
+                                     folder, drawn, level))
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(run, jobs))
     if args.shares:
@@ -180,35 +222,44 @@ def switch_label(switch):
 
 
 def print_ratios(results):
-    print("| corner | pull-up L | switch W/L | clamp W/L | awake pA | pull-up % | pull-down % | access % "
+    print("| corner | pull-up L | switch W/L | clamp W/L | bitline | awake pA | pull-up % | pull-down % | access % "
           "| junction % | asleep pA | line V | switch % | clamp % | junction % | ratio | cells held |")
-    print("|" + "---|" * 16)
+    print("|" + "---|" * 17)
     for job, result in results:
         awake, asleep = result["awake"], result["asleep"]
 
         def share(state, key):
             return 100 * abs(state[key]) / state["total"]
-        print(f"| {job[0]} | {job[2]} | {switch_label(job[3])} | {job[4]}/{job[5]} | {awake['total'] * 1e12:.1f} "
+        print(f"| {job[0]} | {job[2]} | {switch_label(job[3])} | {job[4]}/{job[5]} | {job[9]} "
+              f"| {awake['total'] * 1e12:.1f} "
               f"| {share(awake, 'pu'):.1f} | {share(awake, 'pd'):.1f} | {share(awake, 'pg'):.1f} "
               f"| {share(awake, 'body'):.1f} | {asleep['total'] * 1e12:.1f} | {asleep['sl']:.3f} "
               f"| {share(asleep, 'switch'):.1f} | {share(asleep, 'clamp'):.1f} | {share(asleep, 'body'):.1f} "
               f"| {awake['total'] / asleep['total']:.2f} | {held(job[0], asleep)} |")
 
 
+def floor(asleep):
+    """Sleeping current no gate can remove: the node at 1's junction, and on its bitline either that
+    line's junction or the access leakage from the node, whichever is larger, since the access current
+    feeds the junction first; the other line's junction adds."""
+    return asleep["jq"] + max(asleep["jbl1"], asleep["pg1"]) + asleep["jbl"] - asleep["jbl1"]
+
+
 def print_shares(results):
-    """The bound is the awake current over the junctions held at VDD, which no gate can remove."""
-    print("| corner | switch W/L | clamp W/L | asleep pA | bitline junction % | node at 1 junction % "
-          "| node at 0 junction % | line junction % | switch channel % | switch junction % | clamp % "
-          "| pull-up % | pull-down % | access % | ratio | bound |")
-    print("|" + "---|" * 16)
+    """The bound is the awake current over the sleeping current that no gate can remove."""
+    print("| corner | bitline | switch W/L | clamp W/L | asleep pA | bitline V | line V | bitline junction % "
+          "| node at 1 junction % | node at 0 junction % | line junction % | switch channel % | switch junction % "
+          "| clamp % | pull-up % | pull-down % | access at 0 % | access at 1 % | out by bitlines % | ratio | bound |")
+    print("|" + "---|" * 21)
     for job, result in results:
         awake, asleep = result["awake"], result["asleep"]
         total = asleep["total"]
         channel = asleep["switch"] - asleep["jsw"]
         shares = [asleep["jbl"], asleep["jq"], asleep["jqb"], asleep["jsl"], channel, asleep["jsw"],
-                  asleep["clamp"], asleep["pu"], asleep["pd"], asleep["pg"]]
-        bound = awake["total"] / (asleep["jbl"] + asleep["jq"])
-        print(f"| {job[0]} | {switch_label(job[3])} | {job[4]}/{job[5]} | {total * 1e12:.1f} | "
+                  asleep["clamp"], asleep["pu"], asleep["pd"], asleep["pg"], asleep["pg1"], asleep["leaving"]]
+        bound = awake["total"] / floor(asleep)
+        print(f"| {job[0]} | {job[9]} | {switch_label(job[3])} | {job[4]}/{job[5]} | {total * 1e12:.1f} "
+              f"| {asleep['vbl']:.3f}/{asleep['vblb']:.3f} | {asleep['sl']:.3f} | "
               + " | ".join(f"{100 * value / total:.1f}" for value in shares)
               + f" | {awake['total'] / total:.2f} | {bound:.2f} |")
 
