@@ -9,7 +9,7 @@ C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -200 20 0 0 {name=p2 lab=RD}
 C {devices/ipin.sym} -200 40 0 0 {name=p3 lab=WR}
 C {devices/ipin.sym} -200 60 0 0 {name=p4 lab=RDET}
-C {devices/opin.sym} -200 80 0 0 {name=p5 lab=PCH_N}
+C {devices/opin.sym} -200 80 0 0 {name=p5 lab=PCHB}
 C {devices/opin.sym} -200 100 0 0 {name=p6 lab=WLEN}
 C {devices/opin.sym} -200 120 0 0 {name=p7 lab=WEN}
 C {devices/opin.sym} -200 140 0 0 {name=p8 lab=DONE_N}
@@ -455,46 +455,6 @@ C {devices/lab_pin.sym} 480 930 0 1 {name=l21b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 900 0 0 {name=l21c sig_type=std_logic lab=ACTD}
 C {devices/lab_pin.sym} 480 900 0 1 {name=l21d sig_type=std_logic lab=VSS}
 T {same as the first device of the gate} 520 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 900 0 0 {name=MP10
-L=0.15
-W=4.0
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 840 870 0 1 {name=l22a sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 840 930 0 1 {name=l22b sig_type=std_logic lab=PCH_N}
-C {devices/lab_pin.sym} 800 900 0 0 {name=l22c sig_type=std_logic lab=PCHB}
-C {devices/lab_pin.sym} 840 900 0 1 {name=l22d sig_type=std_logic lab=VDD}
-T {17 precharge cells, about 60 fF estimated} 880 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 900 0 0 {name=MN10
-L=0.15
-W=2.0
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1200 870 0 1 {name=l23a sig_type=std_logic lab=PCH_N}
-C {devices/lab_pin.sym} 1200 930 0 1 {name=l23b sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 900 0 0 {name=l23c sig_type=std_logic lab=PCHB}
-C {devices/lab_pin.sym} 1200 900 0 1 {name=l23d sig_type=std_logic lab=VSS}
-T {half the pull-up width, for a threshold near VDD/2} 1240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1060 0 0 {name=MP11
 L=0.15
 W=1.68

@@ -25,7 +25,9 @@ XCOL15 BL15 BLB15 PCH_N D15 WEN SAE Q15 VDD VSS column
 XPCR RBL RBLB PCH_N VDD precharge
 
 XRS RBL RD PCH_N SAE RDET VDD VSS replica_sense
-XTC CLK RD WR RDET PCH_N WLEN WEN DONE_N VDD VSS timing_ctrl
+XTC CLK RD WR RDET PCHB WLEN WEN DONE_N VDD VSS timing_ctrl
+* precharge held off asleep; on the always-on supply
+XPG PCHB SWON PCH_N VDD VSS precharge_gate
 XSD SWON_IN SWON VDD VSS sleep_driver
 
 * estimated wire loads across the 17 columns
