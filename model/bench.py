@@ -191,10 +191,12 @@ ARRAY_DECK = """leakage model, the drawn array asleep and awake
 vdd vdd 0 {vdd}
 vswin swin 0 {vdd}
 vss_array array_vss 0 0
-xarray {bitlines} {wordlines} rwl rbl rblb swon vdd array_vss array
+xarray {array_bitlines} {wordlines} rwl arbl arblb swon vdd array_vss array
+{ammeters}
 {precharge}
 {drivers}
 xsd swin swon vdd 0 sleep_driver
+xpg vdd swon pch_n vdd 0 precharge_gate
 .option klu
 
 .control
@@ -243,6 +245,9 @@ foreach state awake asleep
     quit
   end
   let current = i(vss_array)
+  foreach bitline {pairs}
+    let current = current + (abs(i(vout_$bitline)) + i(vout_$bitline)) / 2
+  end
   echo "$state current $&current"
   foreach line {lines}
     let value = v(xarray.$line)
@@ -252,6 +257,9 @@ end
 option gmin=1e-18
 op
 let current = i(vss_array)
+foreach bitline {pairs}
+  let current = current + (abs(i(vout_$bitline)) + i(vout_$bitline)) / 2
+end
 echo "gmin current $&current"
 echo "array done"
 .endc
@@ -260,13 +268,17 @@ echo "array done"
 
 
 def array_deck(header, netlist, root, vdd):
-    bitlines = " ".join(f"bl{c}" for c in range(ROWS)) + " " + " ".join(f"blb{c}" for c in range(ROWS))
+    # the array's bitlines reach the column through ammeters, since a low bitline carries array current
+    pairs = [f"bl{c}" for c in range(ROWS)] + [f"blb{c}" for c in range(ROWS)] + ["rbl", "rblb"]
+    array_bitlines = " ".join(f"a{line}" for line in pairs[:-2])
+    ammeters = "\n".join(f"vout_{line} a{line} {line} 0" for line in pairs)
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
-    precharge = "\n".join([f"xpc{c} bl{c} blb{c} 0 vdd precharge" for c in range(ROWS)]
-                          + ["xpcr rbl rblb 0 vdd precharge"])
+    precharge = "\n".join([f"xpc{c} bl{c} blb{c} pch_n vdd precharge" for c in range(ROWS)]
+                          + ["xpcr rbl rblb pch_n vdd precharge"])
     drivers = "\n".join([f"xwl{r} 0 0 wl{r} vdd 0 wl_driver" for r in range(ROWS)] + ["xwlr 0 0 rwl vdd 0 wl_driver"])
-    return ARRAY_DECK.format(header=header, netlist=netlist, root=root, vdd=vdd, bitlines=bitlines,
-                             wordlines=wordlines, precharge=precharge, drivers=drivers,
+    return ARRAY_DECK.format(header=header, netlist=netlist, root=root, vdd=vdd, array_bitlines=array_bitlines,
+                             ammeters=ammeters, pairs=" ".join(pairs), wordlines=wordlines,
+                             precharge=precharge, drivers=drivers,
                              rows=" ".join(str(r) for r in range(ROWS)), lines=" ".join(LINES))
 
 
@@ -339,7 +351,7 @@ def main():
     try:
         devices = leakage.read_subckt(netlist, "array")
         fitted, worst_fit = parameters(folder, [f".include {header}"], devices, [vdd], temp_c)
-        model_awake, model_asleep = leakage.array_current(devices, fitted, vdd, temp_c)
+        model_awake, model_asleep = leakage.array_current(devices, fitted, vdd, temp_c, leakage.BITLINE_ASLEEP)
         output = simulate(folder, "array", array_deck(header, netlist, root, vdd), "array done")
         result = figures(model_awake, model_asleep, read_array(output))
     except (SimulationError, WaveformError, leakage.ModelError) as error:

@@ -384,10 +384,21 @@ def checkerboard(net):
     return HIGH if q_high == (match.group(3) == "q") else LOW
 
 
-def rail(net, asleep):
-    """Nets that the bench drives: supplies, precharged bitlines, wordlines low and the switch enable."""
+# Asleep the precharge is off and the pairs float. In the present column its devices' off current
+# holds them at VDD, so that is the level the model takes unless told otherwise.
+BITLINE_ASLEEP = HIGH
+
+
+def is_bitline(net):
+    return re.fullmatch(r"r?blb?\d*", net.lower()) is not None
+
+
+def rail(net, asleep, bitline=BITLINE_ASLEEP):
+    """Nets that the bench drives: supplies, bitlines, wordlines low and the switch enable."""
     name = net.lower()
-    if name == "vdd" or re.fullmatch(r"r?blb?\d*", name):
+    if is_bitline(name):
+        return bitline if asleep else HIGH
+    if name == "vdd":
         return HIGH
     if name == "vss" or re.fullmatch(r"r?wl\d*", name):
         return LOW
@@ -403,10 +414,10 @@ class Groups:
     storage node of each cell is high, and must agree with the rails it is joined to.
     """
 
-    def __init__(self, devices, asleep, pattern=checkerboard):
+    def __init__(self, devices, asleep, pattern=checkerboard, bitline=BITLINE_ASLEEP):
         nets = sorted({net for fet in devices for net in (fet.drain, fet.gate, fet.source, fet.body)})
         self.parent = {net: net for net in nets}
-        self.rails = {net: rail(net, asleep) for net in nets if rail(net, asleep)}
+        self.rails = {net: rail(net, asleep, bitline) for net in nets if rail(net, asleep, bitline)}
         self.hints = {net: pattern(net) for net in nets if pattern(net)}
         joined = set()
         for _ in range(len(devices)):
@@ -491,9 +502,9 @@ class State:
 class ArrayModel:
     """Current out of the VSS pin of the drawn array, with each source line settled at its own balance."""
 
-    def __init__(self, devices, asleep, pattern=checkerboard):
+    def __init__(self, devices, asleep, pattern=checkerboard, bitline=BITLINE_ASLEEP):
         self.devices = devices
-        self.groups = Groups(devices, asleep, pattern)
+        self.groups = Groups(devices, asleep, pattern, bitline)
         level = self.groups.level
         roots = sorted({self.groups.find(net) for net in self.groups.parent})
         self.index = {root: position for position, root in enumerate(roots)}
@@ -508,6 +519,9 @@ class ArrayModel:
             elif level[root] == HIGH:
                 self.vdd_share[position] = 1.0
         self.vss = self.index[self.groups.find(self.net_named("vss"))]
+        # a bitline held low takes current out of the array, which is still the array's
+        self.outlets = sorted({self.index[self.groups.find(net)] for net in self.groups.parent
+                               if is_bitline(net) and level[self.groups.find(net)] == LOW} - {self.vss})
 
         def group(net):
             return self.index[self.groups.find(net)]
@@ -615,7 +629,8 @@ class ArrayModel:
             np.subtract.at(balance, groups[~self.gidl_pfet], gidl[~self.gidl_pfet, end])
             np.add.at(balance, groups[self.gidl_pfet], gidl[self.gidl_pfet, end])
         # the pin takes what enters the VSS group, and everything the substrate collects
-        pin = balance[self.vss] + junction[nfet].sum() + gidl[~self.gidl_pfet].sum()
+        pin = (balance[self.vss] + np.maximum(balance[self.outlets], 0).sum() + junction[nfet].sum()
+               + gidl[~self.gidl_pfet].sum())
         return balance, pin
 
     def line_balance(self, parameters, vdd, temp_c, v_lines):
@@ -647,10 +662,10 @@ class ArrayModel:
         return State(current=float(pin), lines=dict(zip(self.lines, (float(v) for v in v_lines))))
 
 
-def array_current(devices, parameters, vdd, temp_c):
-    """Current out of the array's VSS pin awake (lines at VSS) and asleep, and the settled lines."""
+def array_current(devices, parameters, vdd, temp_c, bitline=BITLINE_ASLEEP):
+    """Array supply current awake (lines at VSS) and asleep with the bitlines at their level, and the settled lines."""
     awake = ArrayModel(devices, asleep=False).state(parameters, vdd, temp_c)
-    asleep = ArrayModel(devices, asleep=True).state(parameters, vdd, temp_c)
+    asleep = ArrayModel(devices, asleep=True, bitline=bitline).state(parameters, vdd, temp_c)
     return awake, asleep
 
 

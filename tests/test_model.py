@@ -191,6 +191,19 @@ def test_line_junction_sinks_current():
     assert second.current > first.current
 
 
+def test_low_bitline_takes_the_access_current_out_of_the_array():
+    # the node at 1 (qb of cell r0c0) sees its bitline at VSS across the off access device:
+    # Vgs = 0 and Vds = 1.8 V give the full 2 pA, all of it leaving by the bitline, beside the
+    # 1 pA of the line of test_line_balance_by_hand that leaves by VSS
+    devices = leakage.read_subckt(CASES / "model_bitline.spice", "array")
+    parameters = leakage.Parameters({NFET_CELL: device(2e-12), NFET_SWITCH: device(2e-12)}, no_junctions())
+    awake, low = leakage.array_current(devices, parameters, 1.8, 25.0, bitline=leakage.LOW)
+    assert low.current == close(3.0e-12, rel=1e-4)
+    _, high = leakage.array_current(devices, parameters, 1.8, 25.0, bitline=leakage.HIGH)
+    assert high.current == close(1.0e-12, rel=1e-4)
+    assert awake.current == close(2.0e-12, rel=1e-4)
+
+
 # the bench's readers
 
 def array_output(asleep_lines):
