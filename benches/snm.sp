@@ -1,4 +1,4 @@
-sram16x16 hold static noise margin asleep, at the settled source line
+sram16x16 hold static noise margin asleep, at the settled source line and floating bitlines
 
 .include $ROOT/spice/array_row.sp
 .include $ROOT/benches/snm_states.sp
@@ -6,33 +6,34 @@ sram16x16 hold static noise margin asleep, at the settled source line
 
 vdd vdd 0 {vdd}
 
-* a sleeping row of the drawn array, with its precharge, wordline and switch-driver loads
+* a sleeping row of the drawn array, with its precharge held off, wordline and switch-driver loads
 xrow rowbl0 rowbl1 rowbl2 rowbl3 rowbl4 rowbl5 rowbl6 rowbl7 rowbl8 rowbl9 rowbl10 rowbl11 rowbl12 rowbl13 rowbl14 rowbl15 rowblb0 rowblb1 rowblb2 rowblb3 rowblb4 rowblb5 rowblb6 rowblb7 rowblb8 rowblb9 rowblb10 rowblb11 rowblb12 rowblb13 rowblb14 rowblb15 rowwl rowswon vdd 0 array_row
-xrowpc0 rowbl0 rowblb0 0 vdd precharge
-xrowpc1 rowbl1 rowblb1 0 vdd precharge
-xrowpc2 rowbl2 rowblb2 0 vdd precharge
-xrowpc3 rowbl3 rowblb3 0 vdd precharge
-xrowpc4 rowbl4 rowblb4 0 vdd precharge
-xrowpc5 rowbl5 rowblb5 0 vdd precharge
-xrowpc6 rowbl6 rowblb6 0 vdd precharge
-xrowpc7 rowbl7 rowblb7 0 vdd precharge
-xrowpc8 rowbl8 rowblb8 0 vdd precharge
-xrowpc9 rowbl9 rowblb9 0 vdd precharge
-xrowpc10 rowbl10 rowblb10 0 vdd precharge
-xrowpc11 rowbl11 rowblb11 0 vdd precharge
-xrowpc12 rowbl12 rowblb12 0 vdd precharge
-xrowpc13 rowbl13 rowblb13 0 vdd precharge
-xrowpc14 rowbl14 rowblb14 0 vdd precharge
-xrowpc15 rowbl15 rowblb15 0 vdd precharge
+xrowpc0 rowbl0 rowblb0 vdd vdd precharge
+xrowpc1 rowbl1 rowblb1 vdd vdd precharge
+xrowpc2 rowbl2 rowblb2 vdd vdd precharge
+xrowpc3 rowbl3 rowblb3 vdd vdd precharge
+xrowpc4 rowbl4 rowblb4 vdd vdd precharge
+xrowpc5 rowbl5 rowblb5 vdd vdd precharge
+xrowpc6 rowbl6 rowblb6 vdd vdd precharge
+xrowpc7 rowbl7 rowblb7 vdd vdd precharge
+xrowpc8 rowbl8 rowblb8 vdd vdd precharge
+xrowpc9 rowbl9 rowblb9 vdd vdd precharge
+xrowpc10 rowbl10 rowblb10 vdd vdd precharge
+xrowpc11 rowbl11 rowblb11 vdd vdd precharge
+xrowpc12 rowbl12 rowblb12 vdd vdd precharge
+xrowpc13 rowbl13 rowblb13 vdd vdd precharge
+xrowpc14 rowbl14 rowblb14 vdd vdd precharge
+xrowpc15 rowbl15 rowblb15 vdd vdd precharge
 xrowwl 0 0 rowwl vdd 0 wl_driver
 xrowsd 0 rowswon vdd 0 sleep_driver
 
-* the two halves of one cell, loop opened, sources on the settled line
+* the two halves of one cell, loop opened, sources on the settled line; the access devices'
+* drains at either end of the range of the floating pairs, VDD and VSS
 vsl cellsl 0 0
 vin in 0 0
-xa in outa bla 0 cellsl vdd 0 bitcell_half
-xb in outb blb 0 cellsl vdd 0 bitcell_half
-xpc bla blb 0 vdd precharge
+vdrain drain 0 0
+xa in outa drain 0 cellsl vdd 0 bitcell_half
+xb in outb drain 0 cellsl vdd 0 bitcell_half
 
 .option klu
 
@@ -78,10 +79,14 @@ foreach result snm.dat snm_gmin.dat
   end
 
   alter vsl dc = $line_value
-  dc vin 0 $supply_value 0.005
   set wr_singlescale
   set wr_vecnames
+  alter vdrain dc = $supply_value
+  dc vin 0 $supply_value 0.005
   wrdata $result outa outb
+  alter vdrain dc = 0
+  dc vin 0 $supply_value 0.005
+  wrdata low_$result outa outb
 end
 .endc
 .end

@@ -2,7 +2,8 @@
 """Hold static noise margin from a butterfly sweep.
 
 The wrdata file holds three columns: the swept input vin, then out_a and out_b,
-the outputs of half cells A and B for that input.
+the outputs of half cells A and B for that input. Several files, one for each
+level of the access devices' drains, give the smallest lobes over all of them.
 """
 
 import sys
@@ -81,7 +82,7 @@ def snm_of(path):
     return lobe_sides(vin, table.values[:, 1], table.values[:, 2])
 
 
-def measure(path, gmin_path=None):
+def lobes(path, gmin_path=None):
     lobe_a, lobe_b = snm_of(path)
 
     # a sleeping cell's curves must not rest on gmin
@@ -93,6 +94,15 @@ def measure(path, gmin_path=None):
             if side is not None and abs(other - side) > GMIN_SHIFT_LIMIT * side:
                 raise WaveformError(f"lobe {name} moves from {side * 1e3:.3f} mV to "
                                     f"{other * 1e3:.3f} mV with gmin, more than 2%")
+    return lobe_a, lobe_b
+
+
+def measure(path, gmin_path=None, *others):
+    """The smallest lobe of each side over every butterfly given, as (data, gmin check) pairs."""
+    pairs = [(path, gmin_path)] + list(others)
+    found = [lobes(*pair) for pair in pairs]
+    lobe_a = None if any(a is None for a, _ in found) else min(a for a, _ in found)
+    lobe_b = None if any(b is None for _, b in found) else min(b for _, b in found)
 
     lines = []
     notes = []
@@ -109,17 +119,35 @@ def measure(path, gmin_path=None):
     return lines + [f"note: {text}" for text in notes]
 
 
+def pairs_of(args):
+    """DATAFILE [--gmin-check DATAFILE], repeated for each bitline level; None if garbled."""
+    pairs = []
+    position = 0
+    while position < len(args):
+        path = args[position]
+        if path.startswith("-"):
+            return None
+        gmin_path = None
+        if position + 1 < len(args) and args[position + 1] == "--gmin-check":
+            if position + 2 >= len(args) or args[position + 2].startswith("-"):
+                return None
+            gmin_path = args[position + 2]
+            position += 3
+        else:
+            position += 1
+        pairs.append((path, gmin_path))
+    return pairs or None
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
-    gmin_path = None
-    if len(args) == 3 and args[1] == "--gmin-check":
-        gmin_path = args[2]
-        args = args[:1]
-    if len(args) != 1 or args[0].startswith("-"):
-        print("usage: snm.py DATAFILE [--gmin-check DATAFILE]", file=sys.stderr)
+    pairs = pairs_of(args)
+    if pairs is None:
+        print("usage: snm.py DATAFILE [--gmin-check DATAFILE] [DATAFILE [--gmin-check DATAFILE]]...",
+              file=sys.stderr)
         return 2
     try:
-        lines = measure(args[0], gmin_path)
+        lines = measure(*pairs[0], *pairs[1:])
     except WaveformError as error:
         print(f"snm.py: {error}", file=sys.stderr)
         return 1

@@ -223,3 +223,41 @@ def test_gmin_check_needs_its_file(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(first), "--gmin-check",
                              str(tmp_path / "missing.txt")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def level_butterfly(path, trip_a):
+    vin = sweep(trip_a, MIDDLE)
+    return write_butterfly(path, vin, inverter(vin, trip_a, 0), inverter(vin, MIDDLE, 0))
+
+
+@pytest.mark.parametrize("order", [(0.0, 0.1), (0.1, 0.0)])
+def test_worst_over_drain_levels(tmp_path, order):
+    # the level whose trip point is shifted by 100 mV sets lobe b, whichever file comes first
+    paths = [level_butterfly(tmp_path / f"level_{position}.txt", MIDDLE + shift)
+             for position, shift in enumerate(order)]
+    arguments = []
+    for path in paths:
+        arguments += [str(path), "--gmin-check", str(path)]
+    result = subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["hold_snm_mv"]) == pytest.approx(600, abs=0.1)
+    assert float(figures["snm_lobe_a_mv"]) == pytest.approx(700, abs=0.1)
+    assert float(figures["snm_lobe_b_mv"]) == pytest.approx(600, abs=0.1)
+
+
+def test_second_level_needs_its_files(tmp_path):
+    first = level_butterfly(tmp_path / "level.txt", MIDDLE)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(first), "--gmin-check", str(first),
+                             str(tmp_path / "missing.txt"), "--gmin-check", str(first)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "hold_snm_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("arguments", [["--gmin-check"], ["a.dat", "--gmin-check"],
+                                       ["a.dat", "--gmin-check", "--gmin-check", "b.dat"]])
+def test_garbled_arguments_fail(arguments):
+    result = subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "usage" in result.stderr
