@@ -196,7 +196,9 @@ xarray {array_bitlines} {wordlines} rwl arbl arblb swon vdd array_vss array
 {precharge}
 {drivers}
 xsd swin swon vdd 0 sleep_driver
-xpg vdd swon pch_n vdd 0 precharge_gate
+* the precharge gate's logic from an ideal source: with the gate's stack in the deck, the operating
+* point at sf_cold left every cell at its trip point
+epch pch_n 0 vdd swon 1
 .option klu
 
 .control
