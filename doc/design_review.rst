@@ -65,8 +65,12 @@ The plan was read against the specification by readers who had no part in it, an
      - Directed Icarus test, which checks that no request is raised while RST_N or READY is low, and the sequencer bench, which presents reads and writes at reset edges while READY is high; the reset bench at tt presents a write at the reset edge.
    * - Junction leakage bounds the sleep ratio.
      - serious
-     - No fix within the array. With the drawn cell, the junctions of the nodes held at VDD bound the ratio at 13.2 at tt, 4.6 at ss and 3.2 at fs (85 C), and those of the lifted line keep the line low. The row is met at ff_hot and sf_cold and missed at tt, ss_cold and fs_hot on the extracted array. Lowering the bitline precharge in sleep is the next step.
-     - Leakage bench at every corner on the extracted array; one-row study with the drawn diffusions; six attempts in the row's attempt record.
+     - No fix within the array. With the drawn cell, the junctions of the nodes held at VDD bound the ratio at 13.2 at tt, 4.6 at ss and 3.2 at fs (85 C), and those of the lifted line keep the line low. The row is met at ff_hot and sf_cold and missed at tt, ss_cold and fs_hot on the extracted array. No bitline level asleep moves the bound to 5 at tt or fs, and a floating pair, the best level, gains at most a seventh.
+     - Leakage bench at every corner on the extracted array, counting the current that leaves through the bitlines; one-row study with the drawn diffusions and the five bitline levels; seven attempts in the row's attempt record.
+   * - With the precharge held off asleep, the floating pairs stay within 4 mV of VDD, held by the precharge devices' off current, so the floating level of the one-row study is not reached.
+     - minor
+     - None in this column. The precharge gate and the restore at wake stay for the switched periphery, which takes the pull-ups off the pairs asleep. At VDD the level costs nothing.
+     - Leakage bench at the five corners, which prints the lowest bitline asleep; restore bench at the five corners from both lines at VSS; failure note on the floating bitlines.
    * - A 0.42/0.5 um hvt pull-up has no valid model at ss.
      - serious
      - Pull-up length 0.65 um; every device geometry of the leaf cells solved without a model error at the five corners at -40 C and 85 C.

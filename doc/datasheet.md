@@ -53,7 +53,7 @@ Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loa
 
 ### Control and sequencer
 
-timing_ctrl makes PCH_N, WLEN, WEN and DONE_N from CLK and the two access flags. A read ends when SAE has fired, and a write has its own delay, sized at sf_cold to at least 1.5 times the shortest pulse that writes. DONE_N clears the access registers (sky130_fd_sc_hd__dfrtp_1) after each access. The address and data registers are sky130_fd_sc_hd__dfxtp_1. The sleep driver is two inverters that drive SWON onto the 82 switch fingers of the array. The sleep sequencer is synthesisable SystemVerilog, mapped by yosys to sky130_fd_sc_hd cells, and the macro's benches simulate it as the kit's transistor netlists of those cells.
+timing_ctrl makes the precharge enable, WLEN, WEN and DONE_N from CLK and the two access flags. The precharge gate (precharge_gate, on the always-on supply) turns the enable into PCH_N and holds PCH_N high while SWON is low. A read ends when SAE has fired, and a write has its own delay, sized at sf_cold to at least 1.5 times the shortest pulse that writes. DONE_N clears the access registers (sky130_fd_sc_hd__dfrtp_1) after each access. The address and data registers are sky130_fd_sc_hd__dfxtp_1. The sleep driver is two inverters that drive SWON onto the 82 switch fingers of the array. The sleep sequencer is synthesisable SystemVerilog, mapped by yosys to sky130_fd_sc_hd cells, and the macro's benches simulate it as the kit's transistor netlists of those cells.
 
 ## Pins
 
@@ -87,7 +87,7 @@ A write is presented with CE and WE high while READY is high. At the rising edge
 
 ### Sleep
 
-SLEEP sampled high while the macro is awake drops READY after that edge. An access accepted at that same edge completes. At the next edge the sequencer opens the switches (SWON falls) and the macro is asleep. If SLEEP is low again at that edge, the sequencer returns to awake with SWON still high. Asleep, each source line charges by leakage alone, over microseconds, to the voltage where the clamp's current, the open switch's leakage and the junctions of the line balance the row's cell leakage. The wordlines stay low and the bitlines stay precharged to VDD.
+SLEEP sampled high while the macro is awake drops READY after that edge. An access accepted at that same edge completes. At the next edge the sequencer opens the switches (SWON falls) and the macro is asleep. If SLEEP is low again at that edge, the sequencer returns to awake with SWON still high. Asleep, each source line charges by leakage alone, over microseconds, to the voltage where the clamp's current, the open switch's leakage and the junctions of the line balance the row's cell leakage. The wordlines stay low. The precharge is held off and the pairs float, held within 4 mV of VDD at 85 C by the precharge devices' off current (leakage bench). When SWON rises, PCH_N falls and the precharge restores both lines of every pair. From VSS, the lowest level a floating pair can reach, both lines of every pair are within 3% of VDD 0.29 to 0.65 ns after SWON rises, worst at sf_cold, with a supply peak of up to 5.5 mA (restore bench on the extracted array, `signoff sim signoff/sram16x16.toml bitline_restore --corner CORNER` at the five corners).
 
 ### Wake
 
@@ -139,7 +139,7 @@ Figures by corner:
 | Sleep leakage ratio at 85 C | 2.68 | 1.33 | 5.66 | 5.75 | 1.16 |
 | Model error, sleeping current at the corner's own temperature (%) | 0.05 | 0.74 | 0.90 | 0.56 | 1.38 |
 
-The array currents are the current out of the array's VSS pin, with the cells holding a checkerboard, the bitlines precharged, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot.
+The array currents are the current out of the array's VSS pin plus any current that leaves it through a bitline, with the cells holding a checkerboard, the precharge on awake and off asleep, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot.
 
 ## Leakage against temperature and supply
 
@@ -175,4 +175,4 @@ The array, its source-line gates and the replica column are drawn flat by `layou
 
 The sleep leakage ratio at 85 C is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16). The stretch ratio of 10 is met at no corner. The ratio is bound by junction leakage. The n+ junctions of the storage nodes held at VDD and of the bitline drains leak the same current awake and asleep, so the ratio can never exceed the awake current over that current, 13.2 at tt, 4.6 at ss and 3.2 at fs for the drawn cell. The junctions on the lifted source line and on the low storage nodes also sink the cells' current before the clamp does, so at ss and fs the line settles at only 0.04 to 0.07 V. Even a switch and clamp that sank nothing would leave the row at about 4.7 at tt, 1.7 at ss and 1.4 at fs.
 
-Six attempts are recorded in the attempt record of the row: the chosen devices, a smaller switch with a longer clamp, the weakest gate as a bound, the drawn cell's own junctions, less sink on the line from a map of the kit's leakage bins, and less junction on the line from a turned pull-down source. The row stays on the pending list with these figures. The lowered bitline precharge in sleep, planned as later work, removes the bitline junctions and the access devices' leakage from the sleeping current, and is the step that moves the bound itself.
+Seven attempts are recorded in the attempt record of the row: the chosen devices, a smaller switch with a longer clamp, the weakest gate as a bound, the drawn cell's own junctions, less sink on the line from a map of the kit's leakage bins, less junction on the line from a turned pull-down source, and the precharge off asleep with the pairs floating. The row stays on the pending list with these figures. The one-row study found a floating pair the best bitline level asleep, but it gains at most a seventh at tt, ss and fs, and in the present column the precharge devices' off current holds the floating pairs at VDD.

@@ -1,6 +1,6 @@
 # Leakage model
 
-The model (model/leakage.py) gives the current out of the drawn array's VSS pin awake and asleep, with the cells holding the checkerboard of the leakage bench, the bitlines precharged, the wordlines low and the switches open asleep. It reads every transistor of the extracted array with its drawn diffusions, joins the nets that conducting devices tie together, and balances the currents at each source line.
+The model (model/leakage.py) gives the current out of the drawn array's VSS pin awake and asleep, with the cells holding the checkerboard of the leakage bench, the bitlines at VDD, the wordlines low and the switches open asleep. Asleep the precharge is off and the pairs float, but the precharge devices' off current holds them at VDD. The model can also take the pairs at VSS, and then counts what leaves the array through them as array current, as the leakage bench does. It reads every transistor of the extracted array with its drawn diffusions, joins the nets that conducting devices tie together, and balances the currents at each source line.
 
 ## Equations
 
