@@ -8,10 +8,13 @@ sram16x16 march: checkerboard, 20 cycles asleep from the settled source line, wa
 .include $ROOT/spice/sram16x16.sp
 .include $ROOT/benches/march_stim.sp
 .include $ROOT/benches/march_states.sp
+.include $ROOT/benches/wake_phases.sp
 .param vsl_start=0.2
 .csparam t_stop={t_stop}
 .csparam t_preset_on={t_preset_on}
 .csparam t_preset_off={t_preset_off}
+.csparam t_sleep_on={t_sleep_on}
+.csparam t_wake_read={t_wake_read}
 
 vdd vdd 0 {vdd}
 
@@ -130,6 +133,20 @@ if dqmin < 0.8
   echo "note: a cell lost its state at the sleeping operating point, the march is not run"
   quit
 end
+
+* A deck learns its temperature only through temper, so SLEEP's fall is moved here to the
+* worst phase that the wake bench found at this supply and temperature.
+let lead = v(wake_lead)[0]
+if lead < 1
+  echo "note: the wake phase table has no row for this supply and temperature, the march is not run"
+  quit
+end
+echo "wake_lead_ns = $&lead"
+let sleep_start = t_sleep_on - 62.5p
+let sleep_end = t_sleep_on + 62.5p
+let wake_start = t_wake_read - lead * 1n - 62.5p
+let wake_end = t_wake_read - lead * 1n + 62.5p
+alter @vsleep[pwl] = [ 0 0 $&sleep_start 0 $&sleep_end $&supply $&wake_start $&supply $&wake_end 0 $&t_stop 0 ]
 destroy all
 save clk sleep ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.xcore.sae
 + xdut.xcore.bl0 xdut.xcore.bl1 xdut.xcore.bl2 xdut.xcore.bl3 xdut.xcore.bl4 xdut.xcore.bl5 xdut.xcore.bl6 xdut.xcore.bl7
@@ -141,7 +158,7 @@ save clk sleep ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.
 tran 20p $&t_stop 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata march.dat clk sleep xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+wrdata march.dat clk sleep ready xdut.xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + xdut.xcore.bl0 xdut.xcore.bl1 xdut.xcore.bl2 xdut.xcore.bl3 xdut.xcore.bl4 xdut.xcore.bl5 xdut.xcore.bl6 xdut.xcore.bl7
 + xdut.xcore.bl8 xdut.xcore.bl9 xdut.xcore.bl10 xdut.xcore.bl11 xdut.xcore.bl12 xdut.xcore.bl13 xdut.xcore.bl14 xdut.xcore.bl15
 + xdut.xcore.blb0 xdut.xcore.blb1 xdut.xcore.blb2 xdut.xcore.blb3 xdut.xcore.blb4 xdut.xcore.blb5 xdut.xcore.blb6 xdut.xcore.blb7

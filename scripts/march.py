@@ -31,6 +31,7 @@ RESET_WORDS = 6
 RESET_LAST_WRITE = 0x1234
 RESET_IGNORED_WRITE = 0xBEEF
 SLEEP_CYCLES = 20
+WAKE_REFERENCE_EDGE = 3
 POWER_ALTERNATING_CYCLES = 20
 POWER_SETTLE_CYCLES = 2
 PRESET_DELAY_NS = 1.0
@@ -84,6 +85,7 @@ class Schedule:
     wake_count: int
     cycles: list
     params: dict
+    high_ns: float = HIGH_NS
 
     @property
     def edges(self):
@@ -103,10 +105,13 @@ class Schedule:
 
 
 class _Builder:
-    def __init__(self, wake_count):
+    def __init__(self, wake_count, high_ns=HIGH_NS):
         if wake_count < 1:
             raise ValueError("wake count must be at least 1")
+        if not RAMP_NS < high_ns < PERIOD_NS - RAMP_NS:
+            raise ValueError(f"clock high time {high_ns} ns is outside the period")
         self.wake_count = wake_count
+        self.high_ns = high_ns
         self.cycles = []
         self.memory = [None] * WORDS
 
@@ -137,11 +142,11 @@ class _Builder:
         # one idle cycle, then the run stops a cycle after its last edge
         self.idle()
         params["t_stop"] = edge_time(self.next_edge)
-        return Schedule(name, self.wake_count, self.cycles, params)
+        return Schedule(name, self.wake_count, self.cycles, params, self.high_ns)
 
 
-def march_schedule(wake_count=1):
-    build = _Builder(wake_count)
+def march_schedule(wake_count=1, high_ns=HIGH_NS):
+    build = _Builder(wake_count, high_ns)
     build.reset_and_wake()
     for word in range(WORDS):
         build.write(word, checkerboard(word))
@@ -160,10 +165,14 @@ def march_schedule(wake_count=1):
     for word in reversed(range(WORDS)):
         build.read(word, counted=True)
 
+    # The deck moves SLEEP's fall to the worst phase of its supply and temperature, a lead
+    # before t_wake_read, the edge that a wake count of 1 reads at.
     params = {
         "t_preset_on": edge_time(switch_off_edge) + PRESET_DELAY_NS,
         "t_preset_off": edge_time(switch_off_edge) + PRESET_DELAY_NS + PRESET_WIDTH_NS,
+        "t_sleep_on": edge_time(drain_edge) - SLEEP_SETUP_NS,
         "t_wake_request": edge_time(wake_edge) - SLEEP_SETUP_NS,
+        "t_wake_read": edge_time(wake_edge + 1),
     }
     return build.finish("march", params)
 
@@ -172,8 +181,8 @@ def power_word(word):
     return (0x1111 * word) ^ 0xA5C3
 
 
-def power_schedule(wake_count=1):
-    build = _Builder(wake_count)
+def power_schedule(wake_count=1, high_ns=HIGH_NS):
+    build = _Builder(wake_count, high_ns)
     build.reset_and_wake()
     for word in range(WORDS):
         build.write(word, power_word(word))
@@ -194,8 +203,8 @@ def power_schedule(wake_count=1):
     return build.finish("power", params)
 
 
-def penalty_schedule(wake_count=1):
-    build = _Builder(wake_count)
+def penalty_schedule(wake_count=1, high_ns=HIGH_NS):
+    build = _Builder(wake_count, high_ns)
     build.reset_and_wake()
     build.write(0, checkerboard(0))
     build.write(1, checkerboard(1))
@@ -206,9 +215,9 @@ def penalty_schedule(wake_count=1):
     return build.finish("penalty", {})
 
 
-def reset_schedule(wake_count=1):
+def reset_schedule(wake_count=1, high_ns=HIGH_NS):
     """A write, then reset at the next edge with a write presented that must be ignored."""
-    build = _Builder(wake_count)
+    build = _Builder(wake_count, high_ns)
     build.reset_and_wake()
     for word in range(RESET_WORDS):
         build.write(word, checkerboard(word))
@@ -224,8 +233,34 @@ def reset_schedule(wake_count=1):
     return build.finish("reset", {})
 
 
+def wake_schedule(wake_count=1, high_ns=HIGH_NS):
+    """Reset into sleep, then a read of word 0 at every edge; the deck drops SLEEP."""
+    build = _Builder(wake_count, high_ns)
+    for _ in range(RESET_EDGES):
+        build.cycles.append(Cycle(rst_n=0, ce=1, address=0, data=0, sleep=1))
+    build.memory[0] = checkerboard(0)
+
+    # SLEEP falls from the reference edge to just past the next rising edge, which wakes
+    # the macro at the edge after at the latest
+    last_read = WAKE_REFERENCE_EDGE + 2 + wake_count
+    while build.next_edge <= last_read:
+        build.read(0)
+        build.cycles[-1].sleep = 1
+
+    params = {
+        "t_preset_on": edge_time(RESET_EDGES - 1) + PRESET_DELAY_NS,
+        "t_preset_off": edge_time(RESET_EDGES - 1) + PRESET_DELAY_NS + PRESET_WIDTH_NS,
+        "t_sweep_start": edge_time(WAKE_REFERENCE_EDGE),
+        "t_rise_edge": edge_time(WAKE_REFERENCE_EDGE + 1),
+        "t_fall_edge": edge_time(WAKE_REFERENCE_EDGE) + high_ns,
+        "t_stop": edge_time(build.next_edge),
+    }
+    return Schedule("wake", wake_count, build.cycles, params, build.high_ns)
+
+
 SCHEDULES = {
     "march": march_schedule,
+    "wake": wake_schedule,
     "power": power_schedule,
     "penalty": penalty_schedule,
     "reset": reset_schedule,
@@ -267,7 +302,7 @@ def clock_points(schedule):
     lines = [[(0.0, 0)]]
     for edge in range(schedule.edges):
         rise = edge_time(edge)
-        fall = rise + HIGH_NS
+        fall = rise + schedule.high_ns
         lines.append([(rise - half, 0), (rise + half, 1),
                       (fall - half, 1), (fall + half, 0)])
     lines.append([(schedule.params["t_stop"], 0)])
@@ -300,8 +335,9 @@ def stimulus_text(schedule, command):
     t_stop = schedule.params["t_stop"]
     levels = input_levels(schedule)
     out = [f"* generated by scripts/march.py ({command}), do not edit"]
+    high = "" if schedule.high_ns == HIGH_NS else f", clock high {schedule.high_ns:g} ns"
     out.append(f"* {schedule.name} schedule, wake count {schedule.wake_count}, "
-               f"{schedule.edges} clock edges")
+               f"{schedule.edges} clock edges{high}")
     for name, value in schedule.params.items():
         out.append(f".param {name}={_format_ns(value)}")
 
@@ -459,22 +495,12 @@ def wordline_to_sae(time, sae, wordlines, vdd, schedule, figures):
     return longest
 
 
-def wake_time(time, sleep, outputs, vdd, schedule, figures):
-    """SLEEP falling to every bit of the first counted read settled within 10 %."""
-    request = schedule.params["t_wake_request"]
-    found = crossings(time, sleep, vdd / 2, -1,
-                      request - EDGE_SEARCH_NS, request + EDGE_SEARCH_NS)
-    if not found.size:
-        figures.note(f"no sleep fall found near {request:.1f} ns")
-        return None
-    start = float(found[0])
-    edge = schedule.reads(counted_only=True)[0]
-    stop = _cycle_end(edge)
-
+def settle_time(time, outputs, expect, vdd, start, stop, figures, what):
+    """Last time before stop that any output is outside 10 % of its expected rail, or None."""
     settled = start
-    for bit, value in enumerate(bits_of(schedule.cycles[edge].expect)):
-        inside = (time > start) & (time < stop)
-        window_time = np.concatenate([[start], time[inside], [stop]])
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate([[start], time[inside], [stop]])
+    for bit, value in enumerate(bits_of(expect)):
         window = np.interp(window_time, time, outputs[bit])
         if value:
             good = window > 0.9 * vdd
@@ -483,8 +509,7 @@ def wake_time(time, sleep, outputs, vdd, schedule, figures):
             good = window < 0.1 * vdd
             level = 0.1 * vdd
         if not good[-1]:
-            figures.note(f"{_describe(schedule, edge)}: q{bit} is not within 10 % "
-                         f"of its rail at the end of the cycle")
+            figures.note(f"{what}: q{bit} is not within 10 % of its rail at {stop:.3f} ns")
             return None
         bad = np.nonzero(~good)[0]
         if not bad.size:
@@ -493,7 +518,39 @@ def wake_time(time, sleep, outputs, vdd, schedule, figures):
         t0, t1 = window_time[last], window_time[last + 1]
         v0, v1 = window[last], window[last + 1]
         settled = max(settled, t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return settled - start
+    return settled
+
+
+def wake_time(time, clk, sleep, ready, outputs, vdd, schedule, figures):
+    """SLEEP's fall through 50 % to every bit of the first counted read settled within 10 %."""
+    edge = schedule.reads(counted_only=True)[0]
+    first_read = _clock_edge(time, clk, vdd, edge)
+    taking = _clock_edge(time, clk, vdd, edge - 1)
+    if first_read is None or taking is None:
+        figures.note(f"no clk rise found near edge {edge - 1} or {edge}")
+        return None
+    falls = crossings(time, sleep, vdd / 2, -1, schedule.params["t_sleep_on"], first_read)
+    if not falls.size:
+        figures.note(f"sleep does not fall before the first read after wake at {first_read:.3f} ns")
+        return None
+    start = float(falls[-1])
+
+    # READY must rise after the edge ahead of the first read, or the request was taken
+    # a sampling edge early and the wake is not timed at its worst phase
+    rises = crossings(time, ready, vdd / 2, +1, start, first_read)
+    if not rises.size:
+        figures.note(f"ready does not rise between the wake request at {start:.3f} ns "
+                     f"and the first read at {first_read:.3f} ns")
+        return None
+    if rises[-1] < taking:
+        figures.note(f"ready rises at {rises[-1]:.3f} ns, before the clk edge at {taking:.3f} ns "
+                     f"ahead of the first read, so the wake request at {start:.3f} ns "
+                     "was taken a sampling edge early")
+        return None
+
+    settled = settle_time(time, outputs, schedule.cycles[edge].expect, vdd, start,
+                          _cycle_end(edge), figures, _describe(schedule, edge))
+    return None if settled is None else settled - start
 
 
 def _coverage(data, schedule, figures, counted):
@@ -526,7 +583,7 @@ class _Data:
 
 def check_march(path, vdd, wake_count=1):
     schedule = march_schedule(wake_count)
-    required = (["clk", "sleep", "sae"]
+    required = (["clk", "sleep", "ready", "sae"]
                 + [f"q{bit}" for bit in range(BITS)]
                 + [f"bl{bit}" for bit in range(BITS)]
                 + [f"blb{bit}" for bit in range(BITS)]
@@ -559,7 +616,8 @@ def check_march(path, vdd, wake_count=1):
     delay = wordline_to_sae(time, data.column("sae"), wordlines, vdd, schedule, figures)
     if delay is not None:
         figures.values["wl_to_sae_ns"] = delay
-    wake = wake_time(time, data.column("sleep"), outputs, vdd, schedule, figures)
+    wake = wake_time(time, clk, data.column("sleep"), data.column("ready"), outputs, vdd,
+                     schedule, figures)
     if wake is not None:
         figures.values["t_wake_ns"] = wake
     return figures
@@ -636,6 +694,7 @@ def main(argv=None):
     stim.add_argument("schedule", choices=sorted(SCHEDULES))
     stim.add_argument("output")
     stim.add_argument("--wake-count", type=int, default=1)
+    stim.add_argument("--high-ns", type=float, default=HIGH_NS, help="clock high time")
 
     check = commands.add_parser("check", help="measure a wrdata file")
     check.add_argument("schedule", choices=["march", "penalty", "reset"])
@@ -652,8 +711,13 @@ def main(argv=None):
             words = ["stim", args.schedule, args.output]
             if args.wake_count != 1:
                 words += ["--wake-count", str(args.wake_count)]
+            if args.high_ns != HIGH_NS:
+                words += ["--high-ns", f"{args.high_ns:g}"]
             command = "python3 scripts/march.py " + " ".join(words)
-            schedule = SCHEDULES[args.schedule](args.wake_count)
+            try:
+                schedule = SCHEDULES[args.schedule](args.wake_count, args.high_ns)
+            except ValueError as error:
+                parser.error(str(error))
             Path(args.output).write_text(stimulus_text(schedule, command))
             return 0
 

@@ -48,7 +48,8 @@ def waves_deck(text, source):
     lines[0] = f"{lines[0]} (with the timing diagram's nodes, from {source})"
     save = _only_line(lines, "save clk")
     lines[save] += "".join(f" {name}" for name in EXTRA if name not in lines[save].split())
-    lines[_only_line(lines, "wrdata march.dat")] += "".join(f" {name}" for name in EXTRA)
+    written = _only_line(lines, "wrdata march.dat")
+    lines[written] += "".join(f" {name}" for name in EXTRA if name not in lines[written].split())
     return "\n".join(lines) + "\n"
 
 
@@ -61,7 +62,8 @@ def windows(schedule):
     if not sleeping:
         raise WaveformError("the march schedule never sleeps")
     entry = march.edge_time(sleeping[0] + 1) + SETTLE_NS
-    wake = schedule.params["t_wake_request"]
+    # the deck moves SLEEP's fall up to two periods ahead of the edge after the wake
+    wake = schedule.params["t_wake_read"] - 2 * march.PERIOD_NS
     return [(march.edge_time(last_write) - WINDOW_BEFORE_NS, entry),
             (wake - WINDOW_BEFORE_NS, march.edge_time(first_counted) + WINDOW_AFTER_NS)]
 

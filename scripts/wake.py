@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Wake time against the phase of SLEEP's fall, from the runs of the wake bench."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import march  # noqa: E402
+from waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+
+RUN_FILE = re.compile(r"wake_(sweep|rise|fall)_(\d+)\.dat$")
+FIELDS = ["corner", "vdd", "temp", "kind", "run", "sleep_fall_ns", "phase_ns", "taken_by",
+          "first_read_ns", "lead_ns", "t_wake_ns"]
+SUPPLY_MATCH_V = 0.005
+TEMP_MATCH_C = 0.5
+
+
+@dataclass
+class Run:
+    kind: str
+    index: int
+    sleep_fall_ns: float
+    phase_ns: float
+    taken_by: str
+    taken_at_ns: float
+    first_read_ns: float
+    lead_ns: float
+    t_wake_ns: float
+
+
+def _last_before(times, limit):
+    earlier = times[times < limit]
+    return float(earlier[-1]) if earlier.size else None
+
+
+def measure(path, vdd, expect=march.checkerboard(0)):
+    """One run: SLEEP's fall, the clock edge that took it, the first read and the wake time."""
+    match = RUN_FILE.search(Path(path).name)
+    if not match:
+        raise WaveformError(f"{path}: not a run of the wake bench")
+    table = read_wrdata(path)
+    table.require(["clk", "sleep", "ready"] + [f"q{bit}" for bit in range(march.BITS)])
+    time = table.scale * 1e9
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    clk = table.column("clk")
+    outputs = [table.column(f"q{bit}") for bit in range(march.BITS)]
+
+    falls = crossings(time, table.column("sleep"), vdd / 2, -1)
+    if falls.size != 1:
+        raise WaveformError(f"{path}: sleep falls {falls.size} times, expected once")
+    start = float(falls[0])
+    rises = crossings(time, clk, vdd / 2, +1)
+    clock_falls = crossings(time, clk, vdd / 2, -1)
+    before = _last_before(rises, start)
+    if before is None:
+        raise WaveformError(f"{path}: no clk rise before sleep falls at {start:.3f} ns")
+
+    # every bit must flip on the first read
+    for bit, value in enumerate(march.bits_of(expect)):
+        level = float(np.interp(start, time, outputs[bit]))
+        held = level < 0.1 * vdd if value else level > 0.9 * vdd
+        if not held:
+            raise WaveformError(f"{path}: q{bit} is at {level:.3f} V when sleep falls, "
+                                f"not at the complement of the word read")
+
+    ready = crossings(time, table.column("ready"), vdd / 2, +1, start)
+    if not ready.size:
+        raise WaveformError(f"{path}: ready does not rise after sleep falls")
+    ready_at = float(ready[0])
+    last_rise = _last_before(rises, ready_at)
+    last_fall = _last_before(clock_falls, ready_at)
+    if last_rise is None or last_rise < start:
+        last_rise = None
+    if last_fall is not None and last_fall < start:
+        last_fall = None
+    if last_rise is None and last_fall is None:
+        raise WaveformError(f"{path}: ready rises at {ready_at:.3f} ns with no clk edge "
+                            "after sleep falls")
+    if last_fall is None or (last_rise is not None and last_rise > last_fall):
+        taken_by, taken_at = "rise", last_rise
+    else:
+        taken_by, taken_at = "fall", last_fall
+
+    later = rises[rises > ready_at]
+    if not later.size:
+        raise WaveformError(f"{path}: no clk rise after ready rises at {ready_at:.3f} ns")
+    first_read = float(later[0])
+    stop = first_read + march.PERIOD_NS - march.SAMPLE_BEFORE_EDGE_NS
+    if stop > time[-1]:
+        raise WaveformError(f"{path}: the data ends at {time[-1]:.3f} ns, before the first "
+                            f"read's cycle ends at {stop:.3f} ns")
+    figures = march.Figures()
+    settled = march.settle_time(time, outputs, expect, vdd, start, stop, figures,
+                                f"{path}: first read at {first_read:.3f} ns")
+    if settled is None:
+        raise WaveformError("; ".join(figures.notes))
+    return Run(match.group(1), int(match.group(2)), start, start - before, taken_by, taken_at,
+               first_read, first_read - start, settled - start)
+
+
+def worst(runs):
+    """The run with the longest wake, the earliest fall among equals."""
+    if not runs:
+        raise WaveformError("no runs to compare")
+    return max(runs, key=lambda run: (run.t_wake_ns, -run.sleep_fall_ns))
+
+
+def brackets(runs):
+    """For each kind of edge, the latest fall it took and the earliest fall it missed."""
+    found = {}
+    for kind in ("rise", "fall"):
+        searched = [run for run in runs if run.kind == kind]
+        if not searched:
+            continue
+        edge = min(searched, key=lambda run: run.sleep_fall_ns)
+        taken = [run for run in searched if run.taken_at_ns < edge.sleep_fall_ns + 2.5]
+        missed = [run for run in searched if run not in taken]
+        found[kind] = (max(taken, key=lambda run: run.sleep_fall_ns) if taken else None,
+                       min(missed, key=lambda run: run.sleep_fall_ns) if missed else None)
+    return found
+
+
+def measure_folder(folder, vdd):
+    paths = sorted(Path(folder).glob("wake_*.dat"))
+    if not paths:
+        raise WaveformError(f"{folder}: no runs of the wake bench")
+    runs = [measure(path, vdd) for path in paths]
+    return sorted(runs, key=lambda run: (run.kind, run.index))
+
+
+def report_lines(runs):
+    lines = ["run    kind   sleep falls (ns)  phase (ns)  taken by  lead (ns)  t_wake (ns)"]
+    for run in sorted(runs, key=lambda run: run.sleep_fall_ns):
+        lines.append(f"{run.index:<6d} {run.kind:<6s} {run.sleep_fall_ns:16.3f}  "
+                     f"{run.phase_ns:10.3f}  {run.taken_by:<8s}  {run.lead_ns:9.3f}  "
+                     f"{run.t_wake_ns:11.3f}")
+    for kind, (taken, missed) in brackets(runs).items():
+        if taken is None or missed is None:
+            lines.append(f"{kind} edge: no fall both taken and missed by it")
+        else:
+            lines.append(f"{kind} edge: takes a fall at {taken.sleep_fall_ns:.3f} ns, "
+                         f"misses one at {missed.sleep_fall_ns:.3f} ns")
+    return lines
+
+
+def figure_lines(runs):
+    slowest = worst(runs)
+    return [f"wake_runs = {len(runs)}",
+            f"t_wake_worst_ns = {slowest.t_wake_ns:.4f}",
+            f"worst_phase_ns = {slowest.phase_ns:.4f}",
+            f"worst_lead_ns = {slowest.lead_ns:.4f}"]
+
+
+# record and phase table
+
+def corners(limits):
+    with open(limits, "rb") as handle:
+        data = tomllib.load(handle)
+    return {corner["name"]: corner for corner in data.get("corner", [])}
+
+
+def record(folders, limits, output):
+    known = corners(limits)
+    rows = []
+    for folder in folders:
+        name = Path(folder).name
+        if name not in known:
+            raise WaveformError(f"{folder}: {name} is not a corner of {limits}")
+        corner = known[name]
+        for run in measure_folder(folder, corner["vdd"]):
+            rows.append({"corner": name, "vdd": corner["vdd"], "temp": corner["temp"],
+                         "kind": run.kind, "run": run.index,
+                         "sleep_fall_ns": f"{run.sleep_fall_ns:.4f}",
+                         "phase_ns": f"{run.phase_ns:.4f}", "taken_by": run.taken_by,
+                         "first_read_ns": f"{run.first_read_ns:.4f}",
+                         "lead_ns": f"{run.lead_ns:.4f}", "t_wake_ns": f"{run.t_wake_ns:.4f}"})
+    with open(output, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_record(path):
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != FIELDS:
+            raise WaveformError(f"{path}: columns {reader.fieldnames}, expected {FIELDS}")
+        rows = list(reader)
+    if not rows:
+        raise WaveformError(f"{path}: no runs")
+    by_corner = {}
+    for line, row in enumerate(rows, start=2):
+        try:
+            run = Run(row["kind"], int(row["run"]), float(row["sleep_fall_ns"]),
+                      float(row["phase_ns"]), row["taken_by"], float("nan"),
+                      float(row["first_read_ns"]), float(row["lead_ns"]),
+                      float(row["t_wake_ns"]))
+            key = (float(row["vdd"]), float(row["temp"]))
+        except (TypeError, ValueError) as error:
+            raise WaveformError(f"{path}, line {line}: {error}") from None
+        if not all(np.isfinite([run.sleep_fall_ns, run.lead_ns, run.t_wake_ns, *key])):
+            raise WaveformError(f"{path}, line {line}: a value is not a number")
+        corner = by_corner.setdefault(row["corner"], {"key": key, "runs": []})
+        if corner["key"] != key:
+            raise WaveformError(f"{path}, line {line}: {row['corner']} changes its supply "
+                                "or temperature")
+        corner["runs"].append(run)
+    return by_corner
+
+
+def phase_table(by_corner):
+    """One lead a supply and temperature: the shortest of the corners' worst, which misses
+    the sampling edge at each of them."""
+    groups = {}
+    for name, corner in by_corner.items():
+        groups.setdefault(corner["key"], []).append((name, worst(corner["runs"])))
+    table = []
+    for key in sorted(groups):
+        chosen_name, chosen = min(groups[key], key=lambda item: item[1].lead_ns)
+        others = [(name, run.lead_ns - chosen.lead_ns)
+                  for name, run in groups[key] if name != chosen_name]
+        table.append((key, chosen_name, chosen, others))
+    return table
+
+
+def table_text(table, command):
+    out = [f"* generated by scripts/wake.py ({command}), do not edit",
+           "* SLEEP's fall ahead of the first read edge at the worst phase, ns, by supply and",
+           "* temperature; 0 where none matches, which the march refuses"]
+    for (vdd, temp), name, run, others in table:
+        line = (f"* {vdd:g} V, {temp:g} C: {name}, phase {run.phase_ns:.3f} ns, "
+                f"lead {run.lead_ns:.3f} ns, t_wake {run.t_wake_ns:.3f} ns")
+        out.append(line)
+        for other, difference in others:
+            out.append(f"*   also {other}, whose own worst lead is {difference:.3f} ns longer, "
+                       "so its wake here is that much shorter than its worst")
+    terms = [f"(abs({{vdd}} - {vdd:g}) < {SUPPLY_MATCH_V:g}) * (abs(temper - ({temp:g})) < "
+             f"{TEMP_MATCH_C:g}) * {run.lead_ns:.4f}"
+             for (vdd, temp), _, run, _ in table]
+    out.append("bwake_lead wake_lead 0 v = " + terms[0])
+    out.extend(f"+ + {term}" for term in terms[1:])
+    return "\n".join(out) + "\n"
+
+
+# command line
+
+def _vdd(value):
+    if value is not None:
+        return value
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise WaveformError("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    try:
+        return float(text)
+    except ValueError:
+        raise WaveformError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wake.py", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("check", help="measure the runs of one corner")
+    check.add_argument("folder")
+    check.add_argument("--vdd", type=float)
+    check.add_argument("--report", action="store_true", help="also print every run")
+
+    save = commands.add_parser("record", help="write the runs of several corners to a CSV file")
+    save.add_argument("folders", nargs="+", help="run folders named after their corners")
+    save.add_argument("--limits", required=True)
+    save.add_argument("--out", required=True)
+
+    phases = commands.add_parser("table", help="write the march's phase table from a record")
+    phases.add_argument("record")
+    phases.add_argument("output")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "check":
+            runs = measure_folder(args.folder, _vdd(args.vdd))
+            if args.report:
+                print("\n".join(report_lines(runs)))
+            print("\n".join(figure_lines(runs)))
+        elif args.command == "record":
+            record(args.folders, args.limits, args.out)
+        else:
+            table = phase_table(read_record(args.record))
+            command = f"python3 scripts/wake.py table {args.record} {args.output}"
+            Path(args.output).write_text(table_text(table, command))
+    except (WaveformError, OSError) as error:
+        print(f"wake.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
