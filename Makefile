@@ -2,8 +2,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp benches/array_states.sp
-STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp
+GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp benches/array_states.sp benches/wake_phases.sp
+STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp benches/wake_stim.sp benches/clock_stim.sp
 CONFIG := signoff/sram16x16.toml
 
 .PHONY: all netlists generated layout plots curves test signoff clean
@@ -11,6 +11,7 @@ all: netlists generated seq layout
 
 include mk/sequencer.mk
 include mk/figures.mk
+include mk/wake.mk
 
 netlists: $(NETLISTS)
 
@@ -68,8 +69,16 @@ benches/snm_states.sp: scripts/gen_array.py
 benches/array_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xarray --pattern checkerboard --hold .ic > $@
 
+# SLEEP's worst phase for the march, from the wake bench's committed record (make wake-record)
+benches/wake_phases.sp: benches/wake_runs.csv scripts/wake.py
+	$(PYTHON) scripts/wake.py table $< $@
+
 benches/%_stim.sp: scripts/march.py
 	$(PYTHON) $< stim $* $@
+
+# the clock high time is a parameter, so that one deck runs at several (make tch-search)
+benches/clock_stim.sp: scripts/march.py
+	$(PYTHON) $< stim clock $@ --high-param clock_high_ns
 
 test: all
 	$(PYTHON) -m pytest -q tests

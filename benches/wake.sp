@@ -162,6 +162,11 @@ destroy all
 let supply = $supply_text
 let half = supply / 2
 
+* The presets hold every line at its settled value, found above at gmin 1e-16, and a line
+* then moves by leakage in microseconds, so the runs keep the default gmin, whose operating
+* point takes a quarter of the time.
+option gmin=1e-12
+
 * the sweep (wake_sweep=1), then a bisection around the rising and the falling edge
 let mode = 1
 if wake_sweep > 0
@@ -176,6 +181,8 @@ let lo_taken = 0
 let edge = t_rise_edge
 set kind = rise
 save clk sleep ready xdut.swon_in q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ xdut.xcore.xarray.sl0 xdut.xcore.xarray.sl1 xdut.xcore.xarray.sl2 xdut.xcore.xarray.sl3 xdut.xcore.xarray.sl4 xdut.xcore.xarray.sl5 xdut.xcore.xarray.sl6 xdut.xcore.xarray.sl7
++ xdut.xcore.xarray.sl8 xdut.xcore.xarray.sl9 xdut.xcore.xarray.sl10 xdut.xcore.xarray.sl11 xdut.xcore.xarray.sl12 xdut.xcore.xarray.sl13 xdut.xcore.xarray.sl14 xdut.xcore.xarray.sl15 xdut.xcore.xarray.rsl
 while mode < 3
   if mode eq 0
     set kind = sweep
@@ -201,6 +208,8 @@ while mode < 3
   set wr_singlescale
   set wr_vecnames
   wrdata wake_{$kind}_{$&runs}.dat clk sleep ready xdut.swon_in q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ xdut.xcore.xarray.sl0 xdut.xcore.xarray.sl1 xdut.xcore.xarray.sl2 xdut.xcore.xarray.sl3 xdut.xcore.xarray.sl4 xdut.xcore.xarray.sl5 xdut.xcore.xarray.sl6 xdut.xcore.xarray.sl7
++ xdut.xcore.xarray.sl8 xdut.xcore.xarray.sl9 xdut.xcore.xarray.sl10 xdut.xcore.xarray.sl11 xdut.xcore.xarray.sl12 xdut.xcore.xarray.sl13 xdut.xcore.xarray.sl14 xdut.xcore.xarray.sl15 xdut.xcore.xarray.rsl
   echo "wake run $&runs ($kind): sleep falls at $&t_fall s, ready rises at $&t_ready s"
   destroy all
 

@@ -168,13 +168,15 @@ def corners(limits):
     return {corner["name"]: corner for corner in data.get("corner", [])}
 
 
-def record(folders, limits, output):
+def record(pairs, limits, output):
     known = corners(limits)
     rows = []
-    for folder in folders:
-        name = Path(folder).name
+    for pair in pairs:
+        name, _, folder = pair.partition("=")
+        if not folder:
+            raise WaveformError(f"{pair}: expected CORNER=FOLDER")
         if name not in known:
-            raise WaveformError(f"{folder}: {name} is not a corner of {limits}")
+            raise WaveformError(f"{pair}: {name} is not a corner of {limits}")
         corner = known[name]
         for run in measure_folder(folder, corner["vdd"]):
             rows.append({"corner": name, "vdd": corner["vdd"], "temp": corner["temp"],
@@ -251,6 +253,53 @@ def table_text(table, command):
     return "\n".join(out) + "\n"
 
 
+def report(by_corner):
+    lines = []
+    for name, corner in by_corner.items():
+        vdd, temp = corner["key"]
+        lines.append(f"{name} ({vdd:g} V, {temp:g} C)")
+        lines.extend("  " + line for line in report_lines(corner["runs"]))
+        slowest = worst(corner["runs"])
+        lines.append(f"  worst: phase {slowest.phase_ns:.3f} ns, lead {slowest.lead_ns:.3f} ns, "
+                     f"t_wake {slowest.t_wake_ns:.3f} ns")
+    return lines
+
+
+# copies for runs outside CI
+
+def write_config(base, output, tch_deck):
+    with open(base, "rb") as handle:
+        config = tomllib.load(handle)
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    if "march" not in benches:
+        raise WaveformError(f"{base} has no march bench to follow")
+    text = [f"# written by scripts/wake.py config from {base}; runs outside CI",
+            f'include = "{base}"', "",
+            "[[bench]]", 'name = "wake"', 'deck = "benches/wake.sp"',
+            'post = "python3 scripts/wake.py check $SIGNOFF_DIR --report"', "minutes = 120", "",
+            "[[bench]]", 'name = "clock"', 'deck = "benches/clock.sp"',
+            'post = "python3 scripts/march.py check clock $SIGNOFF_DIR/clock.dat"', "",
+            "[[bench]]", 'name = "march_tch"', f'deck = "{tch_deck}"',
+            f'post = "{benches["march"]["post"]}"',
+            f'minutes = {benches["march"].get("minutes", 45)}', ""]
+    Path(output).write_text("\n".join(text))
+
+
+def copy_deck(text, stimulus, source):
+    """The march deck reading another stimulus."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("sram16x16 march"):
+        raise WaveformError(f"{source} does not start with the march's title line")
+    found = [index for index, line in enumerate(lines)
+             if line.strip() == ".include $ROOT/benches/march_stim.sp"]
+    if len(found) != 1:
+        raise WaveformError(f"{source}: expected one include of the march stimulus, "
+                            f"found {len(found)}")
+    lines[0] = f"{lines[0]} (stimulus {stimulus}, from {source})"
+    lines[found[0]] = f".include $ROOT/{stimulus}"
+    return "\n".join(lines) + "\n"
+
+
 # command line
 
 def _vdd(value):
@@ -275,13 +324,26 @@ def main(argv=None):
     check.add_argument("--report", action="store_true", help="also print every run")
 
     save = commands.add_parser("record", help="write the runs of several corners to a CSV file")
-    save.add_argument("folders", nargs="+", help="run folders named after their corners")
+    save.add_argument("pairs", nargs="+", metavar="CORNER=FOLDER")
     save.add_argument("--limits", required=True)
     save.add_argument("--out", required=True)
 
     phases = commands.add_parser("table", help="write the march's phase table from a record")
     phases.add_argument("record")
     phases.add_argument("output")
+
+    show = commands.add_parser("report", help="print every run of a record and each worst")
+    show.add_argument("record")
+
+    config = commands.add_parser("config", help="write the configuration of the runs outside CI")
+    config.add_argument("base")
+    config.add_argument("output")
+    config.add_argument("--tch-deck", required=True)
+
+    deck = commands.add_parser("deck", help="copy the march deck onto another stimulus")
+    deck.add_argument("march_deck")
+    deck.add_argument("stimulus")
+    deck.add_argument("output")
 
     args = parser.parse_args(argv)
     try:
@@ -291,7 +353,14 @@ def main(argv=None):
                 print("\n".join(report_lines(runs)))
             print("\n".join(figure_lines(runs)))
         elif args.command == "record":
-            record(args.folders, args.limits, args.out)
+            record(args.pairs, args.limits, args.out)
+        elif args.command == "report":
+            print("\n".join(report(read_record(args.record))))
+        elif args.command == "config":
+            write_config(args.base, args.output, args.tch_deck)
+        elif args.command == "deck":
+            text = copy_deck(Path(args.march_deck).read_text(), args.stimulus, args.march_deck)
+            Path(args.output).write_text(text)
         else:
             table = phase_table(read_record(args.record))
             command = f"python3 scripts/wake.py table {args.record} {args.output}"

@@ -134,18 +134,41 @@ def write_wrdata(path, columns, t_stop):
     return path
 
 
-def march_file(path, slow=None, stuck=(), droop=(), dip=None, narrow=(), weak=None,
-               missing_sae=(), drop=None, t_end=None, bounce=None, early_wl=(), wrong_wl=None):
-    schedule = march.march_schedule()
+def sleep_points(schedule, wake_lead):
+    """SLEEP from the schedule, or with its wake fall moved to wake_lead ns before t_wake_read."""
     levels = march.input_levels(schedule)
+    points = logic_points(march.input_points(levels["sleep"], 1.0, schedule.params["t_stop"]),
+                          SLEEP_DELAY)
+    if wake_lead is None:
+        return points
+    fall = schedule.params["t_wake_read"] - wake_lead + SLEEP_DELAY
+    rise = schedule.params["t_sleep_on"] + SLEEP_DELAY
+    return [(0.0, 0.0), (rise - 0.0625, 0.0), (rise + 0.0625, VDD),
+            (fall - 0.0625, VDD), (fall + 0.0625, 0.0), (schedule.params["t_stop"], 0.0)]
+
+
+def ready_points(schedule, ready_edge):
+    """READY low through the sleep, high 0.5 ns after the clock edge ready_edge."""
+    edges = [edge for edge, cycle in enumerate(schedule.cycles) if cycle.sleep]
+    rise = march.edge_time(ready_edge) + CLOCK_DELAY + 0.5
+    fall = march.edge_time(edges[0]) + CLOCK_DELAY + 0.5
+    return [(0.0, VDD), (fall - 0.05, VDD), (fall + 0.05, 0.0), (rise - 0.05, 0.0),
+            (rise + 0.05, VDD)]
+
+
+def march_file(path, slow=None, stuck=(), droop=(), dip=None, narrow=(), weak=None,
+               missing_sae=(), drop=None, t_end=None, bounce=None, early_wl=(), wrong_wl=None,
+               wake_lead=None, ready_edge=None):
+    schedule = march.march_schedule()
     t_stop = schedule.params["t_stop"]
     sae, bl, blb = sense_points(schedule, narrow, weak, missing_sae)
     outputs = output_points(schedule, slow=slow, stuck=stuck, droop=droop, dip=dip,
                             bounce=bounce)
+    first_read = schedule.reads(counted_only=True)[0]
     columns = [
         ("v(clk)", logic_points(march.clock_points(schedule), CLOCK_DELAY)),
-        ("v(sleep)", logic_points(march.input_points(levels["sleep"], 1.0, t_stop),
-                                  SLEEP_DELAY)),
+        ("v(sleep)", sleep_points(schedule, wake_lead)),
+        ("v(ready)", ready_points(schedule, first_read - 1 if ready_edge is None else ready_edge)),
         ("v(xdut.swon)", [(0.0, VDD)]),
         ("V(XDUT.SAE)", sae),
     ]
@@ -250,6 +273,31 @@ def test_wake_waits_for_the_last_excursion(tmp_path):
     figures = march.check_march(march_file(tmp_path / "dip.txt", dip=(edge, 1)), VDD)
     assert figures.values["t_wake_ns"] == pytest.approx(10 + 0.95 + 0.1 + 4.15, abs=0.01)
     assert figures.values["bits_correct"] == 512
+
+
+def test_wake_from_the_sleep_fall_at_the_worst_phase(tmp_path):
+    # SLEEP falls 14.4 ns ahead of the first read's edge, taken at the edge before it
+    path = march_file(tmp_path / "phase.txt", wake_lead=14.4)
+    figures = march.check_march(path, VDD)
+    assert figures.values["t_wake_ns"] == pytest.approx(14.4 - SLEEP_DELAY + 0.1 + 2.5, abs=0.01)
+    assert figures.values["bits_correct"] == 512
+
+
+def test_wake_taken_an_edge_early_is_refused(tmp_path):
+    # SLEEP falls 15.6 ns ahead of the first read and the falling edge after it takes it,
+    # so READY rises ahead of the rising edge before the read
+    path = march_file(tmp_path / "early.txt", wake_lead=15.6,
+                      ready_edge=counted_reads()[0] - 1.5)
+    figures = march.check_march(path, VDD)
+    assert "t_wake_ns" not in figures.values
+    assert figures.values["bits_correct"] == 512
+    assert any("sampling edge early" in note for note in figures.notes)
+
+
+def test_wake_without_ready(tmp_path):
+    path = march_file(tmp_path / "noready.txt", drop="v(ready)")
+    with pytest.raises(WaveformError, match="ready"):
+        march.check_march(path, VDD)
 
 
 def test_stuck_bit_is_a_function_failure(tmp_path):
@@ -498,7 +546,7 @@ def sequence(vectors, wake_count):
     return states, accesses, ignored
 
 
-def decode(text, wake_count):
+def decode(text, wake_count, high=5.0):
     params, sources, resistors = parse_stim(text)
     names = ["clk", "rst_n", "ce", "we", "sleep"]
     names += [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
@@ -507,14 +555,14 @@ def decode(text, wake_count):
         assert sources[name][0] == f"{name}_src"
         assert resistors[name] == (f"{name}_src", name, "100")
 
-    # clock: 50 % exactly on 5 ns + 10 ns k, 100 ps 10-90 %, high 5 ns
+    # clock: 50 % exactly on 5 ns + 10 ns k, 100 ps 10-90 %, high 5 ns unless given
     _, times, levels = sources["clk"]
     changes = transitions(times, levels)
     rises = [centre for centre, _, level in changes if level == 1]
     falls = [centre for centre, _, level in changes if level == 0]
     edges = len(rises)
     assert rises == pytest.approx([5 + 10 * k for k in range(edges)], abs=1e-9)
-    assert falls == pytest.approx([10 + 10 * k for k in range(edges)], abs=1e-9)
+    assert falls == pytest.approx([5 + high + 10 * k for k in range(edges)], abs=1e-9)
     assert all(width * 0.8 == pytest.approx(0.1, abs=1e-9) for _, width, _ in changes)
     assert params["t_stop"] == pytest.approx(5 + 10 * edges)
 
@@ -586,6 +634,9 @@ def test_march_stimulus(tmp_path, wake_count):
     sleep_falls = [centre for centre, _, level in transitions(times, levels) if level == 0]
     assert sleep_falls == pytest.approx([5 + 10 * wake - 1])
     assert params["t_wake_request"] == pytest.approx(5 + 10 * wake - 1)
+    assert params["t_wake_read"] == pytest.approx(5 + 10 * (wake + 1))
+    rises = [centre for centre, _, level in transitions(times, levels) if level == 1]
+    assert params["t_sleep_on"] == pytest.approx(rises[0])
 
     # read, write the inverse, then read back downwards; every read flips every bit
     after = [access for access in accesses if access > wake]
@@ -611,10 +662,93 @@ def test_march_stimulus(tmp_path, wake_count):
 
 
 def test_committed_stimulus_is_current():
-    for name in ("march", "power", "penalty"):
+    for name in ("march", "power", "penalty", "reset", "wake"):
         command = f"python3 scripts/march.py stim {name} benches/{name}_stim.sp"
         expected = march.stimulus_text(march.SCHEDULES[name](1), command)
         assert (ROOT / "benches" / f"{name}_stim.sp").read_text() == expected, name
+    command = ("python3 scripts/march.py stim clock benches/clock_stim.sp "
+               "--high-param clock_high_ns")
+    expected = march.stimulus_text(march.clock_schedule(), command, "clock_high_ns")
+    assert (ROOT / "benches" / "clock_stim.sp").read_text() == expected
+
+
+@pytest.mark.parametrize("high", [4.0, 2.5])
+def test_clock_high_time(tmp_path, high):
+    output = tmp_path / "march_stim.sp"
+    result, _ = run("stim", "march", output, "--high-ns", high)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert f"--high-ns {high:g}" in text.splitlines()[0]
+    assert f"clock high {high:g} ns" in text.splitlines()[1]
+    _, sources, _, _, _ = decode(text, 1, high)
+    _, times, levels = sources["clk"]
+    changes = transitions(times, levels)
+    rises = [centre for centre, _, level in changes if level == 1]
+    falls = [centre for centre, _, level in changes if level == 0]
+    assert len(rises) == len(falls) == 91
+    assert np.array(falls) - np.array(rises) == pytest.approx(np.full(91, high))
+    assert np.diff(rises) == pytest.approx(np.full(90, 10.0))
+
+
+@pytest.mark.parametrize("high", [0.1, 9.9, 10.0, -1.0])
+def test_clock_high_time_outside_the_period(high):
+    result, _ = run("stim", "march", "/dev/null", "--high-ns", high)
+    assert result.returncode != 0
+
+
+def test_clock_high_time_as_a_parameter():
+    text = (ROOT / "benches" / "clock_stim.sp").read_text()
+    assert ".param clock_high_ns=5" in text
+    assert "{(14.9375+clock_high_ns)*1n} {vdd} {(15.0625+clock_high_ns)*1n} 0" in text
+
+
+def test_clock_schedule_covers_every_order():
+    schedule = march.clock_schedule()
+    kinds = ["r" if cycle.is_read else "w" if cycle.is_write else "-" for cycle in schedule.cycles]
+    accesses = "".join(kind for kind in kinds if kind != "-")
+    assert accesses == "wwrrwwrr"
+    first = kinds.index("w")
+    assert "-" not in kinds[first:first + 8]
+    counted = schedule.reads(counted_only=True)
+    assert len(counted) == 3
+    previous = [schedule.cycles[edge].expect for edge in schedule.reads()]
+    for before, after in zip(previous, previous[1:]):
+        assert before ^ after == 0xFFFF
+
+
+def test_clock_check(tmp_path):
+    schedule = march.clock_schedule()
+    outputs = output_points(schedule)
+    columns = [("v(clk)", logic_points(march.clock_points(schedule), CLOCK_DELAY))]
+    columns += [(f"v(q{bit})", outputs[bit]) for bit in range(BITS)]
+    path = write_wrdata(tmp_path / "clock.dat", columns, schedule.params["t_stop"])
+    result, figures = run("check", "clock", path, "--vdd", VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["clock_bits_correct"] == 48
+    assert figures["clock_reads_checked"] == 3
+    assert figures["t_access_ns"] == pytest.approx(Q_DELAY, abs=0.01)
+
+    stuck = write_wrdata(tmp_path / "stuck.dat",
+                         [(name, points) for name, points in columns if name != "v(q3)"]
+                         + [("v(q3)", [(0.0, 0.0)])], schedule.params["t_stop"])
+    result, figures = run("check", "clock", stuck, "--vdd", VDD)
+    assert figures["clock_bits_correct"] < 48
+    assert "t_access_ns" not in figures
+
+
+def test_wake_schedule():
+    schedule = march.wake_schedule()
+    params = schedule.params
+    assert all(cycle.sleep for cycle in schedule.cycles)
+    assert [cycle.rst_n for cycle in schedule.cycles[:3]] == [0, 0, 1]
+    assert all(cycle.is_read and cycle.address == 0 for cycle in schedule.cycles[2:])
+    assert params["t_preset_on"] == pytest.approx(16.0)
+    assert params["t_sweep_start"] == pytest.approx(35.0)
+    assert params["t_rise_edge"] == pytest.approx(45.0)
+    assert params["t_fall_edge"] == pytest.approx(40.0)
+    # a fall just past the rising edge waits for the next one, then reads an edge later
+    # and needs its whole cycle
+    assert params["t_stop"] >= 45.0 + 20.0 + 10.0
 
 
 def test_power_stimulus():
