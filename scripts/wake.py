@@ -18,7 +18,9 @@ from waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 RUN_FILE = re.compile(r"wake_(sweep|rise|fall)_(\d+)\.dat$")
 FIELDS = ["corner", "vdd", "temp", "kind", "run", "sleep_fall_ns", "phase_ns", "taken_by",
-          "first_read_ns", "lead_ns", "t_wake_ns"]
+          "first_read_ns", "lead_ns", "t_wake_ns", "lines_restored_ns"]
+LINES = [f"sl{row}" for row in range(march.WORDS)] + ["rsl"]
+LINE_RESTORED_V = 0.02
 SUPPLY_MATCH_V = 0.005
 TEMP_MATCH_C = 0.5
 
@@ -34,6 +36,7 @@ class Run:
     first_read_ns: float
     lead_ns: float
     t_wake_ns: float
+    lines_restored_ns: float
 
 
 def _last_before(times, limit):
@@ -47,7 +50,7 @@ def measure(path, vdd, expect=march.checkerboard(0)):
     if not match:
         raise WaveformError(f"{path}: not a run of the wake bench")
     table = read_wrdata(path)
-    table.require(["clk", "sleep", "ready"] + [f"q{bit}" for bit in range(march.BITS)])
+    table.require(["clk", "sleep", "ready"] + [f"q{bit}" for bit in range(march.BITS)] + LINES)
     time = table.scale * 1e9
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time runs backwards")
@@ -103,8 +106,21 @@ def measure(path, vdd, expect=march.checkerboard(0)):
                                 f"{path}: first read at {first_read:.3f} ns")
     if settled is None:
         raise WaveformError("; ".join(figures.notes))
+
+    # every source line below 20 mV for good, from the edge that took the request
+    restored = taken_at
+    for name in LINES:
+        line = table.column(name)
+        high = np.nonzero((time > taken_at) & (time < first_read) & (line >= LINE_RESTORED_V))[0]
+        if line[np.searchsorted(time, first_read) - 1] >= LINE_RESTORED_V:
+            raise WaveformError(f"{path}: {name} is not below {LINE_RESTORED_V * 1e3:.0f} mV "
+                                f"at the first read at {first_read:.3f} ns")
+        if high.size:
+            last = high[-1]
+            restored = max(restored, float(np.interp(
+                LINE_RESTORED_V, [line[last + 1], line[last]], [time[last + 1], time[last]])))
     return Run(match.group(1), int(match.group(2)), start, start - before, taken_by, taken_at,
-               first_read, first_read - start, settled - start)
+               first_read, first_read - start, settled - start, restored - taken_at)
 
 
 def worst(runs):
@@ -138,11 +154,12 @@ def measure_folder(folder, vdd):
 
 
 def report_lines(runs):
-    lines = ["run    kind   sleep falls (ns)  phase (ns)  taken by  lead (ns)  t_wake (ns)"]
+    lines = ["run    kind   sleep falls (ns)  phase (ns)  taken by  lead (ns)  t_wake (ns)  "
+             "lines restored (ns)"]
     for run in sorted(runs, key=lambda run: run.sleep_fall_ns):
         lines.append(f"{run.index:<6d} {run.kind:<6s} {run.sleep_fall_ns:16.3f}  "
                      f"{run.phase_ns:10.3f}  {run.taken_by:<8s}  {run.lead_ns:9.3f}  "
-                     f"{run.t_wake_ns:11.3f}")
+                     f"{run.t_wake_ns:11.3f}  {run.lines_restored_ns:19.3f}")
     for kind, (taken, missed) in brackets(runs).items():
         if taken is None or missed is None:
             lines.append(f"{kind} edge: no fall both taken and missed by it")
@@ -154,10 +171,14 @@ def report_lines(runs):
 
 def figure_lines(runs):
     slowest = worst(runs)
-    return [f"wake_runs = {len(runs)}",
-            f"t_wake_worst_ns = {slowest.t_wake_ns:.4f}",
-            f"worst_phase_ns = {slowest.phase_ns:.4f}",
-            f"worst_lead_ns = {slowest.lead_ns:.4f}"]
+    lines = [f"wake_runs = {len(runs)}",
+             f"t_wake_worst_ns = {slowest.t_wake_ns:.4f}",
+             f"worst_phase_ns = {slowest.phase_ns:.4f}",
+             f"worst_lead_ns = {slowest.lead_ns:.4f}"]
+    falling = [run.lines_restored_ns for run in runs if run.taken_by == "fall"]
+    if falling:
+        lines.append(f"lines_restored_after_fall_ns = {max(falling):.4f}")
+    return lines
 
 
 # record and phase table
@@ -184,7 +205,8 @@ def record(pairs, limits, output):
                          "sleep_fall_ns": f"{run.sleep_fall_ns:.4f}",
                          "phase_ns": f"{run.phase_ns:.4f}", "taken_by": run.taken_by,
                          "first_read_ns": f"{run.first_read_ns:.4f}",
-                         "lead_ns": f"{run.lead_ns:.4f}", "t_wake_ns": f"{run.t_wake_ns:.4f}"})
+                         "lead_ns": f"{run.lead_ns:.4f}", "t_wake_ns": f"{run.t_wake_ns:.4f}",
+                         "lines_restored_ns": f"{run.lines_restored_ns:.4f}"})
     with open(output, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator="\n")
         writer.writeheader()
@@ -205,7 +227,7 @@ def read_record(path):
             run = Run(row["kind"], int(row["run"]), float(row["sleep_fall_ns"]),
                       float(row["phase_ns"]), row["taken_by"], float("nan"),
                       float(row["first_read_ns"]), float(row["lead_ns"]),
-                      float(row["t_wake_ns"]))
+                      float(row["t_wake_ns"]), float(row["lines_restored_ns"]))
             key = (float(row["vdd"]), float(row["temp"]))
         except (TypeError, ValueError) as error:
             raise WaveformError(f"{path}, line {line}: {error}") from None

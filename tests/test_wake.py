@@ -55,6 +55,11 @@ def write_run(folder, name, sleep_fall, ready_rise, q_settle, drop=None, word=WO
         # a 0.5 ns ramp crosses 90 % of its swing 0.2 ns after its centre
         columns[f"v(q{bit})"] = [(0.0, old)] + ([] if old == new else
                                                 [(q_settle - 0.45, old), (q_settle + 0.05, new)])
+    # source lines fall from 0.2 V to 0 within 1 ns of the edge that took the request
+    taken = max(edge for edge in np.arange(5.0, T_STOP, 5.0) if edge < ready_rise)
+    for line in wake.LINES:
+        columns[f"v(xdut.xcore.xarray.{line})"] = [(0.0, 0.2), (taken + 0.3, 0.2),
+                                                   (taken + 1.3, 0.0)]
     if drop:
         del columns[drop]
     grid = np.unique(np.round(np.concatenate(
@@ -103,6 +108,8 @@ def test_known_answer(tmp_path):
     assert run.first_read_ns == pytest.approx(55.0, abs=1e-3)
     assert run.lead_ns == pytest.approx(11.0, abs=1e-3)
     assert run.t_wake_ns == pytest.approx(13.3, abs=0.01)
+    # 20 mV on a line falling 0.2 V/ns from 0.3 ns after the edge
+    assert run.lines_restored_ns == pytest.approx(0.3 + 0.9, abs=0.01)
 
 
 def test_falling_edge_takes_the_request(tmp_path):
@@ -143,6 +150,13 @@ def test_missing_output_column(tmp_path):
     result, figures = run_script("check", tmp_path, "--vdd", VDD)
     assert result.returncode != 0
     assert "t_wake_worst_ns" not in figures
+
+
+def test_missing_source_line(tmp_path):
+    write_run(tmp_path, "wake_fall_0.dat", 36.0, 40.4, 47.3, drop="v(xdut.xcore.xarray.sl9)")
+    result, figures = run_script("check", tmp_path, "--vdd", VDD)
+    assert result.returncode != 0
+    assert "sl9" in result.stderr
 
 
 def test_no_runs(tmp_path):
@@ -189,7 +203,7 @@ def test_no_sampling_edge(tmp_path):
 def record_file(path, rows):
     lines = [",".join(wake.FIELDS)]
     for corner, vdd, temp, lead, t_wake in rows:
-        lines.append(f"{corner},{vdd},{temp},rise,0,40.0,5.0,rise,{40.0 + lead},{lead},{t_wake}")
+        lines.append(f"{corner},{vdd},{temp},rise,0,40.0,5.0,rise,{40.0 + lead},{lead},{t_wake},1.0")
     path.write_text("\n".join(lines) + "\n")
     return path
 
