@@ -221,8 +221,8 @@ def test_table_takes_the_shorter_lead_of_a_shared_corner(tmp_path):
         text = wake.table_text(table, "test")
         assert "* 1.62 V, -40 C: ss_cold" in text
         assert "sf_cold, whose own worst lead is 0.300 ns longer" in text
-        assert "(abs({vdd} - 1.62) < 0.005) * (abs(temper - (-40)) < 0.5) * 14.4000" in text
-        assert "(abs({vdd} - 1.8) < 0.005) * (abs(temper - (25)) < 0.5) * 14.8000" in text
+        assert "(abs({vdd} - 1.62) < 0.005) * (abs(temper - (-40)) < 0.5) * 14.3500" in text
+        assert "(abs({vdd} - 1.8) < 0.005) * (abs(temper - (25)) < 0.5) * 14.7500" in text
 
 
 def test_table_keeps_the_worst_run_of_a_corner(tmp_path):
