@@ -107,3 +107,11 @@ The plan was read against the specification by readers who had no part in it, an
      - minor
      - None in the circuit. With both set, the macro holds a write of its power-up address until the first edge, drawing up to 16.3 uA (ff_hot), and the first edge clears both. The datasheet requires the clock to run with RST_N low after power-up.
      - ``benches/powerup.sp`` at the five corners on the extracted array, every word written after the reset read back (crossing runs note, section Access registers powered up set).
+   * - The wake row is measured at its best phase, with SLEEP 1 ns ahead of its edge; a request that just misses its sampling edge waits a period longer, and the worst request misses by the flop's setup, not by 0.5 ns.
+     - serious
+     - The sequencer samples SLEEP on both edges. A wake bench sweeps SLEEP over one period at tt and bisects around the rising and the falling edge at every corner to 10 ps. The march drops SLEEP at the worst phase of its supply and temperature, from a table written from the bench's record, and refuses a wake time whose request an earlier edge took.
+     - Wake bench at the five corners and the march at tt and ss_cold at the worst phase (review runs note, section Wake at its worst phase).
+   * - The access registers are cleared only while CLK is high, so a short high time leaves an access uncleared into the next.
+     - serious
+     - None in the circuit. The datasheet states tCH = 4 ns and tCL = 4 ns. At ss_cold 2.5 ns high loses reads and 2.75 ns works.
+     - Clock bench at ss_cold from 2 to 5 ns high, and the march at ss_cold with CLK high for exactly 4 ns (review runs note, section Clock high and low time; failure note on reads lost with a short clock high time).

@@ -74,7 +74,7 @@ Run the tests and the whole sign-off of both configurations, the drawn array alo
 
     make all && python3 -m pytest -q tests && signoff run signoff/sram16x16_array.toml && signoff run signoff/sram16x16.toml
 
-Redraw the layout picture after a change to the layout (`make plots`). Redraw the leakage curves of the model with `make -j3 curves`, which also runs the leakage bench at the five corners (described in the document "Leakage model"). Redraw the access-time figure and the timing diagram with `make -j2 figures`, which runs a read stimulus at 17 points and the march at tt (about 70 CPU-minutes).
+Redraw the layout picture after a change to the layout (`make plots`). Redraw the leakage curves of the model with `make -j3 curves`, which also runs the leakage bench at the five corners (described in the document "Leakage model"). Redraw the access-time figure and the timing diagram with `make -j2 figures`, which runs a read stimulus at 17 points and the march at tt (about 70 CPU-minutes). Find the worst phase of SLEEP against CLK with `make -j3 wake`, which runs the wake bench at the five corners (about 200 CPU-minutes), and take its record for the march's phase table with `make wake-record`. `make tch-search` and `make tch-march` run the clock high-time bench and the march at ss_cold with CLK high for the stated minimum.
 
 ## Layout of the repository
 

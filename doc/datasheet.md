@@ -73,7 +73,7 @@ Every input is sampled at the rising edge of CLK.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, and the substrate of the array |
 
-An access presented while READY is low is ignored, and Q keeps its value. The macro is asleep after reset, with SWON and READY low. The benches drive every input through 100 ohm with 125 ps edges, A, D, CE and WE 5 ns before the edge and SLEEP 1 ns before it, and load each Q with 10 fF.
+An access presented while READY is low is ignored, and Q keeps its value. The macro is asleep after reset, with SWON and READY low. The benches drive every input through 100 ohm with 125 ps edges, A, D, CE and WE 5 ns before the edge, and load each Q with 10 fF. The march drops SLEEP at the worst phase of its corner (see Wake).
 
 ## Operation
 
@@ -91,7 +91,11 @@ SLEEP sampled high while the macro is awake drops READY after that edge. An acce
 
 ### Wake
 
-SLEEP sampled low while asleep raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next edge accepts an access. The first read after a wake request gives valid data 12.1 to 13.2 ns after SLEEP falls over the five corners (march on the extracted array, CI run of e7378f0).
+SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. There the first read gives valid data WAKE_RANGE ns after SLEEP falls over the five corners (wake bench on the extracted array, review runs note, section Wake at its worst phase).
+
+### Clock
+
+CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needs CLK high for 2.75 ns (clock bench, review runs note, section Clock high and low time). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most RESTORE_SS ns at ss_cold, and lets the access registers recover from their clear.
 
 ### Power-up and reset
 

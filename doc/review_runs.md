@@ -70,3 +70,59 @@ The 2-core time was measured on a clean clone of commit cb1065f (the same benche
 ## CI time with the model and the sequencer
 
 The whole of .ci/run on a clean clone of commit e7378f0 with an empty HOME, run on 2026-12-25 with all 8 cores free of other simulations, took 40 minutes 8 seconds and ended with exit status 0: SIGNOFF OPEN for the array's configuration (its layout fault caught) and for the macro's, whose spec check took 1822 s and whose faults check took 471 s (the precharge fault on the power row, the sequencer fault on the sequencer bench and the model fault on the model row at the five corners, all caught). Every figure of the earlier benches was the same to the last printed digit as in the run of 95e580c. The model bench adds about 75 s of CPU at each corner and the flow about 50 s. The run is 10 minutes over the 30 minutes that CI aims at. The five marches set most of the spec check, and the faults check runs after it.
+
+## Wake at its worst phase
+
+The wake bench (`benches/wake.sp`, run by `make wake`, never in CI) simulates the whole macro, with the same netlists as the march, from the sleeping state. Reset puts the sequencer to sleep, every source line is preset to its settled value for 2 ns as in the march, the cells hold the checkerboard, and the output latches hold 0x5555, the complement of word 0 (0xAAAA). A read of word 0 is presented at every edge, so the first edge at which READY is high reads it and every Q bit flips. Each run drops SLEEP once, at a time given by the deck, and `scripts/wake.py` measures t_wake as the specification defines it, from SLEEP falling through 50% to every Q bit within 10% of its rail for the rest of the read's cycle. It also finds the clock edge that took the request (the last edge before READY rises) and the lead, the time from SLEEP's fall to the rising edge of the first read. The deck sweeps SLEEP over one period in steps of 1 ns (tt only) and then bisects around the rising edge at 45 ns and the falling edge at 40 ns, from 1.08 ns before to 0.2 ns after each, to 10 ps. All runs of a corner share one ngspice process, and each takes about 2 minutes on one thread.
+
+The runs were made with the sequencer that samples SLEEP on both edges (branch sequencer at 15bc786, merged), with the extracted array:
+
+    make -j3 wake
+    make wake-record
+
+| Corner | Rising edge takes SLEEP up to | Falling edge takes SLEEP up to | Worst phase (after CLK rise) | Lead to the first read edge | t_wake, worst |
+|---|---|---|---|---|---|
+WAKE_TABLE
+
+A request that misses the falling edge waits for the next rising edge, and the read is accepted at the rising edge after that, so the worst phase is just after the falling edge's capture, and the wake is 15 ns plus the falling edge's setup plus the read. A request that misses the rising edge is taken by the falling edge half a period later and reads at the next rising edge, 10 ns sooner. Falls between the two captures of the rising edge (44.64 to 44.72 ns at ss_cold) raise SWON at the rising edge and READY only at the falling edge, the split capture that the sequencer resolves, and their wake is that of a falling-edge take.
+
+The sweep at tt (SLEEP's fall, its phase after the preceding CLK rise, the edge that took it, and t_wake):
+
+WAKE_SWEEP
+
+From the edge that took the request, every source line was below 20 mV within RESTORE_TT ns at tt and RESTORE_SS ns at ss_cold (the longest over the runs taken by a falling edge), well inside the 4.3 ns that a falling-edge wake leaves before the next rising edge.
+
+### The march at the worst phase
+
+A deck gets only .param vdd and .temp from signoff, so the march reads its temperature through a B-source (`temper`) in `benches/wake_phases.sp`, a table of leads keyed by supply and temperature that `scripts/wake.py table` writes from the committed record `benches/wake_runs.csv`. A parameter expression cannot read `temper` (ngspice stops with "Undefined parameter [temper]"), and alterparam with reset would read the whole macro again. After the sleeping operating point, the control section reads the lead, stops with a note when no row matches, and replaces SLEEP's PWL (`alter @vsleep[pwl]`) with the same 125 ps ramps at the new time. The corners of a PWL source are breakpoints of the transient, so the edge stays a clean ramp: in a short deck under signoff the altered fall crossed 50% within 3 ps of its nominal time, the delay of the 100 ohm and 5 fF at the pin. The lead is that of the worst run less 50 ps, so that the sampling edge misses the fall cleanly, and the march's wake is at most 50 ps short of the bench's worst. ss_cold and sf_cold share 1.62 V and -40 C, so their row takes the shorter of their two leads, which misses the edge at both. SHARED_NOTE
+
+`scripts/march.py` takes the wake request from SLEEP's own 50% crossing, and refuses the wake time when READY rises before the clock edge ahead of the first read, that is, when an edge earlier than the worst took the request.
+
+MARCH_RESULTS
+
+## Clock high and low time
+
+The read and write registers are cleared only while CLK is high, so the macro needs a minimum high time. The clock bench (`benches/clock.sp`, `make tch-search`, never in CI) writes words 0 and 1, reads them, writes their inverses and reads them again, all back to back, so that every order of accesses follows another and each of the three counted reads flips every bit. The stimulus sets the high time by the parameter clock_high_ns, so one deck runs at several. At ss_cold:
+
+    make tch-search TCH_SEARCH_NS=2,2.5,2.75,3,3.5
+    signoff sim build/wake/wake.toml clock --corner ss_cold --at clock_high_ns=5,4 -j 1 --out build/wake/clock_check_ss_cold
+
+| CLK high (ns) | Bits right of 48 | Read access (ns) |
+|---|---|---|
+| 2.0 | 32, no counted read moved Q | |
+| 2.5 | 32, no counted read moved Q | |
+| 2.75 | 48 | 2.153 |
+| 3.0 | 48 | 2.094 |
+| 3.5 | 48 | 2.138 |
+| 4.0 | 48 | 2.137 |
+| 5.0 | 48 | 2.094 |
+
+The shortest high time that works at ss_cold is thus between 2.5 and 2.75 ns (failure note on reads lost with a short clock high time). The proposed minimum is tCH = 4 ns, 1.25 ns (45%) over the shortest that works.
+
+The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most RESTORE_SS ns after the falling edge at ss_cold, including that clock-to-output. The bitlines stay precharged in sleep in this design, so they need no restore. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
+
+The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst phase of the table:
+
+    make tch-march
+
+TCH_RESULT
