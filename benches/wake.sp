@@ -10,7 +10,9 @@ sram16x16 wake: asleep from the settled source line, SLEEP dropped at a swept an
 .include $ROOT/benches/march_states.sp
 .param vsl_start=0.2
 .param wake_sweep=0
+.param wake_rise=1
 .csparam wake_sweep={wake_sweep}
+.csparam wake_rise={wake_rise}
 .csparam t_stop={t_stop}
 .csparam t_preset_on={t_preset_on}
 .csparam t_preset_off={t_preset_off}
@@ -89,7 +91,10 @@ spre_rsl xdut.xcore.xarray.rsl pre_rsl pctl 0 preset
 .ic v(xdut.xcore.wl6)=0 v(xdut.xcore.wl7)=0 v(xdut.xcore.wl8)=0 v(xdut.xcore.wl9)=0 v(xdut.xcore.wl10)=0 v(xdut.xcore.wl11)=0
 .ic v(xdut.xcore.wl12)=0 v(xdut.xcore.wl13)=0 v(xdut.xcore.wl14)=0 v(xdut.xcore.wl15)=0
 
-* Q holds the complement of word 0, so that every bit flips on the first read
+* Q holds the complement of word 0, so that every bit flips on the first read. The read and
+* write registers can come up set, and a read at the first edge would overwrite Q, so DONE_N
+* holds them clear at the first solution.
+.ic v(xdut.done_n)=0
 .ic v(xdut.xcore.xcol0.xol.qi)={vdd} v(xdut.xcore.xcol0.xol.qib)=0
 .ic v(xdut.xcore.xcol1.xol.qi)=0 v(xdut.xcore.xcol1.xol.qib)={vdd}
 .ic v(xdut.xcore.xcol2.xol.qi)={vdd} v(xdut.xcore.xcol2.xol.qib)=0
@@ -167,8 +172,16 @@ let half = supply / 2
 * point takes a quarter of the time.
 option gmin=1e-12
 
-* the sweep (wake_sweep=1), then a bisection around the rising and the falling edge
+* the sweep (wake_sweep=1), then a bisection around the rising edge (unless wake_rise=0)
+* and the falling edge
 let mode = 1
+let edge = t_rise_edge
+set kind = rise
+if wake_rise < 1
+  let mode = 2
+  let edge = t_fall_edge
+  set kind = fall
+end
 if wake_sweep > 0
   let mode = 0
 end
@@ -178,8 +191,6 @@ let runs = 0
 let lo = 0
 let hi = 0
 let lo_taken = 0
-let edge = t_rise_edge
-set kind = rise
 save clk sleep ready xdut.swon_in q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + xdut.xcore.xarray.sl0 xdut.xcore.xarray.sl1 xdut.xcore.xarray.sl2 xdut.xcore.xarray.sl3 xdut.xcore.xarray.sl4 xdut.xcore.xarray.sl5 xdut.xcore.xarray.sl6 xdut.xcore.xarray.sl7
 + xdut.xcore.xarray.sl8 xdut.xcore.xarray.sl9 xdut.xcore.xarray.sl10 xdut.xcore.xarray.sl11 xdut.xcore.xarray.sl12 xdut.xcore.xarray.sl13 xdut.xcore.xarray.sl14 xdut.xcore.xarray.sl15 xdut.xcore.xarray.rsl
@@ -228,6 +239,10 @@ while mode < 3
     if step > 9
       let mode = 1
       set kind = rise
+      if wake_rise < 1
+        let mode = 2
+        set kind = fall
+      end
     end
   else
     if stage eq 2

@@ -48,7 +48,7 @@ $(WAKE_DIR)/march_tch_stim.sp: scripts/march.py
 $(WAKE_DIR)/march_tch.sp: benches/march.sp $(WAKE_DIR)/march_tch_stim.sp scripts/wake.py
 	$(PYTHON) scripts/wake.py deck $< $(WAKE_DIR)/march_tch_stim.sp $@
 
-$(WAKE_DIR)/march_tch_$(TCH_CORNER).log: | $(WAKE_CONFIG) $(WAKE_DIR)/march_tch.sp $(WAKE_INPUTS) benches/wake_phases.sp
+$(WAKE_DIR)/march_tch_$(TCH_CORNER).log: | $(WAKE_CONFIG) $(WAKE_DIR)/march_tch.sp $(WAKE_INPUTS)
 	signoff sim $(WAKE_CONFIG) march_tch --corner $(TCH_CORNER) --out $(WAKE_DIR)/march_tch_$(TCH_CORNER) > $@.part
 	mv $@.part $@
 

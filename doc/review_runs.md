@@ -88,7 +88,20 @@ A request that misses the falling edge waits for the next rising edge, and the r
 
 The sweep at tt (SLEEP's fall, its phase after the preceding CLK rise, the edge that took it, and t_wake):
 
-WAKE_SWEEP
+| SLEEP falls (ns) | Phase after CLK rise (ns) | Taken by | Lead (ns) | t_wake (ns) |
+|---|---|---|---|---|
+| 35.000 | 9.997 | falling edge at 40.0 ns | 10.003 | 11.404 |
+| 36.000 | 0.997 | falling edge at 40.0 ns | 9.003 | 10.404 |
+| 37.000 | 1.997 | falling edge at 40.0 ns | 8.003 | 9.404 |
+| 38.000 | 2.997 | falling edge at 40.0 ns | 7.003 | 8.404 |
+| 39.000 | 3.997 | falling edge at 40.0 ns | 6.003 | 7.404 |
+| 40.000 | 4.997 | rising edge at 45.0 ns | 15.003 | 16.421 |
+| 41.000 | 5.997 | rising edge at 45.0 ns | 14.003 | 15.421 |
+| 42.000 | 6.997 | rising edge at 45.0 ns | 13.003 | 14.421 |
+| 43.000 | 7.997 | rising edge at 45.0 ns | 12.003 | 13.421 |
+| 44.000 | 8.997 | rising edge at 45.0 ns | 11.003 | 12.421 |
+
+The fall at 35.000 ns comes 3 ps before the clock's 50% crossing, which the 100 ohm and the pin's load delay, so its phase reads 9.997 ns. At tt the falling edge took SLEEP up to 39.800 ns and missed it from 39.810 ns, and the rising edge took it up to 44.760 ns and missed it from 44.770 ns. The worst phase, 4.807 ns, gives 16.611 ns.
 
 From the edge that took the request, every source line was below 20 mV within RESTORE_TT ns at tt and RESTORE_SS ns at ss_cold (the longest over the runs taken by a falling edge), well inside the 4.3 ns that a falling-edge wake leaves before the next rising edge.
 
