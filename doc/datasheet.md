@@ -95,7 +95,7 @@ SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWO
 
 ### Clock
 
-CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needs CLK high for 2.75 ns (clock bench, review runs note, section Clock high and low time). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most RESTORE_SS ns at ss_cold, and lets the access registers recover from their clear.
+CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needs CLK high for 2.75 ns (clock bench, review runs note, section Clock high and low time). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.37 ns at ss_cold, and lets the access registers recover from their clear.
 
 ### Power-up and reset
 

@@ -103,7 +103,7 @@ The sweep at tt (SLEEP's fall, its phase after the preceding CLK rise, the edge 
 
 The fall at 35.000 ns comes 3 ps before the clock's 50% crossing, which the 100 ohm and the pin's load delay, so its phase reads 9.997 ns. At tt the falling edge took SLEEP up to 39.800 ns and missed it from 39.810 ns, and the rising edge took it up to 44.760 ns and missed it from 44.770 ns. The worst phase, 4.807 ns, gives 16.611 ns.
 
-From the edge that took the request, every source line was below 20 mV within RESTORE_TT ns at tt and RESTORE_SS ns at ss_cold (the longest over the runs taken by a falling edge), well inside the 4.3 ns that a falling-edge wake leaves before the next rising edge.
+From the edge that took the request, every source line was below 20 mV within 0.879 ns at tt and 1.368 ns at ss_cold (the longest over the runs taken by a falling edge), well inside the 4.3 ns that a falling-edge wake leaves before the next rising edge.
 
 ### The march at the worst phase
 
@@ -132,7 +132,7 @@ The read and write registers are cleared only while CLK is high, so the macro ne
 
 The shortest high time that works at ss_cold is thus between 2.5 and 2.75 ns (failure note on reads lost with a short clock high time). The proposed minimum is tCH = 4 ns, 1.25 ns (45%) over the shortest that works.
 
-The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most RESTORE_SS ns after the falling edge at ss_cold, including that clock-to-output. The bitlines stay precharged in sleep in this design, so they need no restore. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
+The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.368 ns after the falling edge at ss_cold, including that clock-to-output. The bitlines stay precharged in sleep in this design, so they need no restore. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
 
 The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst phase of the table:
 
