@@ -119,3 +119,11 @@ The plan was read against the specification by readers who had no part in it, an
      - serious
      - The mixed code keeps READY low, because READY needs the swon flop as well, and it goes to AWAKE at the next edge when SLEEP is low. No access is accepted in it, so none is dropped.
      - The forced split capture of the sequencer bench, which checks that READY stays low until SWON is high, on the RTL and on the gate netlist (same run as above).
+   * - The wake row is measured at its best phase, with SLEEP 1 ns ahead of its edge; a request that just misses its sampling edge waits a period longer, and the worst request misses by the flop's setup, not by 0.5 ns.
+     - serious
+     - The sequencer samples SLEEP on both edges. A wake bench sweeps SLEEP over one period at tt and bisects around the rising and the falling edge at every corner to 10 ps. The march drops SLEEP at the worst phase of its supply and temperature, from a table written from the bench's record, and refuses a wake time whose request an earlier edge took.
+     - Wake bench at the five corners and the march at tt and ss_cold at the worst phase (review runs note, section Wake at its worst phase).
+   * - The access registers are cleared only while CLK is high, so a short high time leaves an access uncleared into the next.
+     - serious
+     - None in the circuit. The datasheet states tCH = 4 ns and tCL = 4 ns. At ss_cold 2.5 ns high loses reads and 2.75 ns works.
+     - Clock bench at ss_cold from 2 to 5 ns high, and the march at ss_cold with CLK high for exactly 4 ns (review runs note, section Clock high and low time; failure note on reads lost with a short clock high time).

@@ -89,3 +89,72 @@ The sequencer takes a wake request at the falling edge of CLK as well as at the 
 The slow corner is the kit's ss Liberty at -40 C and 1.60 V, the fast corner its ff Liberty at 100 C and 1.95 V. A wake request that misses a falling edge by more than SLEEP's setup to it is taken at the next rising edge, one half period later, and that is the worst phase of the wake.
 
 `signoff sim signoff/sram16x16.toml march --corner tt --out build/work/sequencer/march_tt`, run on commit 15bc786, whose sequencer netlist is the same, read back 512 of 512 bits, with read access 1.374 ns, a bitline split of 1193 mV, SAE 1.27 ns wide and wake to data 12.4 ns. Its SLEEP falls 1 ns before a rising edge, after the falling edge, so the wake is taken at the rising edge as before. The run took about 18 minutes on one thread.
+
+## Wake at its worst phase
+
+The wake bench (`benches/wake.sp`, run by `make wake`, never in CI) simulates the whole macro, with the same netlists as the march, from the sleeping state. Reset puts the sequencer to sleep, every source line is preset to its settled value for 2 ns as in the march, the cells hold the checkerboard, and the output latches hold 0x5555, the complement of word 0 (0xAAAA). A read of word 0 is presented at every edge, so the first edge at which READY is high reads it and every Q bit flips. Each run drops SLEEP once, at a time given by the deck, and `scripts/wake.py` measures t_wake as the specification defines it, from SLEEP falling through 50% to every Q bit within 10% of its rail for the rest of the read's cycle. It also finds the clock edge that took the request (the last edge before READY rises) and the lead, the time from SLEEP's fall to the rising edge of the first read. The deck sweeps SLEEP over one period in steps of 1 ns (tt only) and then bisects around the rising edge at 45 ns and the falling edge at 40 ns, from 1.08 ns before to 0.2 ns after each, to 10 ps. All runs of a corner share one ngspice process, and each takes about 2 minutes on one thread.
+
+The runs were made with the sequencer that samples SLEEP on both edges (branch sequencer at 15bc786, merged), with the extracted array:
+
+    make -j3 wake
+    make wake-record
+
+| Corner | Rising edge takes SLEEP up to | Falling edge takes SLEEP up to | Worst phase (after CLK rise) | Lead to the first read edge | t_wake, worst |
+|---|---|---|---|---|---|
+WAKE_TABLE
+
+A request that misses the falling edge waits for the next rising edge, and the read is accepted at the rising edge after that, so the worst phase is just after the falling edge's capture, and the wake is 15 ns plus the falling edge's setup plus the read. A request that misses the rising edge is taken by the falling edge half a period later and reads at the next rising edge, 10 ns sooner. Falls between the two captures of the rising edge (44.64 to 44.72 ns at ss_cold) raise SWON at the rising edge and READY only at the falling edge, the split capture that the sequencer resolves, and their wake is that of a falling-edge take.
+
+The sweep at tt (SLEEP's fall, its phase after the preceding CLK rise, the edge that took it, and t_wake):
+
+| SLEEP falls (ns) | Phase after CLK rise (ns) | Taken by | Lead (ns) | t_wake (ns) |
+|---|---|---|---|---|
+| 35.000 | 9.997 | falling edge at 40.0 ns | 10.003 | 11.404 |
+| 36.000 | 0.997 | falling edge at 40.0 ns | 9.003 | 10.404 |
+| 37.000 | 1.997 | falling edge at 40.0 ns | 8.003 | 9.404 |
+| 38.000 | 2.997 | falling edge at 40.0 ns | 7.003 | 8.404 |
+| 39.000 | 3.997 | falling edge at 40.0 ns | 6.003 | 7.404 |
+| 40.000 | 4.997 | rising edge at 45.0 ns | 15.003 | 16.421 |
+| 41.000 | 5.997 | rising edge at 45.0 ns | 14.003 | 15.421 |
+| 42.000 | 6.997 | rising edge at 45.0 ns | 13.003 | 14.421 |
+| 43.000 | 7.997 | rising edge at 45.0 ns | 12.003 | 13.421 |
+| 44.000 | 8.997 | rising edge at 45.0 ns | 11.003 | 12.421 |
+
+The fall at 35.000 ns comes 3 ps before the clock's 50% crossing, which the 100 ohm and the pin's load delay, so its phase reads 9.997 ns. At tt the falling edge took SLEEP up to 39.800 ns and missed it from 39.810 ns, and the rising edge took it up to 44.760 ns and missed it from 44.770 ns. The worst phase, 4.807 ns, gives 16.611 ns.
+
+From the edge that took the request, every source line was below 20 mV within 0.879 ns at tt and 1.368 ns at ss_cold (the longest over the runs taken by a falling edge), well inside the 4.3 ns that a falling-edge wake leaves before the next rising edge.
+
+### The march at the worst phase
+
+A deck gets only .param vdd and .temp from signoff, so the march reads its temperature through a B-source (`temper`) in `benches/wake_phases.sp`, a table of leads keyed by supply and temperature that `scripts/wake.py table` writes from the committed record `benches/wake_runs.csv`. A parameter expression cannot read `temper` (ngspice stops with "Undefined parameter [temper]"), and alterparam with reset would read the whole macro again. After the sleeping operating point, the control section reads the lead, stops with a note when no row matches, and replaces SLEEP's PWL (`alter @vsleep[pwl]`) with the same 125 ps ramps at the new time. The corners of a PWL source are breakpoints of the transient, so the edge stays a clean ramp: in a short deck under signoff the altered fall crossed 50% within 3 ps of its nominal time, the delay of the 100 ohm and 5 fF at the pin. The lead is that of the worst run less 50 ps, so that the sampling edge misses the fall cleanly, and the march's wake is at most 50 ps short of the bench's worst. ss_cold and sf_cold share 1.62 V and -40 C, so their row takes the shorter of their two leads, which misses the edge at both. SHARED_NOTE
+
+`scripts/march.py` takes the wake request from SLEEP's own 50% crossing, and refuses the wake time when READY rises before the clock edge ahead of the first read, that is, when an edge earlier than the worst took the request.
+
+MARCH_RESULTS
+
+## Clock high and low time
+
+The read and write registers are cleared only while CLK is high, so the macro needs a minimum high time. The clock bench (`benches/clock.sp`, `make tch-search`, never in CI) writes words 0 and 1, reads them, writes their inverses and reads them again, all back to back, so that every order of accesses follows another and each of the three counted reads flips every bit. The stimulus sets the high time by the parameter clock_high_ns, so one deck runs at several. At ss_cold:
+
+    make tch-search TCH_SEARCH_NS=2,2.5,2.75,3,3.5
+    signoff sim build/wake/wake.toml clock --corner ss_cold --at clock_high_ns=5,4 -j 1 --out build/wake/clock_check_ss_cold
+
+| CLK high (ns) | Bits right of 48 | Read access (ns) |
+|---|---|---|
+| 2.0 | 32, no counted read moved Q | |
+| 2.5 | 32, no counted read moved Q | |
+| 2.75 | 48 | 2.153 |
+| 3.0 | 48 | 2.094 |
+| 3.5 | 48 | 2.138 |
+| 4.0 | 48 | 2.137 |
+| 5.0 | 48 | 2.094 |
+
+The shortest high time that works at ss_cold is thus between 2.5 and 2.75 ns (failure note on reads lost with a short clock high time). The proposed minimum is tCH = 4 ns, 1.25 ns (45%) over the shortest that works.
+
+The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.368 ns after the falling edge at ss_cold, including that clock-to-output. The bitlines stay precharged in sleep in this design, so they need no restore. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
+
+The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst phase of the table:
+
+    make tch-march
+
+TCH_RESULT
