@@ -21,6 +21,8 @@ FIRST_EDGE_NS = 5.0
 HIGH_NS = 5.0
 RAMP_NS = 0.125
 DATA_LEAD_NS = 5.0
+# RST_N is sampled at both edges, so it changes midway between a falling edge and the next rise
+RESET_LEAD_NS = 2.5
 SLEEP_SETUP_NS = 1.0
 SAMPLE_BEFORE_EDGE_NS = 0.2
 EDGE_SEARCH_NS = 2.5
@@ -366,7 +368,7 @@ def stimulus_text(schedule, command, high_param=None):
     out.append("")
     out.extend(_pwl_source("clk", clock_points(schedule, high_param)))
     for name in INPUTS[1:]:
-        lead = SLEEP_SETUP_NS if name == "sleep" else DATA_LEAD_NS
+        lead = {"sleep": SLEEP_SETUP_NS, "rst_n": RESET_LEAD_NS}.get(name, DATA_LEAD_NS)
         out.append("")
         out.extend(_pwl_source(name, input_points(levels[name], lead, t_stop)))
     return "\n".join(out) + "\n"

@@ -570,7 +570,7 @@ def decode(text, wake_count, high=5.0):
     for name, (_, times, levels) in sources.items():
         if name == "clk":
             continue
-        lead = 1.0 if name == "sleep" else 5.0
+        lead = {"sleep": 1.0, "rst_n": 2.5}.get(name, 5.0)
         for centre, width, _ in transitions(times, levels):
             assert width == pytest.approx(0.125)
             edge = (centre + lead - 5) / 10
