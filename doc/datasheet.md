@@ -57,7 +57,16 @@ timing_ctrl makes the precharge enable, WLEN, WEN and DONE_N from CLK and the tw
 
 ## Pins
 
-Every input is sampled at the rising edge of CLK.
+CE, WE, A and D are sampled at the rising edge of CLK. SLEEP and RST_N are sampled at both edges: the rising edge runs the sequencer's states, and a flop on the falling edge takes a wake request (RST_N high and SLEEP low while asleep), so that a request which just misses one edge waits half a period and not a whole one. Their setup and hold times at the sequencer's pins, from the routed sequencer (`signoff sim signoff/sram16x16.toml sequencer_flow --corner tt`, review runs note, section Sequencer with the falling-edge wake), with the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C):
+
+| Input | Edge of CLK | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
+|---|---|---|---|---|---|
+| SLEEP | rising | 0.783 | 0.115 | 0.278 | 0.101 |
+| SLEEP | falling | 0.294 | 0.408 | 0.191 | 0.157 |
+| RST_N | rising | 0.554 | 0.071 | 0.240 | 0.093 |
+| RST_N | falling | 0.421 | 0.241 | 0.219 | 0.103 |
+
+An edge inside one of these windows may be taken at that edge or only at the next. The sequencer bench forces the split captures of one SLEEP edge and every unused and mixed state code, on the RTL and on the gate netlist: the sequencer leaves each of them, READY stays low until SWON is high, and no access request leaves the sequencer while either is low.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -73,7 +82,7 @@ Every input is sampled at the rising edge of CLK.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, and the substrate of the array |
 
-An access presented while READY is low is ignored, and Q keeps its value. The macro is asleep after reset, with SWON and READY low. The benches drive every input through 100 ohm with 125 ps edges, A, D, CE and WE 5 ns before the edge, and load each Q with 10 fF. The march drops SLEEP at the worst phase of its corner (see Wake).
+An access presented while READY is low is ignored, and Q keeps its value. The macro is asleep after reset, with SWON and READY low. The benches drive every input through 100 ohm with 125 ps edges, A, D, CE and WE 5 ns before the rising edge, RST_N 2.5 ns before it, midway between the falling edge and the rising edge, and load each Q with 10 fF. The march drops SLEEP at the worst phase of its corner (see Wake).
 
 ## Operation
 
@@ -99,7 +108,7 @@ CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The 
 
 ### Power-up and reset
 
-After power-up the clock must run with RST_N low for two edges or more. The read and write registers are cleared only when an access ends, so either can power up set. With both set, the macro holds a write of its power-up address and data until the first clock edge and draws up to 16.3 uA from VDD meanwhile (ff_hot). The first edge clears both registers, and every word written after the reset reads back at all five corners ("Crossings and mismatch runs", section Access registers powered up set). Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
+After power-up the clock must run with RST_N low for two edges or more. The falling-edge flop of the sequencer has no reset of its own, so SWON and READY can be high from power-up until the first falling edge that samples RST_N low. READY is therefore valid only after reset, and no access request leaves the sequencer while RST_N is low. The read and write registers are cleared only when an access ends, so either can power up set. With both set, the macro holds a write of its power-up address and data until the first clock edge and draws up to 16.3 uA from VDD meanwhile (ff_hot). The first edge clears both registers, and every word written after the reset reads back at all five corners ("Crossings and mismatch runs", section Access registers powered up set). Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
 
 ### Timing diagram
 

@@ -151,7 +151,7 @@ The read and write registers are cleared only while CLK is high, so the macro ne
 
 The shortest high time that works at ss_cold is thus between 2.5 and 2.75 ns (failure note on reads lost with a short clock high time). The proposed minimum is tCH = 4 ns, 1.25 ns (45%) over the shortest that works.
 
-The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.368 ns after the falling edge at ss_cold, including that clock-to-output. The bitlines stay precharged in sleep in this design, so they need no restore. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
+The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.368 ns after the falling edge at ss_cold, including that clock-to-output. Asleep the precharge is off and the pairs float, held within 4 mV of VDD by the precharge devices' off current (leakage bench, attempt 7 of the sleep leakage ratio), and from VSS, the lowest level that a floating pair can reach, the precharge restores both lines of every pair within 0.65 ns of SWON's rise (restore bench, worst at sf_cold), inside the same low phase. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
 
 The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst phase of the table:
 
