@@ -1,4 +1,4 @@
-sram16x16 hold static noise margin asleep, at the settled source line and floating bitlines
+sram16x16 hold static noise margin asleep, at the settled source line, with the access devices' drains at VDD and at VSS
 
 .include $ROOT/spice/array_row.sp
 .include $ROOT/benches/snm_states.sp
@@ -6,24 +6,28 @@ sram16x16 hold static noise margin asleep, at the settled source line and floati
 
 vdd vdd 0 {vdd}
 
-* a sleeping row of the drawn array, with its precharge held off, wordline and switch-driver loads
+* a sleeping row of the drawn array, with its wordline and switch-driver loads, which gives the
+* settled source line. Its pairs are held at VDD by the precharge. Floating, they sit within 4 mV
+* of VDD at 85 C and fall to 1.2 to 1.3 V at -40 C, where the row's operating point at sf_cold
+* lands on a flipped cell at one of the two gmin values (failure note on the SNM row's floating
+* pairs). Pairs at VDD feed the most access leakage into the line, so the line is at its highest.
 xrow rowbl0 rowbl1 rowbl2 rowbl3 rowbl4 rowbl5 rowbl6 rowbl7 rowbl8 rowbl9 rowbl10 rowbl11 rowbl12 rowbl13 rowbl14 rowbl15 rowblb0 rowblb1 rowblb2 rowblb3 rowblb4 rowblb5 rowblb6 rowblb7 rowblb8 rowblb9 rowblb10 rowblb11 rowblb12 rowblb13 rowblb14 rowblb15 rowwl rowswon vdd 0 array_row
-xrowpc0 rowbl0 rowblb0 vdd vdd precharge
-xrowpc1 rowbl1 rowblb1 vdd vdd precharge
-xrowpc2 rowbl2 rowblb2 vdd vdd precharge
-xrowpc3 rowbl3 rowblb3 vdd vdd precharge
-xrowpc4 rowbl4 rowblb4 vdd vdd precharge
-xrowpc5 rowbl5 rowblb5 vdd vdd precharge
-xrowpc6 rowbl6 rowblb6 vdd vdd precharge
-xrowpc7 rowbl7 rowblb7 vdd vdd precharge
-xrowpc8 rowbl8 rowblb8 vdd vdd precharge
-xrowpc9 rowbl9 rowblb9 vdd vdd precharge
-xrowpc10 rowbl10 rowblb10 vdd vdd precharge
-xrowpc11 rowbl11 rowblb11 vdd vdd precharge
-xrowpc12 rowbl12 rowblb12 vdd vdd precharge
-xrowpc13 rowbl13 rowblb13 vdd vdd precharge
-xrowpc14 rowbl14 rowblb14 vdd vdd precharge
-xrowpc15 rowbl15 rowblb15 vdd vdd precharge
+xrowpc0 rowbl0 rowblb0 0 vdd precharge
+xrowpc1 rowbl1 rowblb1 0 vdd precharge
+xrowpc2 rowbl2 rowblb2 0 vdd precharge
+xrowpc3 rowbl3 rowblb3 0 vdd precharge
+xrowpc4 rowbl4 rowblb4 0 vdd precharge
+xrowpc5 rowbl5 rowblb5 0 vdd precharge
+xrowpc6 rowbl6 rowblb6 0 vdd precharge
+xrowpc7 rowbl7 rowblb7 0 vdd precharge
+xrowpc8 rowbl8 rowblb8 0 vdd precharge
+xrowpc9 rowbl9 rowblb9 0 vdd precharge
+xrowpc10 rowbl10 rowblb10 0 vdd precharge
+xrowpc11 rowbl11 rowblb11 0 vdd precharge
+xrowpc12 rowbl12 rowblb12 0 vdd precharge
+xrowpc13 rowbl13 rowblb13 0 vdd precharge
+xrowpc14 rowbl14 rowblb14 0 vdd precharge
+xrowpc15 rowbl15 rowblb15 0 vdd precharge
 xrowwl 0 0 rowwl vdd 0 wl_driver
 xrowsd 0 rowswon vdd 0 sleep_driver
 

@@ -119,11 +119,19 @@ The plan was read against the specification by readers who had no part in it, an
      - serious
      - The mixed code keeps READY low, because READY needs the swon flop as well, and it goes to AWAKE at the next edge when SLEEP is low. No access is accepted in it, so none is dropped.
      - The forced split capture of the sequencer bench, which checks that READY stays low until SWON is high, on the RTL and on the gate netlist (same run as above).
-   * - The wake row is measured at its best phase, with SLEEP 1 ns ahead of its edge; a request that just misses its sampling edge waits a period longer, and the worst request misses by the flop's setup, not by 0.5 ns.
+   * - The wake row is measured at its best phase: the march drops SLEEP 1 ns before the sampling edge, and a request dropped 0.5 ns after an edge waits a whole period for the next, 20.6 to 21.6 ns from SLEEP to the first valid read at the five corners by the review's figures, over the 20 ns limit.
      - serious
-     - The sequencer samples SLEEP on both edges. A wake bench sweeps SLEEP over one period at tt and bisects around the rising and the falling edge at every corner to 10 ps. The march drops SLEEP at the worst phase of its supply and temperature, from a table written from the bench's record, and refuses a wake time whose request an earlier edge took.
-     - Wake bench at the five corners and the march at tt and ss_cold at the worst phase (review runs note, section Wake at its worst phase).
+     - The sequencer samples SLEEP on both edges, so a request that misses one edge is taken half a period later. The march drops SLEEP at the worst phase of its supply and temperature, from a table written from the wake bench's committed record, and refuses a wake time whose request an earlier edge took.
+     - Wake bench at the five corners, worst 16.29 to 17.47 ns, and the march at the worst phase at the five corners in CI (review runs note, section Wake at its worst phase).
+   * - The worst request misses its sampling edge by the flop's setup plus the next-state logic, about 0.6 ns at ss, not by 0.5 ns after the edge, and a 1 ns sweep cannot resolve it.
+     - minor
+     - The wake bench bisects SLEEP's fall around the rising and the falling edge at every corner to 10 ps, and the march's lead is that of the worst run less 50 ps, so that the edge misses the fall cleanly.
+     - Wake bench at the five corners: the falling edge takes SLEEP up to 0.16 to 0.31 ns before it and the rising edge up to 0.17 to 0.37 ns before it, so the worst request misses by less than the review's 0.6 ns (review runs note, section Wake at its worst phase).
+   * - Wake part of finding 19: an asynchronous close of the switches with READY synchronised on rising edges gives data 21.1 to 22.1 ns after a request 0.1 ns after an edge.
+     - serious
+     - No asynchronous close. A falling-edge flop takes SLEEP and raises SWON and READY together, so a request taken at a falling edge reads at the next rising edge. The worst wake is a fall that just misses a falling edge, 17.47 ns at ss_cold.
+     - Wake bench's phase search at every corner (review runs note, section Wake at its worst phase). The running-clock case of the finding belongs to the standby current at the pins, not built yet.
    * - The access registers are cleared only while CLK is high, so a short high time leaves an access uncleared into the next.
      - serious
      - None in the circuit. The datasheet states tCH = 4 ns and tCL = 4 ns. At ss_cold 2.5 ns high loses reads and 2.75 ns works.
-     - Clock bench at ss_cold from 2 to 5 ns high, and the march at ss_cold with CLK high for exactly 4 ns (review runs note, section Clock high and low time; failure note on reads lost with a short clock high time).
+     - Clock bench at ss_cold from 2 to 5 ns high, and the march at ss_cold with CLK high for exactly 4 ns, 512 of 512 bits (review runs note, section Clock high and low time; failure note on reads lost with a short clock high time).

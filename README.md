@@ -58,7 +58,7 @@ The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pi
 | Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 | 2.39 ns, 0.249 ns | | routed layout |
 | Sequencer route violations | 0 | 0 | | routed layout |
 
-"Extracted array" means the drawn array's extraction, with the decoder, columns, timing control, sequencer and registers as transistor schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout. The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the six attempts and the analysis, and signoff/pending lists the row. The array's own configuration found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The four planted faults (a precharge gate tied low, a source-line contact on the substrate tap, the sleep driver's pull-down gated from the wrong node, and a sequencer whose DRAIN state ignores SLEEP) each turned a passing check into a failing one in the same run.
+"Extracted array" means the drawn array's extraction, with the decoder, columns, timing control, sequencer and registers as transistor schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout. The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the seven attempts and the analysis, and signoff/pending lists the row. The array's own configuration found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The four planted faults (a precharge gate tied low, a source-line contact on the substrate tap, the sleep driver's pull-down gated from the wrong node, and a sequencer whose DRAIN state ignores SLEEP) each turned a passing check into a failing one in the same run.
 
 ## Tools
 

@@ -100,7 +100,7 @@ SLEEP sampled high while the macro is awake drops READY after that edge. An acce
 
 ### Wake
 
-SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. There the first read gives valid data WAKE_RANGE ns after SLEEP falls over the five corners (wake bench on the extracted array, review runs note, section Wake at its worst phase).
+SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. There the first read gives valid data 16.29 to 17.47 ns after SLEEP falls over the five corners, worst at ss_cold (wake bench on the extracted array, `make wake` on commit 07394f8, review runs note, section Wake at its worst phase).
 
 ### Clock
 

@@ -94,14 +94,23 @@ The slow corner is the kit's ss Liberty at -40 C and 1.60 V, the fast corner its
 
 The wake bench (`benches/wake.sp`, run by `make wake`, never in CI) simulates the whole macro, with the same netlists as the march, from the sleeping state. Reset puts the sequencer to sleep, every source line is preset to its settled value for 2 ns as in the march, the cells hold the checkerboard, and the output latches hold 0x5555, the complement of word 0 (0xAAAA). A read of word 0 is presented at every edge, so the first edge at which READY is high reads it and every Q bit flips. Each run drops SLEEP once, at a time given by the deck, and `scripts/wake.py` measures t_wake as the specification defines it, from SLEEP falling through 50% to every Q bit within 10% of its rail for the rest of the read's cycle. It also finds the clock edge that took the request (the last edge before READY rises) and the lead, the time from SLEEP's fall to the rising edge of the first read. The deck sweeps SLEEP over one period in steps of 1 ns (tt only) and then bisects around the rising edge at 45 ns and the falling edge at 40 ns, from 1.08 ns before to 0.2 ns after each, to 10 ps. All runs of a corner share one ngspice process, and each takes about 2 minutes on one thread.
 
-The runs were made with the sequencer that samples SLEEP on both edges (branch sequencer at 15bc786, merged), with the extracted array:
+The runs were made on commit 07394f8, whose sequencer samples SLEEP on both edges and whose stimulus moves RST_N midway between a falling edge and the next rise, with the extracted array, one ngspice thread a corner, on 2026-12-25:
 
-    make -j3 wake
+    make -o benches/wake_phases.sp -j6 build/wake/tt.log build/wake/ss_cold.log build/wake/ff_hot.log build/wake/sf_cold.log build/wake/fs_hot.log
+    make wake
     make wake-record
+
+Each corner took 35 to 55 minutes. `make wake-record` copied the record to `benches/wake_runs.csv` and wrote the march's table from it (commit fd129e4).
 
 | Corner | Rising edge takes SLEEP up to | Falling edge takes SLEEP up to | Worst phase (after CLK rise) | Lead to the first read edge | t_wake, worst |
 |---|---|---|---|---|---|
-WAKE_TABLE
+| tt | 44.760 ns (missed from 44.770) | 39.800 ns (missed from 39.810) | 4.807 ns | 15.193 ns | 16.601 ns |
+| ss_cold | 44.630 ns (missed from 44.640) | 39.690 ns (missed from 39.700) | 4.698 ns | 15.302 ns | 17.466 ns |
+| ff_hot | 44.830 ns (missed from 44.840) | 39.840 ns (missed from 39.850) | 4.846 ns | 15.154 ns | 16.287 ns |
+| sf_cold | 44.670 ns (missed from 44.680) | 39.720 ns (missed from 39.730) | 4.727 ns | 15.273 ns | 17.141 ns |
+| fs_hot | 44.720 ns (missed from 44.730) | 39.760 ns (missed from 39.770) | 4.767 ns | 15.233 ns | 16.996 ns |
+
+The rising edge is at 45 ns and the falling edge at 40 ns, so SLEEP's setup to the falling edge that just takes it is 0.16 to 0.31 ns, and to the rising edge 0.17 to 0.37 ns, including the 100 ohm and 5 fF at the pin. The worst wake over the five corners is 16.287 to 17.466 ns, under the 20 ns limit at every corner, with 2.53 ns to spare at ss_cold.
 
 A request that misses the falling edge waits for the next rising edge, and the read is accepted at the rising edge after that, so the worst phase is just after the falling edge's capture, and the wake is 15 ns plus the falling edge's setup plus the read. A request that misses the rising edge is taken by the falling edge half a period later and reads at the next rising edge, 10 ns sooner. Falls between the two captures of the rising edge (44.64 to 44.72 ns at ss_cold) raise SWON at the rising edge and READY only at the falling edge, the split capture that the sequencer resolves, and their wake is that of a falling-edge take.
 
@@ -109,24 +118,24 @@ The sweep at tt (SLEEP's fall, its phase after the preceding CLK rise, the edge 
 
 | SLEEP falls (ns) | Phase after CLK rise (ns) | Taken by | Lead (ns) | t_wake (ns) |
 |---|---|---|---|---|
-| 35.000 | 9.997 | falling edge at 40.0 ns | 10.003 | 11.404 |
-| 36.000 | 0.997 | falling edge at 40.0 ns | 9.003 | 10.404 |
-| 37.000 | 1.997 | falling edge at 40.0 ns | 8.003 | 9.404 |
-| 38.000 | 2.997 | falling edge at 40.0 ns | 7.003 | 8.404 |
-| 39.000 | 3.997 | falling edge at 40.0 ns | 6.003 | 7.404 |
-| 40.000 | 4.997 | rising edge at 45.0 ns | 15.003 | 16.421 |
-| 41.000 | 5.997 | rising edge at 45.0 ns | 14.003 | 15.421 |
-| 42.000 | 6.997 | rising edge at 45.0 ns | 13.003 | 14.421 |
-| 43.000 | 7.997 | rising edge at 45.0 ns | 12.003 | 13.421 |
-| 44.000 | 8.997 | rising edge at 45.0 ns | 11.003 | 12.421 |
+| 35.000 | 9.997 | falling edge at 40.0 ns | 10.003 | 11.399 |
+| 36.000 | 0.997 | falling edge at 40.0 ns | 9.003 | 10.399 |
+| 37.000 | 1.997 | falling edge at 40.0 ns | 8.003 | 9.399 |
+| 38.000 | 2.997 | falling edge at 40.0 ns | 7.003 | 8.399 |
+| 39.000 | 3.997 | falling edge at 40.0 ns | 6.003 | 7.399 |
+| 40.000 | 4.997 | rising edge at 45.0 ns | 15.003 | 16.411 |
+| 41.000 | 5.997 | rising edge at 45.0 ns | 14.003 | 15.411 |
+| 42.000 | 6.997 | rising edge at 45.0 ns | 13.003 | 14.411 |
+| 43.000 | 7.997 | rising edge at 45.0 ns | 12.003 | 13.411 |
+| 44.000 | 8.997 | rising edge at 45.0 ns | 11.003 | 12.411 |
 
-The fall at 35.000 ns comes 3 ps before the clock's 50% crossing, which the 100 ohm and the pin's load delay, so its phase reads 9.997 ns. At tt the falling edge took SLEEP up to 39.800 ns and missed it from 39.810 ns, and the rising edge took it up to 44.760 ns and missed it from 44.770 ns. The worst phase, 4.807 ns, gives 16.611 ns.
+The fall at 35.000 ns comes 3 ps before the clock's 50% crossing, which the 100 ohm and the pin's load delay, so its phase reads 9.997 ns. At tt the falling edge took SLEEP up to 39.800 ns and missed it from 39.810 ns, and the rising edge took it up to 44.760 ns and missed it from 44.770 ns. The worst phase, 4.807 ns, gives 16.601 ns.
 
-From the edge that took the request, every source line was below 20 mV within 0.879 ns at tt and 1.368 ns at ss_cold (the longest over the runs taken by a falling edge), well inside the 4.3 ns that a falling-edge wake leaves before the next rising edge.
+From the edge that took the request, every source line was below 20 mV within 0.881 ns at tt, 1.386 ns at ss_cold, 0.683 ns at ff_hot, 1.098 ns at sf_cold and 0.888 ns at fs_hot (the longest over the runs taken by a falling edge), well inside the 4.3 ns that a falling-edge wake leaves before the next rising edge.
 
 ### The march at the worst phase
 
-A deck gets only .param vdd and .temp from signoff, so the march reads its temperature through a B-source (`temper`) in `benches/wake_phases.sp`, a table of leads keyed by supply and temperature that `scripts/wake.py table` writes from the committed record `benches/wake_runs.csv`. A parameter expression cannot read `temper` (ngspice stops with "Undefined parameter [temper]"), and alterparam with reset would read the whole macro again. After the sleeping operating point, the control section reads the lead, stops with a note when no row matches, and replaces SLEEP's PWL (`alter @vsleep[pwl]`) with the same 125 ps ramps at the new time. The corners of a PWL source are breakpoints of the transient, so the edge stays a clean ramp: in a short deck under signoff the altered fall crossed 50% within 3 ps of its nominal time, the delay of the 100 ohm and 5 fF at the pin. The lead is that of the worst run less 50 ps, so that the sampling edge misses the fall cleanly, and the march's wake is at most 50 ps short of the bench's worst. ss_cold and sf_cold share 1.62 V and -40 C, so their row takes the shorter of their two leads, which misses the edge at both. SHARED_NOTE
+A deck gets only .param vdd and .temp from signoff, so the march reads its temperature through a B-source (`temper`) in `benches/wake_phases.sp`, a table of leads keyed by supply and temperature that `scripts/wake.py table` writes from the committed record `benches/wake_runs.csv`. A parameter expression cannot read `temper` (ngspice stops with "Undefined parameter [temper]"), and alterparam with reset would read the whole macro again. After the sleeping operating point, the control section reads the lead, stops with a note when no row matches, and replaces SLEEP's PWL (`alter @vsleep[pwl]`) with the same 125 ps ramps at the new time. The corners of a PWL source are breakpoints of the transient, so the edge stays a clean ramp: in a short deck under signoff the altered fall crossed 50% within 3 ps of its nominal time, the delay of the 100 ohm and 5 fF at the pin. The lead is that of the worst run less 50 ps, so that the sampling edge misses the fall cleanly, and the march's wake is at most 50 ps short of the bench's worst. ss_cold and sf_cold share 1.62 V and -40 C, so their row takes the shorter of their two leads, which misses the edge at both. That is sf_cold's, 15.273 ns less 50 ps, 15.223 ns: SLEEP falls at 39.777 ns, 47 ps after sf_cold's first miss and 77 ps after ss_cold's, so the march's wake at ss_cold is about 0.08 ns short of the bench's worst there, 17.466 ns.
 
 `scripts/march.py` takes the wake request from SLEEP's own 50% crossing, and refuses the wake time when READY rises before the clock edge ahead of the first read, that is, when an edge earlier than the worst took the request.
 
@@ -151,10 +160,10 @@ The read and write registers are cleared only while CLK is high, so the macro ne
 
 The shortest high time that works at ss_cold is thus between 2.5 and 2.75 ns (failure note on reads lost with a short clock high time). The proposed minimum is tCH = 4 ns, 1.25 ns (45%) over the shortest that works.
 
-The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.368 ns after the falling edge at ss_cold, including that clock-to-output. Asleep the precharge is off and the pairs float, held within 4 mV of VDD by the precharge devices' off current (leakage bench, attempt 7 of the sleep leakage ratio), and from VSS, the lowest level that a floating pair can reach, the precharge restores both lines of every pair within 0.65 ns of SWON's rise (restore bench, worst at sf_cold), inside the same low phase. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
+The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.386 ns after the falling edge at ss_cold, including that clock-to-output. Asleep the precharge is off and the pairs float, held within 4 mV of VDD by the precharge devices' off current (leakage bench, attempt 7 of the sleep leakage ratio), and from VSS, the lowest level that a floating pair can reach, the precharge restores both lines of every pair within 0.65 ns of SWON's rise (restore bench, worst at sf_cold), inside the same low phase. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
 
 The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst phase of the table:
 
     make tch-march
 
-TCH_RESULT
+`make tch-march` ran on commit 07394f8, whose table held ss_cold's own lead less 50 ps (15.252 ns) for 1.62 V and -40 C, on 2026-12-25 and took about 30 minutes on one thread. It read back 512 of 512 bits, with read access 2.150 ns, a bitline split of 1204 mV, SAE 1.87 ns wide, wordline to SAE 0.560 ns, and wake to data 17.421 ns at the worst phase. So CLK high for 4 ns serves every access of the march at ss_cold. The table committed since (fd129e4) moves that fall 29 ps later; the march was not run again with CLK high for 4 ns.
