@@ -71,6 +71,10 @@ The plan was read against the specification by readers who had no part in it, an
      - minor
      - None in this column. The precharge gate and the restore at wake stay for the switched periphery, which takes the pull-ups off the pairs asleep. At VDD the level costs nothing.
      - Leakage bench at the five corners, which prints the lowest bitline asleep; restore bench at the five corners from both lines at VSS; failure note on the floating bitlines.
+   * - With the SNM bench's sleeping row floating its pairs, the row's operating point at sf_cold lands on a flipped cell at one of the two gmin values, the pairs at 1.2 to 1.3 V, and 36 of the 200 runs give no value, the first named at sf_cold.
+     - serious
+     - The row's pairs are held at VDD by its precharge, which gives the highest line. The half cells' drains are held at VDD and at VSS, the two ends of the floating pairs' range, and the worse SNM is taken.
+     - SNM bench at sf_cold, 40 of 40 samples, and in CI at the five corners (failure note on the SNM row's floating pairs).
    * - A 0.42/0.5 um hvt pull-up has no valid model at ss.
      - serious
      - Pull-up length 0.65 um; every device geometry of the leaf cells solved without a model error at the five corners at -40 C and 85 C.

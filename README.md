@@ -39,24 +39,25 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit e7378f0 with an empty HOME, at the five corners of the specification. The run took 40 minutes 8 seconds on 8 cores and ended with exit status 0. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
+The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 6586a64 with an empty HOME, at the five corners of the specification. The run took 34 minutes 36 seconds on 8 cores and ended with exit status 0; the commit after it, which records these figures, changes only README.md and doc/. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | March, bits read back correctly | 512 | 512 | every corner | extracted array |
-| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 2.11 ns | ss_cold | extracted array |
-| Read access penalty of the switch | 10% | -0.05% | ss_cold | extracted array |
-| Bitline split at SAE | at least 100 mV | 865 mV | fs_hot | extracted array |
+| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 2.12 ns | ss_cold | extracted array |
+| Read access penalty of the switch | 10% | -0.01% | ss_cold | extracted array |
+| Bitline split at SAE | at least 100 mV | 827 mV | fs_hot | extracted array |
 | Sense amplifier offset, sigma of 40 | 15 mV | 7.95 mV | tt | schematic |
 | Hold SNM asleep, worst of 40 | at least 60 mV | 399 mV | sf_cold | drawn row and half-cell schematic |
 | Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | extracted array |
-| Wake request to first valid read | 20 ns | 13.2 ns | ss_cold | extracted array |
-| Power, alternating read and write | 1 mW | 0.453 mW | tt | extracted array |
+| Wake request to first valid read, at the worst phase | 20 ns | 17.4 ns | ss_cold | extracted array |
+| Power, alternating read and write | 1 mW | 0.458 mW | tt | extracted array |
 | Leakage model against transistors | 15% | 1.38% | fs_hot | model and extracted array |
-| Sequencer bench mismatches, cycles compared | 0, at least 1000 | 0, 6138 | | RTL and gate netlist |
+| Sequencer bench mismatches, cycles compared | 0, at least 1000 | 0, 6309 | | RTL and gate netlist |
 | Sequencer outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
-| Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 | 2.39 ns, 0.249 ns | | routed layout |
+| Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 | 0.113 ns, 0.313 ns | | routed layout |
 | Sequencer route violations | 0 | 0 | | routed layout |
+| Bitline restore from VSS after SWON rises (the project's own row) | 4 ns | 0.647 ns | sf_cold | extracted array |
 
 "Extracted array" means the drawn array's extraction, with the decoder, columns, timing control, sequencer and registers as transistor schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout. The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the seven attempts and the analysis, and signoff/pending lists the row. The array's own configuration found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The four planted faults (a precharge gate tied low, a source-line contact on the substrate tap, the sleep driver's pull-down gated from the wrong node, and a sequencer whose DRAIN state ignores SLEEP) each turned a passing check into a failing one in the same run.
 

@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.11 ns at its slowest corner (march on the extracted array, CI run of e7378f0). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
+sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.12 ns at its slowest corner (march on the extracted array, CI run of 6586a64). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
 
 The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um), and the benches simulate its extraction. The hold noise margin takes its source line from a drawn row and its butterfly curves from the half-cell schematic. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
 
@@ -49,7 +49,7 @@ Each column has two PMOS precharge devices of 1.0/0.15 um and a 0.42/0.15 um equ
 
 ### Latch-type sense amplifier timed by a replica bitline
 
-Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.15 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed (schematic, CI run of e7378f0). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (2.0/0.15 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
+Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.15 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed (schematic, CI run of 6586a64). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (2.0/0.15 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
 
 ### Control and sequencer
 
@@ -88,7 +88,7 @@ An access presented while READY is low is ignored, and Q keeps its value. The ma
 
 ### Read
 
-A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. Then the wordline falls, the precharge returns and DONE_N clears the access register. Q changes once, 1.06 to 2.11 ns after the edge over the five corners (march on the extracted array, CI run of e7378f0), and holds until the next read.
+A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. Then the wordline falls, the precharge returns and DONE_N clears the access register. Q changes once, 1.08 to 2.12 ns after the edge over the five corners (march on the extracted array, CI run of 6586a64), and holds until the next read.
 
 ### Write
 
@@ -104,7 +104,7 @@ SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWO
 
 ### Clock
 
-CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needs CLK high for 2.75 ns (clock bench, review runs note, section Clock high and low time). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.37 ns at ss_cold, and lets the access registers recover from their clear.
+CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needs CLK high for 2.75 ns (clock bench, review runs note, section Clock high and low time), and a march at ss_cold with CLK high for exactly 4 ns read back 512 of 512 bits (`make tch-march` on commit 07394f8). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.39 ns at ss_cold (wake bench, `make wake` on commit 07394f8), and lets the access registers recover from their clear.
 
 ### Power-up and reset
 
@@ -118,41 +118,43 @@ The diagram is drawn from the march at tt on the extracted array (`make figures`
 
 ## Characteristics
 
-Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit e7378f0 with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage rows move every corner to 85 C. Limits are the specification's. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
+Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit 6586a64 with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage rows move every corner to 85 C. Limits are the specification's. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
 
 | Parameter | Limit | Worst | Where | Typical | Source | Bench |
 |---|---|---|---|---|---|---|
 | March, bits read back of 512 | 512 | 512 | every corner | 512 | extracted array | march |
-| Read access, clock to data | at most 4.5 ns (stretch 3.5 ns) | 2.11 ns | ss_cold | 1.37 ns | extracted array | march |
-| Read access penalty of the switch | at most 10% at ss_cold | -0.05% | ss_cold | | extracted array, both runs | penalty |
-| Bitline split at SAE | at least 100 mV | 865 mV | fs_hot | 1202 mV | extracted array | march |
+| Read access, clock to data | at most 4.5 ns (stretch 3.5 ns) | 2.12 ns | ss_cold | 1.38 ns | extracted array | march |
+| Read access penalty of the switch | at most 10% at ss_cold | -0.01% | ss_cold | | extracted array, both runs | penalty |
+| Bitline split at SAE | at least 100 mV | 827 mV | fs_hot | 1213 mV | extracted array | march |
 | Sense amplifier offset, sigma of 40 samples | at most 15 mV | 7.95 mV | tt | 7.95 mV | schematic | sa_offset |
 | Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | 2.68 | extracted array | leakage |
 | Hold SNM asleep, worst of 40 samples | at least 60 mV | 399 mV | sf_cold | 545 mV | line from the drawn row, butterfly from the half-cell schematic | snm |
-| Wake request to first valid read | at most 20 ns | 13.2 ns | ss_cold | 12.4 ns | extracted array | march |
-| Power, alternating read and write at 100 MHz | at most 1 mW at tt | 0.453 mW | tt | 0.453 mW | extracted array | power |
+| Wake request to first valid read, SLEEP at the worst phase | at most 20 ns | 17.4 ns | ss_cold | 16.6 ns | extracted array | march |
+| Power, alternating read and write at 100 MHz | at most 1 mW at tt | 0.458 mW | tt | 0.458 mW | extracted array | power |
 | Model against transistors, sleeping array current | at most 15% | 1.38% | fs_hot | 0.05% | model and extracted array | model |
 | Sequencer bench, mismatches | 0 | 0 | | | RTL and gate netlist | sequencer |
-| Sequencer bench, cycles compared | at least 1000 | 6138 | | | RTL and gate netlist | sequencer |
+| Sequencer bench, cycles compared | at least 1000 | 6309 | | | RTL and gate netlist | sequencer |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL and gate netlist | sequencer |
-| Sequencer setup slack, slow and fast, 5% derate | at least 0 | 2.39 ns | slow | | routed layout | sequencer_flow |
-| Sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.249 ns | fast | | routed layout | sequencer_flow |
+| Sequencer setup slack, slow and fast, 5% derate | at least 0 | 0.113 ns | slow | | routed layout | sequencer_flow |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.313 ns | fast | | routed layout | sequencer_flow |
 | Sequencer detailed-route violations | 0 | 0 | | | routed layout | sequencer_flow |
+| Bitline restore from VSS, both lines within 3% of VDD after SWON rises (the project's own row) | at most 4 ns | 0.647 ns | sf_cold | 0.427 ns | extracted array | bitline_restore |
 
 Figures by corner:
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Read access (ns) | 1.37 | 2.11 | 1.06 | 1.86 | 1.72 |
-| Bitline split at SAE (mV) | 1202 | 1206 | 1269 | 1317 | 865 |
-| Wake request to first valid read (ns) | 12.4 | 13.2 | 12.1 | 12.9 | 12.8 |
+| Read access (ns) | 1.38 | 2.12 | 1.08 | 1.82 | 1.69 |
+| Bitline split at SAE (mV) | 1213 | 1204 | 1242 | 1321 | 827 |
+| Wake request to first valid read, SLEEP at the worst phase (ns) | 16.6 | 17.4 | 16.2 | 17.1 | 16.9 |
+| Bitline restore from VSS (ns) | 0.43 | 0.60 | 0.29 | 0.65 | 0.46 |
 | Hold SNM asleep, worst of 40 (mV) | 545 | 465 | 570 | 399 | 597 |
 | Array current awake at 85 C (pA) | 1883 | 655 | 9704 | 10274 | 461 |
 | Array current asleep at 85 C (pA) | 704 | 493 | 1716 | 1787 | 396 |
 | Sleep leakage ratio at 85 C | 2.68 | 1.33 | 5.66 | 5.75 | 1.16 |
-| Model error, sleeping current at the corner's own temperature (%) | 0.05 | 0.74 | 0.90 | 0.56 | 1.38 |
+| Model error, sleeping current at the corner's own temperature (%) | 0.05 | 0.70 | 0.90 | 0.52 | 1.38 |
 
-The array currents are the current out of the array's VSS pin plus any current that leaves it through a bitline, with the cells holding a checkerboard, the precharge on awake and off asleep, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot.
+The array currents are the current out of the array's VSS pin plus any current that leaves it through a bitline, with the cells holding a checkerboard, the precharge on awake and off asleep, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot. The march drops SLEEP at the worst phase of its corner, from the wake bench's record, so its wake figure is 23 to 114 ps short of the wake bench's worst (16.29 to 17.47 ns, see Wake). The hold SNM takes its source line from a drawn row whose pairs are held at VDD, which gives the highest line, and its butterfly curves from the half-cell schematic with the access devices' drains at VDD and at VSS, the two ends of the floating pairs' range, and reports the worse.
 
 ## Leakage against temperature and supply
 
@@ -182,7 +184,7 @@ The access-time model (model/access.py) is the sum of three stages: CLK to the w
 
 ![Drawn array](array_layout.png)
 
-The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. In the CI run of e7378f0 the array's own configuration (signoff/sram16x16_array.toml) found no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses, and its planted layout fault (a source-line contact strapped to the substrate tap beside it) failed LVS.
+The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. In the CI run of 6586a64 the array's own configuration (signoff/sram16x16_array.toml) found no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses, and its planted layout fault (a source-line contact strapped to the substrate tap beside it) failed LVS.
 
 ## What is not met
 

@@ -71,6 +71,12 @@ The 2-core time was measured on a clean clone of commit cb1065f (the same benche
 
 The whole of .ci/run on a clean clone of commit e7378f0 with an empty HOME, run on 2026-12-25 with all 8 cores free of other simulations, took 40 minutes 8 seconds and ended with exit status 0: SIGNOFF OPEN for the array's configuration (its layout fault caught) and for the macro's, whose spec check took 1822 s and whose faults check took 471 s (the precharge fault on the power row, the sequencer fault on the sequencer bench and the model fault on the model row at the five corners, all caught). Every figure of the earlier benches was the same to the last printed digit as in the run of 95e580c. The model bench adds about 75 s of CPU at each corner and the flow about 50 s. The run is 10 minutes over the 30 minutes that CI aims at. The five marches set most of the spec check, and the faults check runs after it.
 
+## CI time with the wake at its worst phase
+
+The whole of .ci/run on a clean clone of commit 6586a64 with an empty HOME, run on 2026-12-25 with all 8 cores free of other simulations, took 34 minutes 36 seconds (2076 s) and ended with exit status 0: SIGNOFF OPEN for the array's configuration (spec 56 s, its layout fault caught) and for the macro's, whose spec check took 1592 s and whose faults check took 399 s (the precharge fault on the power row, the sequencer fault on the sequencer bench and the model fault on the model row, all caught). The only open row in both is the sleep leakage ratio. The run is 4.6 minutes over the 30 minutes that CI aims at, and 5.5 minutes shorter than the run of e7378f0. The wake bench, the clock bench and the march with CLK high for tCH are make targets and stay out of CI.
+
+An earlier run on a clean clone of commit fd129e4 failed: the SNM bench's row, whose pairs then floated, gave no value in 36 of its 200 runs, the first named at sf_cold, and samples at sf_cold ran for up to 30 minutes (failure note on the SNM row's floating pairs). It was stopped in the faults check, and its figures are not used.
+
 ## Sequencer with the falling-edge wake
 
 The sequencer takes a wake request at the falling edge of CLK as well as at the rising edge. A falling-edge flop records a wake request (RST_N high and SLEEP low) while the state is ASLEEP or DRAIN, or WAKE with a wake count above 1. It raises SWON at once, and READY too with a wake count of 1, and the next rising edge commits the wake whatever SLEEP then is. DRAIN and WAKE end on that sample. The bench and flow runs below were made on commit 12b67eb.
@@ -135,11 +141,23 @@ From the edge that took the request, every source line was below 20 mV within 0.
 
 ### The march at the worst phase
 
-A deck gets only .param vdd and .temp from signoff, so the march reads its temperature through a B-source (`temper`) in `benches/wake_phases.sp`, a table of leads keyed by supply and temperature that `scripts/wake.py table` writes from the committed record `benches/wake_runs.csv`. A parameter expression cannot read `temper` (ngspice stops with "Undefined parameter [temper]"), and alterparam with reset would read the whole macro again. After the sleeping operating point, the control section reads the lead, stops with a note when no row matches, and replaces SLEEP's PWL (`alter @vsleep[pwl]`) with the same 125 ps ramps at the new time. The corners of a PWL source are breakpoints of the transient, so the edge stays a clean ramp: in a short deck under signoff the altered fall crossed 50% within 3 ps of its nominal time, the delay of the 100 ohm and 5 fF at the pin. The lead is that of the worst run less 50 ps, so that the sampling edge misses the fall cleanly, and the march's wake is at most 50 ps short of the bench's worst. ss_cold and sf_cold share 1.62 V and -40 C, so their row takes the shorter of their two leads, which misses the edge at both. That is sf_cold's, 15.273 ns less 50 ps, 15.223 ns: SLEEP falls at 39.777 ns, 47 ps after sf_cold's first miss and 77 ps after ss_cold's, so the march's wake at ss_cold is about 0.08 ns short of the bench's worst there, 17.466 ns.
+A deck gets only .param vdd and .temp from signoff, so the march reads its temperature through a B-source (`temper`) in `benches/wake_phases.sp`, a table of leads keyed by supply and temperature that `scripts/wake.py table` writes from the committed record `benches/wake_runs.csv`. A parameter expression cannot read `temper` (ngspice stops with "Undefined parameter [temper]"), and alterparam with reset would read the whole macro again. After the sleeping operating point, the control section reads the lead, stops with a note when no row matches, and replaces SLEEP's PWL (`alter @vsleep[pwl]`) with the same 125 ps ramps at the new time. The corners of a PWL source are breakpoints of the transient, so the edge stays a clean ramp: in a short deck under signoff the altered fall crossed 50% within 3 ps of its nominal time, the delay of the 100 ohm and 5 fF at the pin. The lead is that of the worst run less 50 ps, so that the sampling edge misses the fall cleanly, and the march's fall comes 50 ps after the worst run's. ss_cold and sf_cold share 1.62 V and -40 C, so their row takes the shorter of their two leads, which misses the edge at both. That is sf_cold's, 15.273 ns less 50 ps, 15.223 ns: SLEEP crosses 50% at 39.781 ns, 50 ps after sf_cold's worst run and 79 ps after ss_cold's, so the march's wake at ss_cold is about 0.08 ns short of the bench's worst there, 17.466 ns.
 
 `scripts/march.py` takes the wake request from SLEEP's own 50% crossing, and refuses the wake time when READY rises before the clock edge ahead of the first read, that is, when an edge earlier than the worst took the request.
 
-MARCH_RESULTS
+`signoff sim signoff/sram16x16.toml march --corner tt --out build/work/main/march_tt`, run on commit 07394f8 on 2026-12-25 (its table's row for tt is the same as that of fd129e4), read back 512 of 512 bits with the lead 15.143 ns, and gave wake to data 16.578 ns, 23 ps short of the bench's worst at tt, with read access 1.384 ns. It took about 30 minutes on one thread.
+
+The whole CI run of commit 6586a64 (section CI time with the wake at its worst phase) ran the march at the five corners at the worst phase of the committed table. Every corner read back 512 of 512 bits, and the wake row was met everywhere:
+
+| Corner | Lead (ns) | Wake to data, march (ns) | Worst of the wake bench (ns) |
+|---|---|---|---|
+| tt | 15.143 | 16.578 | 16.601 |
+| ss_cold | 15.223 | 17.391 | 17.466 |
+| ff_hot | 15.104 | 16.173 | 16.287 |
+| sf_cold | 15.223 | 17.072 | 17.141 |
+| fs_hot | 15.183 | 16.944 | 16.996 |
+
+The march's figure is 23 to 114 ps short of the bench's worst. Its fall comes 50 ps after the worst run's, and 79 ps after it at ss_cold, where the shared row takes sf_cold's lead. What is left, from 27 ps longer at tt to 64 ps shorter at ff_hot, was not traced. The two benches reach the first read from different states: the bench reads word 0 into latches that hold its complement, the march reads after its own writes and reads.
 
 ## Clock high and low time
 

@@ -1,6 +1,6 @@
 # The SNM row's floating pairs at -40 C
 
-With the precharge of the SNM bench's sleeping row held off, so that the row's pairs floated as they do in the column asleep, the whole CI run of commit fd129e4 (.ci/run on a clean clone) lost the hold SNM row: 36 of the 200 runs gave no value, all at sf_cold, where the bench's own check found lobe a moving from 342.6 mV to 430.5 mV between the two gmin values (sample 1), and sf_cold samples ran for up to 30 minutes each (about 14 s before), their DC sweep points falling back one after another to ngspice's transient operating point. The run was stopped in its faults check.
+With the precharge of the SNM bench's sleeping row held off, so that the row's pairs floated as they do in the column asleep, the whole CI run of commit fd129e4 (.ci/run on a clean clone) lost the hold SNM row: 36 of the 200 runs gave no value. signoff named the first, sf_cold sample 1, where the bench's own check found lobe a moving from 342.6 mV to 430.5 mV between the two gmin values (sample 1), and sf_cold samples ran for up to 30 minutes each (about 14 s before), their DC sweep points falling back one after another to ngspice's transient operating point. The run was stopped in its faults check.
 
 Cause: at -40 C the pairs do not stay at VDD. A hand run of sample 1's deck that printed the row's operating point at both gmin values found the bitlines at 1.19 to 1.31 V, and at gmin 1e-17 cell 0 of the checkerboard had flipped against its initial condition, with the line at 0.406 V against 0.219 V at gmin 1e-16. The butterfly of the two half cells takes its source from that line, so the two gmin runs measured two different cells. Every DC sweep point also solves the row again with its floating pairs, which is what made the sweeps slow.
 
