@@ -138,4 +138,4 @@ The plan was read against the specification by readers who had no part in it, an
    * - The access registers are cleared only while CLK is high, so a short high time leaves an access uncleared into the next.
      - serious
      - None in the circuit. The datasheet states tCH = 4 ns and tCL = 4 ns. At ss_cold 2.5 ns high loses reads and 2.75 ns works.
-     - Clock bench at ss_cold from 2 to 5 ns high, and the march at ss_cold with CLK high for exactly 4 ns, 512 of 512 bits (review runs note, section Clock high and low time; failure note on reads lost with a short clock high time).
+     - Clock bench at ss_cold from 2 to 5 ns high, the march at ss_cold with CLK high for exactly 4 ns, 512 of 512 bits, and with CLK low for exactly 4 ns the march, 512 of 512 bits, and the wake bench at the falling edge (review runs note, section Clock high and low time; failure note on reads lost with a short clock high time).

@@ -178,7 +178,17 @@ The read and write registers are cleared only while CLK is high, so the macro ne
 
 The shortest high time that works at ss_cold is thus between 2.5 and 2.75 ns (failure note on reads lost with a short clock high time). The proposed minimum is tCH = 4 ns, 1.25 ns (45%) over the shortest that works.
 
-The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.386 ns after the falling edge at ss_cold, including that clock-to-output. Asleep the precharge is off and the pairs float, held within 4 mV of VDD by the precharge devices' off current (leakage bench, attempt 7 of the sleep leakage ratio), and from VSS, the lowest level that a floating pair can reach, the precharge restores both lines of every pair within 0.65 ns of SWON's rise (restore bench, worst at sf_cold), inside the same low phase. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. tCL was not run at 4 ns.
+The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.386 ns after the falling edge at ss_cold, including that clock-to-output. Asleep the precharge is off and the pairs float, held within 4 mV of VDD by the precharge devices' off current (leakage bench, attempt 7 of the sleep leakage ratio), and from VSS, the lowest level that a floating pair can reach, the precharge restores both lines of every pair within 0.65 ns of SWON's rise (restore bench, worst at sf_cold), inside the same low phase. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. With CLK low for exactly 4 ns (high 6 ns, period 10 ns), two runs at ss_cold were made on commit aa5d4ca on 2026-12-25, outside CI, from copies in build/tcl:
+
+    python3 scripts/march.py stim march build/tcl/march_tcl_stim.sp --high-ns 6
+    python3 scripts/wake.py deck benches/march.sp build/tcl/march_tcl_stim.sp build/tcl/march_tcl.sp
+    python3 scripts/wake.py config signoff/sram16x16.toml build/tcl/tcl.toml --tch-deck build/tcl/march_tcl.sp
+    signoff sim build/tcl/tcl.toml march_tch --corner ss_cold --out build/tcl/march_ss_cold
+    python3 scripts/march.py stim wake build/tcl/wake_tcl_stim.sp --high-ns 6
+    sed 's#^\.include \$ROOT/benches/wake_stim.sp$#.include $ROOT/build/tcl/wake_tcl_stim.sp#' benches/wake.sp > build/tcl/wake_tcl.sp
+    signoff sim build/tcl/tcl_wake.toml wake_tcl --corner ss_cold --at wake_rise=0 --out build/tcl/wake_ss_cold
+
+where build/tcl/tcl_wake.toml includes signoff/sram16x16.toml and adds a bench wake_tcl with the deck build/tcl/wake_tcl.sp and the wake bench's post command. The march read back 512 of 512 bits with read access 2.099 ns, a bitline split of 1204 mV and SAE 1.90 ns wide, so every access of the march works with a 4 ns low phase. Its SLEEP fall at the table's lead now comes before the falling edge, 6 ns after the rise, which takes it, so the march refused its wake time as one taken a sampling edge early. That wake is the one that needs the low phase, and the wake bench measured it: with the falling edge at 41 ns and the first read at 45 ns, the falling edge took SLEEP up to 40.690 ns, and that run gave valid data 6.476 ns after SLEEP's fall, every source line below 20 mV 1.386 ns after the falling edge, inside the 4 ns low phase. A fall missed by the falling edge waits for the rising edge, and the worst wake at this duty cycle is 16.466 ns. The march took about 15 minutes and the 9 runs of the wake bench about 13 minutes, each on one thread.
 
 The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst phase of the table:
 
