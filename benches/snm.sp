@@ -8,9 +8,10 @@ vdd vdd 0 {vdd}
 
 * a sleeping row of the drawn array, with its wordline and switch-driver loads, which gives the
 * settled source line. Its pairs are held at VDD by the precharge. Floating, they sit within 4 mV
-* of VDD at 85 C and fall to 1.2 to 1.3 V at -40 C, where the row's operating point at sf_cold
-* lands on a flipped cell at one of the two gmin values (failure note on the SNM row's floating
-* pairs). Pairs at VDD feed the most access leakage into the line, so the line is at its highest.
+* of VDD at 85 C (leakage bench), and in one sample at sf_cold they fell to 1.2 to 1.3 V and the
+* row's operating point landed on a flipped cell at one of the two gmin values (failure note on
+* the SNM row's floating pairs). Pairs at VDD feed the most access leakage into the line, so the
+* line is at its highest.
 xrow rowbl0 rowbl1 rowbl2 rowbl3 rowbl4 rowbl5 rowbl6 rowbl7 rowbl8 rowbl9 rowbl10 rowbl11 rowbl12 rowbl13 rowbl14 rowbl15 rowblb0 rowblb1 rowblb2 rowblb3 rowblb4 rowblb5 rowblb6 rowblb7 rowblb8 rowblb9 rowblb10 rowblb11 rowblb12 rowblb13 rowblb14 rowblb15 rowwl rowswon vdd 0 array_row
 xrowpc0 rowbl0 rowblb0 0 vdd precharge
 xrowpc1 rowbl1 rowblb1 0 vdd precharge

@@ -74,7 +74,7 @@ The plan was read against the specification by readers who had no part in it, an
    * - With the SNM bench's sleeping row floating its pairs, the row's operating point at sf_cold lands on a flipped cell at one of the two gmin values, the pairs at 1.2 to 1.3 V, and 36 of the 200 runs give no value, the first named at sf_cold.
      - serious
      - The row's pairs are held at VDD by its precharge, which gives the highest line. The half cells' drains are held at VDD and at VSS, the two ends of the floating pairs' range, and the worse SNM is taken.
-     - SNM bench at sf_cold, 40 of 40 samples, and in CI at the five corners (failure note on the SNM row's floating pairs).
+     - SNM bench at sf_cold, line from the drawn row and butterfly from the half-cell schematic, a value at 40 of 40 samples, and in CI at the five corners (failure note on the SNM row's floating pairs).
    * - A 0.42/0.5 um hvt pull-up has no valid model at ss.
      - serious
      - Pull-up length 0.65 um; every device geometry of the leaf cells solved without a model error at the five corners at -40 C and 85 C.
@@ -126,16 +126,16 @@ The plan was read against the specification by readers who had no part in it, an
    * - The wake row is measured at its best phase: the march drops SLEEP 1 ns before the sampling edge, and a request dropped 0.5 ns after an edge waits a whole period for the next, 20.6 to 21.6 ns from SLEEP to the first valid read at the five corners by the review's figures, over the 20 ns limit.
      - serious
      - The sequencer samples SLEEP on both edges, so a request that misses one edge is taken half a period later. The march drops SLEEP at the worst phase of its supply and temperature, from a table written from the wake bench's committed record, and refuses a wake time whose request an earlier edge took.
-     - Wake bench at the five corners, worst 16.29 to 17.47 ns, and the march at the worst phase at the five corners in CI (review runs note, section Wake at its worst phase).
+     - Wake bench at the five corners on the drawn array, worst 16.29 to 17.47 ns, and the march at the worst phase at the five corners in CI on the drawn array, 16.17 to 17.39 ns (review runs note, section Wake at its worst phase).
    * - The worst request misses its sampling edge by the flop's setup plus the next-state logic, about 0.6 ns at ss, not by 0.5 ns after the edge, and a 1 ns sweep cannot resolve it.
      - minor
      - The wake bench bisects SLEEP's fall around the rising and the falling edge at every corner to 10 ps, and the march's lead is that of the worst run less 50 ps, so that the edge misses the fall cleanly.
-     - Wake bench at the five corners: the falling edge takes SLEEP up to 0.16 to 0.31 ns before it and the rising edge up to 0.17 to 0.37 ns before it, so the worst request misses by less than the review's 0.6 ns (review runs note, section Wake at its worst phase).
+     - Wake bench at the five corners on the drawn array: the falling edge takes SLEEP up to 0.16 to 0.31 ns before it and the rising edge up to 0.17 to 0.37 ns before it, so the worst request misses by less than the review's 0.6 ns (review runs note, section Wake at its worst phase).
    * - Wake part of finding 19: an asynchronous close of the switches with READY synchronised on rising edges gives data 21.1 to 22.1 ns after a request 0.1 ns after an edge.
      - serious
-     - No asynchronous close. A falling-edge flop takes SLEEP and raises SWON and READY together, so a request taken at a falling edge reads at the next rising edge. The worst wake is a fall that just misses a falling edge, 17.47 ns at ss_cold.
+     - No asynchronous close. A falling-edge flop takes SLEEP and raises SWON and READY together, so a request taken at a falling edge reads at the next rising edge. The worst wake is a fall that just misses a falling edge, 17.47 ns at ss_cold on the drawn array.
      - Wake bench's phase search at every corner (review runs note, section Wake at its worst phase). The running-clock case of the finding belongs to the standby current at the pins, not built yet.
    * - The access registers are cleared only while CLK is high, so a short high time leaves an access uncleared into the next.
      - serious
      - None in the circuit. The datasheet states tCH = 4 ns and tCL = 4 ns. At ss_cold 2.5 ns high loses reads and 2.75 ns works.
-     - Clock bench at ss_cold from 2 to 5 ns high, the march at ss_cold with CLK high for exactly 4 ns, 512 of 512 bits, and with CLK low for exactly 4 ns the march, 512 of 512 bits, and the wake bench at the falling edge (review runs note, section Clock high and low time; failure note on reads lost with a short clock high time).
+     - On the drawn array: clock bench at ss_cold from 2 to 5 ns high, the march at ss_cold with CLK high for exactly 4 ns, 512 of 512 bits, and with CLK low for exactly 4 ns the march, 512 of 512 bits, and the wake bench at the falling edge (review runs note, section Clock high and low time; failure note on reads lost with a short clock high time).

@@ -29,29 +29,45 @@ class FlowError(Exception):
     pass
 
 
-def read_slack(path):
-    """Worst setup and hold slack in ns over the corners, each corner and check given exactly once."""
+def _report_rows(path, pattern, what, names, known):
+    """Each line of a timing report matched by pattern: (line number, line, fields), every key once.
+
+    The first len(names) fields are the key, each checked against its list of known names."""
     path = Path(path)
     if not path.is_file():
-        raise FlowError(f"{path}: no slack report")
-    found = {}
+        raise FlowError(f"{path}: no {what} report")
+    seen = set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
-        match = SLACK_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             raise FlowError(f"{path}:{number}: unreadable line {line!r}")
-        corner, check, text = match.groups()
-        if corner not in CORNERS or check not in CHECKS:
-            raise FlowError(f"{path}:{number}: unknown corner or check in {line!r}")
-        if (corner, check) in found:
-            raise FlowError(f"{path}:{number}: {corner} {check} given twice")
+        fields = match.groups()
+        key = fields[:len(known)]
+        if any(field not in allowed for field, allowed in zip(key, known)):
+            raise FlowError(f"{path}:{number}: unknown {names} in {line!r}")
+        if key in seen:
+            raise FlowError(f"{path}:{number}: {' '.join(key)} given twice")
+        seen.add(key)
+        yield number, line, fields
+
+
+def _timed(values):
+    """False for a check with no constrained path, which reads as a huge or infinite slack."""
+    return all(math.isfinite(value) and abs(value) <= 1e3 for value in values)
+
+
+def read_slack(path):
+    """Worst setup and hold slack in ns over the corners, each corner and check given exactly once."""
+    found = {}
+    for number, line, (corner, check, text) in _report_rows(
+            path, SLACK_LINE, "slack", "corner or check", (CORNERS, CHECKS)):
         try:
             value = float(text)
         except ValueError:
             raise FlowError(f"{path}:{number}: slack {text!r} is not a number") from None
-        # an unconstrained check reads as a huge slack
-        if not math.isfinite(value) or abs(value) > 1e3:
+        if not _timed([value]):
             raise FlowError(f"{path}:{number}: {corner} {check} has no constrained path ({text})")
         found[corner, check] = value
     missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in found]
@@ -62,26 +78,14 @@ def read_slack(path):
 
 def read_pins(path):
     """Setup and hold in ns of SLEEP and RST_N against each capturing edge at each corner."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path}: no pin timing report")
     found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = PIN_LINE.match(line.strip())
-        if not match:
-            raise FlowError(f"{path}:{number}: unreadable line {line!r}")
-        corner, port, edge, setup, hold = match.groups()
-        if corner not in CORNERS or port not in PORTS or edge not in EDGES:
-            raise FlowError(f"{path}:{number}: unknown corner, port or edge in {line!r}")
-        if (corner, port, edge) in found:
-            raise FlowError(f"{path}:{number}: {corner} {port} {edge} given twice")
+    for number, line, (corner, port, edge, setup, hold) in _report_rows(
+            path, PIN_LINE, "pin timing", "corner, port or edge", (CORNERS, PORTS, EDGES)):
         try:
             times = float(setup), float(hold)
         except ValueError:
             raise FlowError(f"{path}:{number}: no timed path in {line!r}") from None
-        if not all(map(math.isfinite, times)) or max(map(abs, times)) > 1e3:
+        if not _timed(times):
             raise FlowError(f"{path}:{number}: {corner} {port} {edge} has no constrained path")
         found[corner, port, edge] = times
     missing = [" ".join(key) for key in

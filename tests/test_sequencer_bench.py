@@ -114,25 +114,6 @@ def test_slack_garbled_fails():
         sequencer_flow.read_slack(CASES / "sequencer_slack_garbled.rpt")
 
 
-@pytest.mark.parametrize("edit", [
-    lambda text: "",
-    lambda text: text.replace("slack fast hold -0.0350\n", ""),
-    lambda text: text + "slack fast hold 0.5000\n",
-    lambda text: text.replace("slack fast hold -0.0350", "slack typical hold -0.0350"),
-    lambda text: text.replace("-0.0350", "1e+30"),
-])
-def test_slack_missing_or_unconstrained_fails(tmp_path, edit):
-    path = tmp_path / "slack.rpt"
-    path.write_text(edit((CASES / "sequencer_slack.rpt").read_text()))
-    with pytest.raises(FlowError):
-        sequencer_flow.read_slack(path)
-
-
-def test_slack_missing_report_fails(tmp_path):
-    with pytest.raises(FlowError):
-        sequencer_flow.read_slack(tmp_path / "slack.rpt")
-
-
 def test_violations_counted():
     assert sequencer_flow.read_violations(CASES / "sequencer_route_drc.rpt", CASES / "sequencer_route.log") == 2
 
@@ -183,24 +164,37 @@ def test_pins_read():
     assert pins["slow", "sleep", "fall"] == (0.6211, -0.3698)
 
 
-@pytest.mark.parametrize("edit", [
-    lambda text: "",
-    lambda text: text.replace("pin fast rst_n fall 0.1800 -0.0900\n", ""),
-    lambda text: text + "pin fast rst_n fall 0.1800 -0.0900\n",
-    lambda text: text.replace("pin slow sleep rise 0.6593 -0.1836", "pin slow sleep rise none none"),
-    lambda text: text.replace("pin slow sleep rise 0.6593", "pin slow ce rise 0.6593"),
-    lambda text: text.replace("0.6593", "1e+30"),
-])
-def test_pins_missing_or_unconstrained_fails(tmp_path, edit):
-    path = tmp_path / "pins.rpt"
-    path.write_text(edit((CASES / "sequencer_pins.rpt").read_text()))
-    with pytest.raises(FlowError):
-        sequencer_flow.read_pins(path)
+# each edit of a good report that must fail: (reader, case file, edit)
+BROKEN_REPORTS = [
+    ("read_slack", "sequencer_slack.rpt", lambda text: ""),
+    ("read_slack", "sequencer_slack.rpt", lambda text: text.replace("slack fast hold -0.0350\n", "")),
+    ("read_slack", "sequencer_slack.rpt", lambda text: text + "slack fast hold 0.5000\n"),
+    ("read_slack", "sequencer_slack.rpt",
+     lambda text: text.replace("slack fast hold -0.0350", "slack typical hold -0.0350")),
+    ("read_slack", "sequencer_slack.rpt", lambda text: text.replace("-0.0350", "1e+30")),
+    ("read_pins", "sequencer_pins.rpt", lambda text: ""),
+    ("read_pins", "sequencer_pins.rpt", lambda text: text.replace("pin fast rst_n fall 0.1800 -0.0900\n", "")),
+    ("read_pins", "sequencer_pins.rpt", lambda text: text + "pin fast rst_n fall 0.1800 -0.0900\n"),
+    ("read_pins", "sequencer_pins.rpt",
+     lambda text: text.replace("pin slow sleep rise 0.6593 -0.1836", "pin slow sleep rise none none")),
+    ("read_pins", "sequencer_pins.rpt",
+     lambda text: text.replace("pin slow sleep rise 0.6593", "pin slow ce rise 0.6593")),
+    ("read_pins", "sequencer_pins.rpt", lambda text: text.replace("0.6593", "1e+30")),
+]
 
 
-def test_pins_missing_report_fails(tmp_path):
+@pytest.mark.parametrize("reader, case, edit", BROKEN_REPORTS)
+def test_report_missing_or_unconstrained_fails(tmp_path, reader, case, edit):
+    path = tmp_path / case
+    path.write_text(edit((CASES / case).read_text()))
     with pytest.raises(FlowError):
-        sequencer_flow.read_pins(tmp_path / "pins.rpt")
+        getattr(sequencer_flow, reader)(path)
+
+
+@pytest.mark.parametrize("reader", ["read_slack", "read_pins"])
+def test_report_missing_file_fails(tmp_path, reader):
+    with pytest.raises(FlowError):
+        getattr(sequencer_flow, reader)(tmp_path / "report.rpt")
 
 
 # the forced captures find the state flops in the gate netlist by their kept outputs

@@ -116,7 +116,7 @@ Each corner took 35 to 55 minutes. `make wake-record` copied the record to `benc
 | sf_cold | 44.670 ns (missed from 44.680) | 39.720 ns (missed from 39.730) | 4.727 ns | 15.273 ns | 17.141 ns |
 | fs_hot | 44.720 ns (missed from 44.730) | 39.760 ns (missed from 39.770) | 4.767 ns | 15.233 ns | 16.996 ns |
 
-The rising edge is at 45 ns and the falling edge at 40 ns, so SLEEP's setup to the falling edge that just takes it is 0.16 to 0.31 ns, and to the rising edge 0.17 to 0.37 ns, including the 100 ohm and 5 fF at the pin. The worst wake over the five corners is 16.287 to 17.466 ns, under the 20 ns limit at every corner, with 2.53 ns to spare at ss_cold.
+The rising edge is at 45 ns and the falling edge at 40 ns, so SLEEP's setup to the falling edge that just takes it is 0.16 to 0.31 ns, and to the rising edge 0.17 to 0.37 ns, counted from the source's nominal fall to the nominal edge, to the bisection's 10 ps. The worst wake over the five corners is 16.287 to 17.466 ns, under the 20 ns limit at every corner, with 2.53 ns to spare at ss_cold.
 
 A request that misses the falling edge waits for the next rising edge, and the read is accepted at the rising edge after that, so the worst phase is just after the falling edge's capture, and the wake is 15 ns plus the falling edge's setup plus the read. A request that misses the rising edge is taken by the falling edge half a period later and reads at the next rising edge, 10 ns sooner. Falls between the two captures of the rising edge (44.64 to 44.72 ns at ss_cold) raise SWON at the rising edge and READY only at the falling edge, the split capture that the sequencer resolves, and their wake is that of a falling-edge take.
 
@@ -178,7 +178,7 @@ The read and write registers are cleared only while CLK is high, so the macro ne
 
 The shortest high time that works at ss_cold is thus between 2.5 and 2.75 ns (failure note on reads lost with a short clock high time). The proposed minimum is tCH = 4 ns, 1.25 ns (45%) over the shortest that works.
 
-The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.386 ns after the falling edge at ss_cold, including that clock-to-output. Asleep the precharge is off and the pairs float, held within 4 mV of VDD by the precharge devices' off current (leakage bench, attempt 7 of the sleep leakage ratio), and from VSS, the lowest level that a floating pair can reach, the precharge restores both lines of every pair within 0.65 ns of SWON's rise (restore bench, worst at sf_cold), inside the same low phase. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. With CLK low for exactly 4 ns (high 6 ns, period 10 ns), two runs at ss_cold were made on commit aa5d4ca on 2026-12-25, outside CI, from copies in build/tcl:
+The proposed minimum low time is tCL = 4 ns. A wake request taken at a falling edge raises SWON and READY, and the next rising edge accepts a read, so the source lines must be back at VSS within the low phase less the sequencer's clock-to-output. The wake bench found every line below 20 mV at most 1.386 ns after the falling edge at ss_cold, including that clock-to-output. Asleep the precharge is off and the pairs float, held within 4 mV of VDD by the precharge devices' off current (leakage bench, attempt 7 of the sleep leakage ratio), and from VSS, the lowest level that a floating pair can reach, the precharge restores both lines of every pair within 0.65 ns of SWON's rise (restore bench, worst at sf_cold), inside the same low phase. The low phase also releases DONE_N (HOLD falls with CLK), and the access registers need their recovery time before the next rising edge, and a precharge that an access started late in the high phase finishes in it. With CLK low for exactly 4 ns (high 6 ns, period 10 ns), two runs at ss_cold on the extracted array were made on commit aa5d4ca on 2026-12-25, outside CI, from copies in build/tcl:
 
     python3 scripts/march.py stim march build/tcl/march_tcl_stim.sp --high-ns 6
     python3 scripts/wake.py deck benches/march.sp build/tcl/march_tcl_stim.sp build/tcl/march_tcl.sp
@@ -194,4 +194,4 @@ The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst
 
     make tch-march
 
-`make tch-march` ran on commit 07394f8, whose table held ss_cold's own lead less 50 ps (15.252 ns) for 1.62 V and -40 C, on 2026-12-25 and took about 30 minutes on one thread. It read back 512 of 512 bits, with read access 2.150 ns, a bitline split of 1204 mV, SAE 1.87 ns wide, wordline to SAE 0.560 ns, and wake to data 17.421 ns at the worst phase. So CLK high for 4 ns serves every access of the march at ss_cold. The table committed since (fd129e4) moves that fall 29 ps later; the march was not run again with CLK high for 4 ns.
+`make tch-march` ran on the extracted array on commit 07394f8, whose table held ss_cold's own lead less 50 ps (15.252 ns) for 1.62 V and -40 C, on 2026-12-25 and took about 30 minutes on one thread. It read back 512 of 512 bits, with read access 2.150 ns, a bitline split of 1204 mV, SAE 1.87 ns wide, wordline to SAE 0.560 ns, and wake to data 17.421 ns at the worst phase. So CLK high for 4 ns serves every access of the march at ss_cold. The table committed since (fd129e4) moves that fall 29 ps later; the march was not run again with CLK high for 4 ns.
