@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.12 ns at its slowest corner (march on the extracted array, CI run of 6586a64). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
+sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.12 ns at its slowest corner (march on the extracted array, CI run of 36132af). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
 
 The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um), and the benches simulate its extraction. The hold noise margin takes its source line from a drawn row and its butterfly curves from the half-cell schematic. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
 
@@ -49,7 +49,7 @@ Each column has two PMOS precharge devices of 1.0/0.15 um and a 0.42/0.15 um equ
 
 ### Latch-type sense amplifier timed by a replica bitline
 
-Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.15 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed (schematic, CI run of 6586a64). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (2.0/0.15 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
+Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.15 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed (schematic, CI run of 36132af). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (2.0/0.15 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
 
 ### Control and sequencer
 
@@ -88,7 +88,7 @@ An access presented while READY is low is ignored, and Q keeps its value. The ma
 
 ### Read
 
-A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. Then the wordline falls, the precharge returns and DONE_N clears the access register. Q changes once, 1.08 to 2.12 ns after the edge over the five corners (march on the extracted array, CI run of 6586a64), and holds until the next read.
+A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. Then the wordline falls, the precharge returns and DONE_N clears the access register. Q changes once, 1.08 to 2.12 ns after the edge over the five corners (march on the extracted array, CI run of 36132af), and holds until the next read.
 
 ### Write
 
@@ -118,7 +118,7 @@ The diagram is drawn from the march at tt on the extracted array (`make figures`
 
 ## Characteristics
 
-Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit 6586a64 with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage rows move every corner to 85 C. Limits are the specification's. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
+Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit 36132af with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage rows move every corner to 85 C. Limits are the specification's. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
 
 | Parameter | Limit | Worst | Where | Typical | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ The access-time model (model/access.py) is the sum of three stages: CLK to the w
 
 ![Drawn array](array_layout.png)
 
-The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. In the CI run of 6586a64 the array's own configuration (signoff/sram16x16_array.toml) found no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses, and its planted layout fault (a source-line contact strapped to the substrate tap beside it) failed LVS.
+The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. In the CI run of 36132af the array's own configuration (signoff/sram16x16_array.toml) found no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses, and its planted layout fault (a source-line contact strapped to the substrate tap beside it) failed LVS.
 
 ## What is not met
 

@@ -73,7 +73,9 @@ The whole of .ci/run on a clean clone of commit e7378f0 with an empty HOME, run 
 
 ## CI time with the wake at its worst phase
 
-The whole of .ci/run on a clean clone of commit 6586a64 with an empty HOME, run on 2026-12-25 with all 8 cores free of other simulations, took 34 minutes 36 seconds (2076 s) and ended with exit status 0: SIGNOFF OPEN for the array's configuration (spec 56 s, its layout fault caught) and for the macro's, whose spec check took 1592 s and whose faults check took 399 s (the precharge fault on the power row, the sequencer fault on the sequencer bench and the model fault on the model row, all caught). The only open row in both is the sleep leakage ratio. The run is 4.6 minutes over the 30 minutes that CI aims at, and 5.5 minutes shorter than the run of e7378f0. The wake bench, the clock bench and the march with CLK high for tCH are make targets and stay out of CI.
+The whole of .ci/run on a clean clone of commit 6586a64 with an empty HOME, run on 2026-12-25 with all 8 cores free of other simulations, took 34 minutes 36 seconds (2076 s) and ended with exit status 0: SIGNOFF OPEN for the array's configuration (spec 56 s, its layout fault caught) and for the macro's, whose spec check took 1592 s and whose faults check took 399 s (the precharge fault on the power row, the sequencer fault on the sequencer bench and the model fault on the model row, all caught). The only open row in both is the sleep leakage ratio. The wake bench, the clock bench and the runs at tCH and tCL are outside CI.
+
+It was run again on a clean clone of commit 36132af, which gives the flow's two report readers one line reader, merges their failing-report tests into one list of the same cases, and changes comments and docs. That run took 36 minutes 4 seconds (2164 s; macro spec 1680 s, faults 398 s), ended with exit status 0 and SIGNOFF OPEN in both configurations with the same open row and every fault caught, and every row's value at every corner, with the worst SNM sample of each corner and the offset's sigma, was the same to the printed digit as in the run of 6586a64 (compared against the figures taken from that run's values table). It is 6 minutes over the 30 minutes that CI aims at, and 4 minutes shorter than the run of e7378f0.
 
 An earlier run on a clean clone of commit fd129e4 failed: the SNM bench's row, whose pairs then floated, gave no value in 36 of its 200 runs, the first named at sf_cold, and samples at sf_cold ran for up to 30 minutes (failure note on the SNM row's floating pairs). It was stopped in the faults check, and its figures are not used.
 
@@ -147,7 +149,7 @@ A deck gets only .param vdd and .temp from signoff, so the march reads its tempe
 
 `signoff sim signoff/sram16x16.toml march --corner tt --out build/work/main/march_tt`, run on commit 07394f8 on 2026-12-25 (its table's row for tt is the same as that of fd129e4), read back 512 of 512 bits with the lead 15.143 ns, and gave wake to data 16.578 ns, 23 ps short of the bench's worst at tt, with read access 1.384 ns. It took about 30 minutes on one thread.
 
-The whole CI run of commit 6586a64 (section CI time with the wake at its worst phase) ran the march at the five corners at the worst phase of the committed table. Every corner read back 512 of 512 bits, and the wake row was met everywhere:
+The whole CI runs of commits 6586a64 and 36132af (section CI time with the wake at its worst phase) ran the march at the five corners at the worst phase of the committed table. Every corner read back 512 of 512 bits, and the wake row was met everywhere:
 
 | Corner | Lead (ns) | Wake to data, march (ns) | Worst of the wake bench (ns) |
 |---|---|---|---|
