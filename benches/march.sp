@@ -5,6 +5,7 @@ sram16x16 march: checkerboard, 20 cycles asleep from the settled source line, wa
 .include $ROOT/spice/row_decoder.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/sram_core.sp
+.include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
 .include $ROOT/benches/march_stim.sp
 .include $ROOT/benches/march_states.sp

@@ -5,6 +5,7 @@ sram16x16 power-up with both access registers set, then the reset schedule
 .include $ROOT/spice/row_decoder.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/sram_core.sp
+.include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
 .include $ROOT/benches/reset_stim.sp
 .include $ROOT/benches/march_states.sp
@@ -37,8 +38,8 @@ cready ready 0 5f
 
 
 * both access registers powered up set: slave latch holding Q high, master agreeing
-.ic v(xdut.xfrd.a_1108_47#)={vdd} v(xdut.xfrd.a_1283_21#)=0 v(xdut.xfrd.a_761_289#)={vdd} v(xdut.xfrd.a_543_47#)=0
-.ic v(xdut.xfwr.a_1108_47#)={vdd} v(xdut.xfwr.a_1283_21#)=0 v(xdut.xfwr.a_761_289#)={vdd} v(xdut.xfwr.a_543_47#)=0
+.ic v(xdut.xreg.xfrd.a_1108_47#)={vdd} v(xdut.xreg.xfrd.a_1283_21#)=0 v(xdut.xreg.xfrd.a_761_289#)={vdd} v(xdut.xreg.xfrd.a_543_47#)=0
+.ic v(xdut.xreg.xfwr.a_1108_47#)={vdd} v(xdut.xreg.xfwr.a_1283_21#)=0 v(xdut.xreg.xfwr.a_761_289#)={vdd} v(xdut.xreg.xfwr.a_543_47#)=0
 
 .option klu
 

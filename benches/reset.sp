@@ -5,6 +5,7 @@ sram16x16 reset at the edge after a write, with an access presented at the reset
 .include $ROOT/spice/row_decoder.sp
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/sram_core.sp
+.include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
 .include $ROOT/benches/reset_stim.sp
 .include $ROOT/benches/march_states.sp

@@ -25,6 +25,7 @@ DECK = """sram16x16 read stages, {name}
 .include {root}/spice/row_decoder.sp
 .include {root}/spice/column.sp
 .include {root}/spice/sram_core.sp
+.include {root}/spice/registers.sp
 .include {root}/spice/sram16x16.sp
 .include {root}/benches/penalty_stim.sp
 .include {root}/benches/march_states.sp
