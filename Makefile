@@ -2,11 +2,11 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp benches/array_states.sp benches/wake_phases.sp
-STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp benches/wake_stim.sp benches/clock_stim.sp
+GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp benches/array_states.sp benches/wake_phases.sp benches/standby_states.sp benches/standby_devices.sp
+STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp benches/wake_stim.sp benches/clock_stim.sp benches/standby_stim.sp
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: all netlists generated layout plots curves test signoff clean
+.PHONY: all netlists generated layout plots curves standby-devices test signoff clean
 all: netlists generated seq layout
 
 include mk/sequencer.mk
@@ -68,6 +68,12 @@ benches/snm_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xrow --pattern checkerboard --hold .ic --single-row > $@
 benches/array_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xarray --pattern checkerboard --hold .ic > $@
+benches/standby_states.sp: scripts/gen_array.py
+	$(PYTHON) $< states --prefix xcore.xarray --pattern checkerboard --hold .ic > $@
+
+# the standby deck with every device's current saved
+benches/standby_devices.sp: benches/standby.sp scripts/standby_devices.py
+	$(PYTHON) scripts/standby_devices.py deck $< $@
 
 # SLEEP's worst phase for the march, from the wake bench's committed record (make wake-record)
 benches/wake_phases.sp: benches/wake_runs.csv scripts/wake.py
@@ -79,6 +85,11 @@ benches/%_stim.sp: scripts/march.py
 # the clock high time is a parameter, so that one deck runs at several (make tch-search)
 benches/clock_stim.sp: scripts/march.py
 	$(PYTHON) $< stim clock $@ --high-param clock_high_ns
+
+# sorted device currents of the standby bench, awake and asleep, into build/standby
+STANDBY_DEVICE_CORNERS := ff_hot fs_hot
+standby-devices: all
+	$(foreach corner,$(STANDBY_DEVICE_CORNERS),signoff sim $(CONFIG) standby_devices --corner $(corner) --out build/standby/$(corner) &&) true
 
 test: all
 	$(PYTHON) -m pytest -q tests
