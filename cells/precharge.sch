@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l0a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l0b sig_type=std_logic lab=BL}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l0c sig_type=std_logic lab=PCH_N}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l0d sig_type=std_logic lab=VDD}
-T {sized to restore a fully discharged bitline within 1 ns} 160 140 0 0 0.2 0.2 {}
+T {sized to restore a fully discharged bitline within 1 ns; regular vt, since asleep its off current holds the floating pair at VDD} 160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 100 0 0 {name=MPBB
 L=0.15
 W=1.0

@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 440 260 0 0 {name=l5c sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 480 260 0 1 {name=l5d sig_type=std_logic lab=VSS}
 T {as MNL} 520 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 260 0 0 {name=MTL
-L=0.15
+L=0.18
 W=2.0
 nf=1
 mult=1
@@ -151,4 +151,4 @@ C {devices/lab_pin.sym} 840 230 0 1 {name=l6a sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 840 290 0 1 {name=l6b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 260 0 0 {name=l6c sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 840 260 0 1 {name=l6d sig_type=std_logic lab=VSS}
-T {tail, sized to resolve 100 mV within about 100 ps} 880 300 0 0 0.2 0.2 {}
+T {tail, sized to resolve 100 mV within about 100 ps; 0.18 um, off in standby} 880 300 0 0 0.2 0.2 {}

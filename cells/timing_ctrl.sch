@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 440 100 0 0 {name=l1c sig_type=std_logic lab=WR}
 C {devices/lab_pin.sym} 480 100 0 1 {name=l1d sig_type=std_logic lab=VDD}
 T {same as the first device of the gate} 520 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MN1a
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -74,9 +74,9 @@ C {devices/lab_pin.sym} 840 70 0 1 {name=l2a sig_type=std_logic lab=ACTB}
 C {devices/lab_pin.sym} 840 130 0 1 {name=l2b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 100 0 0 {name=l2c sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} 840 100 0 1 {name=l2d sig_type=std_logic lab=VSS}
-T {same as its partner in the gate} 880 140 0 0 0.2 0.2 {}
+T {same as its partner in the gate; 0.18 um wherever off in standby} 880 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 100 0 0 {name=MN1b
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -95,26 +95,26 @@ C {devices/lab_pin.sym} 1200 130 0 1 {name=l3b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 100 0 0 {name=l3c sig_type=std_logic lab=WR}
 C {devices/lab_pin.sym} 1200 100 0 1 {name=l3d sig_type=std_logic lab=VSS}
 T {same as the first device of the gate} 1240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 260 0 0 {name=MP2
-L=0.15
-W=1.68
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 260 0 0 {name=MP2
+L=0.18
+W=2.52
 nf=1
 mult=1
-ad=0.4872
-pd=3.94
-as=0.4872
-ps=3.94
+ad=0.7308
+pd=5.62
+as=0.7308
+ps=5.62
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 230 0 1 {name=l4a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 290 0 1 {name=l4b sig_type=std_logic lab=ACT}
 C {devices/lab_pin.sym} 80 260 0 0 {name=l4c sig_type=std_logic lab=ACTB}
 C {devices/lab_pin.sym} 120 260 0 1 {name=l4d sig_type=std_logic lab=VDD}
-T {sized with its partner} 160 300 0 0 0.2 0.2 {}
+T {hvt at 0.18 um wherever off in standby; widened on the wordline path} 160 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 260 0 0 {name=MN2
 L=0.15
 W=0.84
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 800 260 0 0 {name=l6c sig_type=std_logic lab=ACT}
 C {devices/lab_pin.sym} 840 260 0 1 {name=l6d sig_type=std_logic lab=VDD}
 T {wordline enable lags the address registers by two stages} 880 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 260 0 0 {name=MN3
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 840 390 0 1 {name=l10a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 840 450 0 1 {name=l10b sig_type=std_logic lab=AD1}
 C {devices/lab_pin.sym} 800 420 0 0 {name=l10c sig_type=std_logic lab=ACT}
 C {devices/lab_pin.sym} 840 420 0 1 {name=l10d sig_type=std_logic lab=VDD}
-T {hold-off chain, precharge returns after the wordline and drivers end} 880 460 0 0 0.2 0.2 {}
+T {hold-off chain, precharge returns after the wordline and drivers end; long chains keep the regular vt, under 1 pA off at 0.3 um} 880 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 420 0 0 {name=MN5
 L=0.3
 W=0.42
@@ -416,7 +416,7 @@ C {devices/lab_pin.sym} 1160 740 0 0 {name=l19c sig_type=std_logic lab=ACTD}
 C {devices/lab_pin.sym} 1200 740 0 1 {name=l19d sig_type=std_logic lab=VDD}
 T {same as the first device of the gate} 1240 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=MN9a
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 80 900 0 0 {name=l20c sig_type=std_logic lab=ACT}
 C {devices/lab_pin.sym} 120 900 0 1 {name=l20d sig_type=std_logic lab=VSS}
 T {same as its partner in the gate} 160 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 900 0 0 {name=MN9b
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -476,7 +476,7 @@ C {devices/lab_pin.sym} 80 1060 0 0 {name=l24c sig_type=std_logic lab=WR}
 C {devices/lab_pin.sym} 120 1060 0 1 {name=l24d sig_type=std_logic lab=VDD}
 T {sized with its partner} 160 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1060 0 0 {name=MN11
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -495,26 +495,26 @@ C {devices/lab_pin.sym} 480 1090 0 1 {name=l25b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 1060 0 0 {name=l25c sig_type=std_logic lab=WR}
 C {devices/lab_pin.sym} 480 1060 0 1 {name=l25d sig_type=std_logic lab=VSS}
 T {half the pull-up width, for a threshold near VDD/2} 520 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1060 0 0 {name=MP12
-L=0.15
-W=3.0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 820 1060 0 0 {name=MP12
+L=0.18
+W=4.0
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 1030 0 1 {name=l26a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 840 1090 0 1 {name=l26b sig_type=std_logic lab=WEN}
 C {devices/lab_pin.sym} 800 1060 0 0 {name=l26c sig_type=std_logic lab=WENB}
 C {devices/lab_pin.sym} 840 1060 0 1 {name=l26d sig_type=std_logic lab=VDD}
-T {16 write drivers, about 60 fF estimated} 880 1100 0 0 0.2 0.2 {}
+T {16 write drivers, about 60 fF estimated; widened for the hvt} 880 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1060 0 0 {name=MN12
 L=0.15
 W=1.5
@@ -1175,8 +1175,8 @@ C {devices/lab_pin.sym} 1200 2370 0 1 {name=l59b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 2340 0 0 {name=l59c sig_type=std_logic lab=WRD}
 C {devices/lab_pin.sym} 1200 2340 0 1 {name=l59d sig_type=std_logic lab=VSS}
 T {same as the first device of the gate} 1240 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2500 0 0 {name=MP23a
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2500 0 0 {name=MP23a
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -1187,7 +1187,7 @@ ps=2.26
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 2470 0 1 {name=l60a sig_type=std_logic lab=VDD}
@@ -1195,8 +1195,8 @@ C {devices/lab_pin.sym} 120 2530 0 1 {name=l60b sig_type=std_logic lab=DONE}
 C {devices/lab_pin.sym} 80 2500 0 0 {name=l60c sig_type=std_logic lab=DONERN}
 C {devices/lab_pin.sym} 120 2500 0 1 {name=l60d sig_type=std_logic lab=VDD}
 T {same as its partner in the gate} 160 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 2500 0 0 {name=MP23b
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 460 2500 0 0 {name=MP23b
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -1207,7 +1207,7 @@ ps=2.26
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 2470 0 1 {name=l61a sig_type=std_logic lab=VDD}
@@ -1255,8 +1255,8 @@ C {devices/lab_pin.sym} 1200 2530 0 1 {name=l63b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 2500 0 0 {name=l63c sig_type=std_logic lab=DONEWN}
 C {devices/lab_pin.sym} 1200 2500 0 1 {name=l63d sig_type=std_logic lab=VSS}
 T {same as the first device of the gate} 1240 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2660 0 0 {name=MP25
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 2660 0 0 {name=MP25
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -1267,7 +1267,7 @@ ps=2.26
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 2630 0 1 {name=l64a sig_type=std_logic lab=VDD}
@@ -1276,7 +1276,7 @@ C {devices/lab_pin.sym} 80 2660 0 0 {name=l64c sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 120 2660 0 1 {name=l64d sig_type=std_logic lab=VDD}
 T {sized with its partner} 160 2700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 2660 0 0 {name=MN25
-L=0.15
+L=0.18
 W=0.42
 nf=1
 mult=1
@@ -1295,8 +1295,8 @@ C {devices/lab_pin.sym} 480 2690 0 1 {name=l65b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 2660 0 0 {name=l65c sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 480 2660 0 1 {name=l65d sig_type=std_logic lab=VSS}
 T {half the pull-up width, for a threshold near VDD/2} 520 2700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 2660 0 0 {name=MP26a
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 820 2660 0 0 {name=MP26a
+L=0.18
 W=1.68
 nf=1
 mult=1
@@ -1307,7 +1307,7 @@ ps=3.94
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 2630 0 1 {name=l66a sig_type=std_logic lab=VDD}
@@ -1315,8 +1315,8 @@ C {devices/lab_pin.sym} 840 2690 0 1 {name=l66b sig_type=std_logic lab=HOLD_26}
 C {devices/lab_pin.sym} 800 2660 0 0 {name=l66c sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 840 2660 0 1 {name=l66d sig_type=std_logic lab=VDD}
 T {done latch: holds the register reset until the clock falls, so the flop's master clears too} 880 2700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 2660 0 0 {name=MP26b
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1180 2660 0 0 {name=MP26b
+L=0.18
 W=1.68
 nf=1
 mult=1
@@ -1327,7 +1327,7 @@ ps=3.76
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1200 2630 0 1 {name=l67a sig_type=std_logic lab=HOLD_26}
@@ -1416,7 +1416,7 @@ C {devices/lab_pin.sym} 1160 2820 0 0 {name=l71c sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1200 2820 0 1 {name=l71d sig_type=std_logic lab=VDD}
 T {same as the first device of the gate} 1240 2860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2980 0 0 {name=MN27a
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -1436,7 +1436,7 @@ C {devices/lab_pin.sym} 80 2980 0 0 {name=l72c sig_type=std_logic lab=DONE}
 C {devices/lab_pin.sym} 120 2980 0 1 {name=l72d sig_type=std_logic lab=VSS}
 T {same as its partner in the gate} 160 3020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 2980 0 0 {name=MN27b
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -1476,7 +1476,7 @@ C {devices/lab_pin.sym} 800 2980 0 0 {name=l74c sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 840 2980 0 1 {name=l74d sig_type=std_logic lab=VDD}
 T {clears the access registers} 880 3020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 2980 0 0 {name=MN24
-L=0.15
+L=0.18
 W=0.84
 nf=1
 mult=1

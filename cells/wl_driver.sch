@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 440 100 0 0 {name=l1c sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 480 100 0 1 {name=l1d sig_type=std_logic lab=VDD}
 T {same as the first device of the gate} 520 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MN1a
-L=0.15
+L=0.18
 W=1.0
 nf=1
 mult=1
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 840 70 0 1 {name=l2a sig_type=std_logic lab=WLB}
 C {devices/lab_pin.sym} 840 130 0 1 {name=l2b sig_type=std_logic lab=WLB_1}
 C {devices/lab_pin.sym} 800 100 0 0 {name=l2c sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 840 100 0 1 {name=l2d sig_type=std_logic lab=VSS}
-T {stacked pair} 880 140 0 0 0.2 0.2 {}
+T {PA is low in standby, so 0.18 um; the pull-ups stay on} 880 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 100 0 0 {name=MN1b
 L=0.15
 W=1.0
@@ -90,26 +90,26 @@ C {devices/lab_pin.sym} 1200 130 0 1 {name=l3b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 100 0 0 {name=l3c sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1200 100 0 1 {name=l3d sig_type=std_logic lab=VSS}
 T {same as the first device of the gate} 1240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 260 0 0 {name=MP2
-L=0.15
-W=3.0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 260 0 0 {name=MP2
+L=0.18
+W=4.0
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 230 0 1 {name=l4a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 290 0 1 {name=l4b sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 80 260 0 0 {name=l4c sig_type=std_logic lab=WLB}
 C {devices/lab_pin.sym} 120 260 0 1 {name=l4d sig_type=std_logic lab=VDD}
-T {32 access gates and 60 um of wordline, aimed at a 60 ps edge} 160 300 0 0 0.2 0.2 {}
+T {32 access gates and 60 um of wordline, aimed at a 60 ps edge; hvt, off in standby, widened for the hvt} 160 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 260 0 0 {name=MN2
 L=0.15
 W=1.5

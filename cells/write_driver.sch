@@ -11,8 +11,8 @@ C {devices/ipin.sym} -200 40 0 0 {name=p3 lab=D}
 C {devices/ipin.sym} -200 60 0 0 {name=p4 lab=WEN}
 C {devices/iopin.sym} -200 80 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MP1
-L=0.15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 100 0 0 {name=MP1
+L=0.18
 W=0.84
 nf=1
 mult=1
@@ -23,16 +23,16 @@ ps=2.26
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 70 0 1 {name=l0a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l0b sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l0c sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l0d sig_type=std_logic lab=VDD}
-T {data inverter, minimum} 160 140 0 0 0.2 0.2 {}
+T {data inverter, minimum; hvt at 0.18 um, one side off in standby} 160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MN1
-L=0.15
+L=0.18
 W=0.42
 nf=1
 mult=1
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 440 100 0 0 {name=l1c sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 480 100 0 1 {name=l1d sig_type=std_logic lab=VSS}
 T {half the pull-up width, for a threshold near VDD/2} 520 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MWB
-L=0.15
+L=0.18
 W=1.5
 nf=1
 mult=1
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 840 70 0 1 {name=l2a sig_type=std_logic lab=BL}
 C {devices/lab_pin.sym} 840 130 0 1 {name=l2b sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 800 100 0 0 {name=l2c sig_type=std_logic lab=WEN}
 C {devices/lab_pin.sym} 840 100 0 1 {name=l2d sig_type=std_logic lab=VSS}
-T {stack sized to pull a bitline below 0.1 V within 0.2 ns} 880 140 0 0 0.2 0.2 {}
+T {stack sized to pull a bitline below 0.1 V within 0.2 ns; 0.18 um, WEN is low in standby} 880 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 100 0 0 {name=MDB
 L=0.15
 W=1.5
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 1160 100 0 0 {name=l3c sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1200 100 0 1 {name=l3d sig_type=std_logic lab=VSS}
 T {data device of the stack, as MWB} 1240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 260 0 0 {name=MWBB
-L=0.15
+L=0.18
 W=1.5
 nf=1
 mult=1

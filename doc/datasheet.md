@@ -41,19 +41,21 @@ At the end of each row, one sl_gate ties the row's source line (SL0 to SL15) to 
 
 ### Row decoder and wordline drivers
 
-Two 2-to-4 predecoders decode A[3:0] into two one-hot groups of four. Sixteen wordline drivers, each a NAND2 of one line of each group followed by an inverter (3.0/0.15 um pull-up, 1.5/0.15 um pull-down), drive 32 access gates and the wordline wire, sized for a 60 ps edge. The wordline enable (WLEN) from timing_ctrl gates the predecoders, and a 17th driver raises RWL with every read.
+Two 2-to-4 predecoders decode A[3:0] into two one-hot groups of four. Sixteen wordline drivers, each a NAND2 of one line of each group followed by an inverter (pfet_01v8_hvt 4.0/0.18 um pull-up, 1.5/0.15 um pull-down), drive 32 access gates and the wordline wire, sized for a 60 ps edge. The wordline enable (WLEN) from timing_ctrl gates the predecoders, and a 17th driver raises RWL with every read.
 
 ### Bitline precharge and equalize with the write drivers
 
-Each column has two PMOS precharge devices of 1.0/0.15 um and a 0.42/0.15 um equalizer, sized to restore a fully discharged bitline within 1 ns, on PCH_N. Its write driver pulls one line of the pair low through a two-device NMOS stack of 1.5/0.15 um, gated by the write pulse WEN and the registered data bit, sized to pull it below 0.1 V within 0.2 ns.
+Each column has two PMOS precharge devices of 1.0/0.15 um and a 0.42/0.15 um equalizer, sized to restore a fully discharged bitline within 1 ns, on PCH_N. Its write driver pulls one line of the pair low through a two-device NMOS stack of 1.5 um, gated by the write pulse WEN (0.18 um long) and the registered data bit (0.15 um), sized to pull it below 0.1 V within 0.2 ns.
 
 ### Latch-type sense amplifier timed by a replica bitline
 
-Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.15 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed (schematic, CI run of 36132af). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (2.0/0.15 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
+Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.18 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed (schematic, CI run of 36132af). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (pfet_01v8_hvt 3.0/0.18 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
 
 ### Control and sequencer
 
 timing_ctrl makes the precharge enable, WLEN, WEN and DONE_N from CLK and the two access flags. The precharge gate (precharge_gate, on the always-on supply) turns the enable into PCH_N and holds PCH_N high while SWON is low. A read ends when SAE has fired, and a write has its own delay, sized at sf_cold to at least 1.5 times the shortest pulse that writes. DONE_N clears the access registers (sky130_fd_sc_hd__dfrtp_1) after each access. The address and data registers are sky130_fd_sc_hd__dfxtp_1. The sleep driver is two inverters that drive SWON onto the 82 switch fingers of the array. The sleep sequencer is synthesisable SystemVerilog, mapped by yosys to sky130_fd_sc_hd cells, and the macro's benches simulate it as the kit's transistor netlists of those cells.
+
+Every periphery device that is off with the clock stopped, awake or asleep, is a pfet_01v8_hvt, or an nfet_01v8 of 0.18 um or longer or stacked under another off device, as in the kit's own cells. At 85 C and ff a 1/0.15 um pfet_01v8 leaks 57 nA off, the same device as a pfet_01v8_hvt 93 pA, and as a pfet_01v8_hvt of 0.18 um about 4 pA, while an nfet_01v8 drops from 46 pA to 4 pA between 0.15 and 0.18 um. Drivers on the read and wake paths were widened to make up for the weaker high-threshold device. Two groups keep the regular pfet_01v8: the precharge devices, which are on while awake and whose off current asleep only holds the floating pairs at VDD, and the delay chains of 0.3 um and longer, which leak under 1 pA off.
 
 ## Pins
 
