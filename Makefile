@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp benches/array_states.sp benches/wake_phases.sp
-STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp benches/wake_stim.sp benches/clock_stim.sp
+STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp benches/wake_stim.sp benches/clock_stim.sp benches/gate_stim.sp
 CONFIG := signoff/sram16x16.toml
 
 .PHONY: all netlists generated layout plots curves test signoff clean

@@ -27,7 +27,7 @@ vclear clear 0 pwl(0 1 1n 1 1.05n 0)
 sclear done_n 0 clear 0 clearsw
 
 * timing control, decoder, replica detector and SAE driver
-xtc clk rd 0 rdet pchb wlen wen done_n vdd 0 timing_ctrl
+xtc clk rd 0 rdet sae pchb wlen wen done_n vdd 0 timing_ctrl
 xpg pchb vdd pch_n vdd 0 precharge_gate
 xdec a a a a wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
 xrs rbl rd pch_n sae rdet vdd 0 replica_sense

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vclk clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 rclk clk_src clk 100
 xfrd clk vdd done_n 0 0 vdd vdd rd sky130_fd_sc_hd__dfrtp_1
-xtc clk rd 0 rdet pchb wlen wen done_n vdd 0 timing_ctrl
+xtc clk rd 0 rdet sae pchb wlen wen done_n vdd 0 timing_ctrl
 xpg pchb vdd pch_n vdd 0 precharge_gate
 vrbl rbl_src 0 pwl(0 {vdd} 2.4n {vdd} 2.6n 0)
 rrbl rbl_src rbl 100

@@ -15,7 +15,7 @@ xfwr clk vdd done_n 0 0 vdd vdd wr sky130_fd_sc_hd__dfrtp_1
 vclear clear 0 pwl(0 1 0.5n 1 0.55n 0)
 .model clearsw sw vt=0.5 vh=0.1 ron=10 roff=1e18
 sclear done_n 0 clear 0 clearsw
-xtc clk 0 wr 0 pchb wlen wen done_n vdd 0 timing_ctrl
+xtc clk 0 wr 0 0 pchb wlen wen done_n vdd 0 timing_ctrl
 xpg pchb vdd pch_n vdd 0 precharge_gate
 xpd 0 0 wlen p0 p1 p2 p3 vdd 0 predecoder
 xwd p0 vdd wla vdd 0 wl_driver

@@ -9,6 +9,7 @@ C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -200 20 0 0 {name=p2 lab=RD}
 C {devices/ipin.sym} -200 40 0 0 {name=p3 lab=WR}
 C {devices/ipin.sym} -200 60 0 0 {name=p4 lab=RDET}
+C {devices/ipin.sym} -200 70 0 0 {name=p11 lab=SAE}
 C {devices/opin.sym} -200 80 0 0 {name=p5 lab=PCHB}
 C {devices/opin.sym} -200 100 0 0 {name=p6 lab=WLEN}
 C {devices/opin.sym} -200 120 0 0 {name=p7 lab=WEN}
@@ -175,26 +176,26 @@ C {devices/lab_pin.sym} 1200 290 0 1 {name=l7b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 260 0 0 {name=l7c sig_type=std_logic lab=ACT}
 C {devices/lab_pin.sym} 1200 260 0 1 {name=l7d sig_type=std_logic lab=VSS}
 T {half the pull-up width, for a threshold near VDD/2} 1240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 420 0 0 {name=MP4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 420 0 0 {name=MP4a
 L=0.15
-W=2.0
+W=4.0
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.8
+pd=8.4
+as=1.16
+ps=8.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 390 0 1 {name=l8a sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 450 0 1 {name=l8b sig_type=std_logic lab=WLEN}
-C {devices/lab_pin.sym} 80 420 0 0 {name=l8c sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 120 450 0 1 {name=l8b sig_type=std_logic lab=WLEN_4}
+C {devices/lab_pin.sym} 80 420 0 0 {name=l8c sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 120 420 0 1 {name=l8d sig_type=std_logic lab=VDD}
-T {sized with its partner} 160 460 0 0 0.2 0.2 {}
+T {wordline ends at SAE; twice the 2.0 um inverter, two in series} 160 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 420 0 0 {name=MN4
 L=0.15
 W=1.0
@@ -214,7 +215,7 @@ C {devices/lab_pin.sym} 480 390 0 1 {name=l9a sig_type=std_logic lab=WLEN}
 C {devices/lab_pin.sym} 480 450 0 1 {name=l9b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 420 0 0 {name=l9c sig_type=std_logic lab=WLENB}
 C {devices/lab_pin.sym} 480 420 0 1 {name=l9d sig_type=std_logic lab=VSS}
-T {half the pull-up width, for a threshold near VDD/2} 520 460 0 0 0.2 0.2 {}
+T {as in the inverter it replaced} 520 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 420 0 0 {name=MP5
 L=0.3
 W=0.84
@@ -1495,3 +1496,43 @@ C {devices/lab_pin.sym} 1200 3010 0 1 {name=l75b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 2980 0 0 {name=l75c sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1200 2980 0 1 {name=l75d sig_type=std_logic lab=VSS}
 T {half the pull-up width, for a threshold near VDD/2} 1240 3020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 3140 0 0 {name=MP4b
+L=0.15
+W=4.0
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=0.8
+ps=8.4
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 3110 0 1 {name=l76a sig_type=std_logic lab=WLEN_4}
+C {devices/lab_pin.sym} 120 3170 0 1 {name=l76b sig_type=std_logic lab=WLEN}
+C {devices/lab_pin.sym} 80 3140 0 0 {name=l76c sig_type=std_logic lab=WLENB}
+C {devices/lab_pin.sym} 120 3140 0 1 {name=l76d sig_type=std_logic lab=VDD}
+T {same as the first device of the gate; nearest the output, so the stack is charged when WLENB falls} 160 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 3140 0 0 {name=MN4b
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 3110 0 1 {name=l77a sig_type=std_logic lab=WLEN}
+C {devices/lab_pin.sym} 480 3170 0 1 {name=l77b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 3140 0 0 {name=l77c sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 480 3140 0 1 {name=l77d sig_type=std_logic lab=VSS}
+T {same as the other pull-down, the wordline's fall after SAE} 520 3180 0 0 0.2 0.2 {}

@@ -32,6 +32,8 @@ RESET_EDGES = 2
 RESET_WORDS = 6
 RESET_LAST_WRITE = 0x1234
 RESET_IGNORED_WRITE = 0xBEEF
+GATE_WORD = 0x5A3C
+GATE_SLEEP_CYCLES = 3
 SLEEP_CYCLES = 20
 WAKE_REFERENCE_EDGE = 3
 POWER_ALTERNATING_CYCLES = 20
@@ -275,8 +277,31 @@ def wake_schedule(wake_count=1, high_ns=HIGH_NS):
     return Schedule("wake", wake_count, build.cycles, params, build.high_ns)
 
 
+def gate_schedule(wake_count=1, high_ns=HIGH_NS):
+    """A write, then a read, each presented at the edge that takes SLEEP, then read back."""
+    build = _Builder(wake_count, high_ns)
+    build.reset_and_wake()
+    build.write(0, checkerboard(0))
+    build.write(1, checkerboard(1))
+
+    # READY falls after each of these edges, so the access must finish on that edge's high phase
+    build.write(1, GATE_WORD)
+    build.cycles[-1].sleep = 1
+    build.idle(GATE_SLEEP_CYCLES, sleep=1)
+    build.idle(wake_count)
+    build.read(0, counted=True)
+    build.cycles[-1].sleep = 1
+    build.idle(GATE_SLEEP_CYCLES, sleep=1)
+    build.idle(wake_count)
+
+    build.read(1, counted=True)
+    build.read(0, counted=True)
+    return build.finish("gate", {})
+
+
 SCHEDULES = {
     "march": march_schedule,
+    "gate": gate_schedule,
     "clock": clock_schedule,
     "wake": wake_schedule,
     "power": power_schedule,
@@ -519,6 +544,32 @@ def wordline_to_sae(time, sae, wordlines, vdd, schedule, figures):
     return longest
 
 
+def wordline_after_sae(time, sae, wordlines, vdd, schedule, figures):
+    """Longest delay from SAE rising to the addressed wordline falling, over all reads."""
+    longest = None
+    for edge in schedule.reads():
+        start, stop = edge_time(edge), edge_time(edge + 1)
+        row = schedule.cycles[edge].address
+        sense = crossings(time, sae, vdd / 2, +1, start, stop)
+        if not sense.size:
+            figures.note(f"{_describe(schedule, edge)}: no sae rise in its cycle")
+            return None
+        rise = crossings(time, wordlines[row], vdd / 2, +1, start, stop)
+        if not rise.size:
+            figures.note(f"{_describe(schedule, edge)}: wl{row} does not rise in its cycle")
+            return None
+        fall = crossings(time, wordlines[row], vdd / 2, -1, float(rise[0]), stop)
+        if not fall.size:
+            figures.note(f"{_describe(schedule, edge)}: wl{row} does not fall in its cycle")
+            return None
+        delay = float(fall[0]) - float(sense[0])
+        if delay <= 0:
+            figures.note(f"{_describe(schedule, edge)}: wl{row} falls before sae rises")
+            return None
+        longest = delay if longest is None else max(longest, delay)
+    return longest
+
+
 def settle_time(time, outputs, expect, vdd, start, stop, figures, what):
     """Last time before stop that any output is outside 10 % of its expected rail, or None."""
     settled = start
@@ -640,6 +691,9 @@ def check_march(path, vdd, wake_count=1):
     delay = wordline_to_sae(time, data.column("sae"), wordlines, vdd, schedule, figures)
     if delay is not None:
         figures.values["wl_to_sae_ns"] = delay
+    after = wordline_after_sae(time, data.column("sae"), wordlines, vdd, schedule, figures)
+    if after is not None:
+        figures.values["sae_to_wl_fall_ns"] = after
     wake = wake_time(time, clk, data.column("sleep"), data.column("ready"), outputs, vdd,
                      schedule, figures)
     if wake is not None:
@@ -674,6 +728,69 @@ def check_clock(path, vdd, wake_count=1):
         access = access_times(data.time, data.column("clk"), outputs, vdd, schedule, figures)
         if access is not None:
             figures.values["t_access_ns"] = access
+    return figures
+
+
+def gated_windows(schedule):
+    """For each edge that takes SLEEP, its access (or None) and the edges gated after it."""
+    windows = []
+    for edge, cycle in enumerate(schedule.cycles):
+        if not cycle.sleep or (edge > 0 and schedule.cycles[edge - 1].sleep):
+            continue
+        end = edge + 1
+        while end < schedule.edges and not schedule.cycles[end].ce:
+            end += 1
+        access = "rd" if cycle.is_read else "wr" if cycle.is_write else None
+        windows.append((edge, access, list(range(edge + 1, end))))
+    return windows
+
+
+def check_gate(path, vdd, wake_count=1):
+    schedule = gate_schedule(wake_count)
+    required = (["clk", "gclk", "rd", "wr", "rd_req", "wr_req"]
+                + [f"q{bit}" for bit in range(BITS)])
+    data = _Data(path, required)
+    time = data.time
+    figures = Figures()
+    counted = schedule.reads(counted_only=True)
+    covered = _coverage(data, schedule, figures, counted)
+    outputs = [data.column(f"q{bit}") for bit in range(BITS)]
+    figures.values["gate_bits_correct"] = check_bits(
+        time, outputs, vdd, _only_reads(schedule, covered), figures)
+    figures.values["gate_reads_checked"] = len(covered)
+    if data.time[-1] < _cycle_end(schedule.edges - 1):
+        figures.note("timing figures are left out because the data is incomplete")
+        return figures
+
+    gclk = data.column("gclk")
+    cleared = 0
+    rises = 0
+    margin = None
+    for edge, access, gated in gated_windows(schedule):
+        found = crossings(time, gclk, vdd / 2, +1,
+                          edge_time(gated[0]) - EDGE_SEARCH_NS, edge_time(gated[-1]) + EDGE_SEARCH_NS)
+        rises += found.size
+        if access is None:
+            continue
+        register = data.column(access)
+        levels = [_sample(time, register, _cycle_end(cycle)) for cycle in [edge] + gated]
+        if all(level < vdd / 2 for level in levels):
+            cleared += 1
+        else:
+            figures.note(f"{access} is not cleared through the sleep after edge {edge}")
+        clock = crossings(time, gclk, vdd / 2, +1,
+                          edge_time(edge) - EDGE_SEARCH_NS, edge_time(edge) + EDGE_SEARCH_NS)
+        request = crossings(time, data.column(f"{access}_req"), vdd / 2, -1,
+                            edge_time(edge), edge_time(edge) + EDGE_SEARCH_NS)
+        if not clock.size or not request.size:
+            figures.note(f"no gclk rise or {access}_req fall found at edge {edge}")
+            continue
+        hold = float(request[0]) - float(clock[0])
+        margin = hold if margin is None else min(margin, hold)
+    figures.values["gate_accesses_cleared"] = cleared
+    figures.values["gclk_rises_gated"] = rises
+    if margin is not None:
+        figures.values["gate_hold_margin_ns"] = margin
     return figures
 
 
@@ -739,7 +856,7 @@ def main(argv=None):
     stim.add_argument("--high-param", help="a parameter that sets the clock high time in ns")
 
     check = commands.add_parser("check", help="measure a wrdata file")
-    check.add_argument("schedule", choices=["march", "penalty", "reset", "clock"])
+    check.add_argument("schedule", choices=["march", "penalty", "reset", "clock", "gate"])
     check.add_argument("datafile")
     check.add_argument("--vdd", type=float)
     check.add_argument("--wake-count", type=int, default=1)
@@ -772,6 +889,8 @@ def main(argv=None):
             figures = check_reset(args.datafile, vdd, args.wake_count)
         elif args.schedule == "clock":
             figures = check_clock(args.datafile, vdd, args.wake_count)
+        elif args.schedule == "gate":
+            figures = check_gate(args.datafile, vdd, args.wake_count)
         else:
             figures = check_penalty(args.datafile, vdd, args.wake_count)
     except WaveformError as error:

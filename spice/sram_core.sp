@@ -26,7 +26,7 @@ XCOL15 BL15 BLB15 PCH_N D15 WEN SAE Q15 VDDCOL VSS column
 XPCR RBL RBLB PCH_N VDDCOL precharge
 
 XRS RBL RD PCH_N SAE RDET VDDCTL VSS replica_sense
-XTC CLK RD WR RDET PCHB WLEN WEN DONE_N VDDCTL VSS timing_ctrl
+XTC CLK RD WR RDET SAE PCHB WLEN WEN DONE_N VDDCTL VSS timing_ctrl
 * precharge held off asleep; on the always-on supply
 XPG PCHB SWON PCH_N VDDCTL VSS precharge_gate
 XSD SWON_IN SWON VDDCTL VSS sleep_driver

@@ -38,6 +38,7 @@ BL_WEAK_RATE = 0.3
 WL_RISE = 0.9
 WL_EARLY_RISE = 0.6
 WL_FALL = 2.5
+WL_LATE_FALL = 2.8
 
 
 def cb(word):
@@ -106,7 +107,7 @@ def sense_points(schedule, narrow=(), weak=None, missing=()):
     return sae, bl, blb
 
 
-def wordline_points(schedule, early=(), wrong=None):
+def wordline_points(schedule, early=(), wrong=None, late=(), held=()):
     lines = [[(0.0, 0.0)] for _ in range(march.WORDS)]
     for edge, cycle in enumerate(schedule.cycles):
         if not (cycle.is_read or cycle.is_write):
@@ -115,7 +116,12 @@ def wordline_points(schedule, early=(), wrong=None):
         rise = WL_EARLY_RISE if edge in early else WL_RISE
         row = cycle.address ^ 1 if edge == wrong else cycle.address
         ramp(lines[row], clock + rise, SAE_RAMP, 0.0, VDD)
-        ramp(lines[row], clock + WL_FALL, SAE_RAMP, VDD, 0.0)
+        if edge in held:
+            # falls only after the next edge
+            ramp(lines[row], clock + 10.5, SAE_RAMP, VDD, 0.0)
+            continue
+        fall = WL_LATE_FALL if edge in late else WL_FALL
+        ramp(lines[row], clock + fall, SAE_RAMP, VDD, 0.0)
     return lines
 
 
@@ -158,7 +164,7 @@ def ready_points(schedule, ready_edge):
 
 def march_file(path, slow=None, stuck=(), droop=(), dip=None, narrow=(), weak=None,
                missing_sae=(), drop=None, t_end=None, bounce=None, early_wl=(), wrong_wl=None,
-               wake_lead=None, ready_edge=None):
+               late_wl=(), held_wl=(), wake_lead=None, ready_edge=None):
     schedule = march.march_schedule()
     t_stop = schedule.params["t_stop"]
     sae, bl, blb = sense_points(schedule, narrow, weak, missing_sae)
@@ -175,7 +181,7 @@ def march_file(path, slow=None, stuck=(), droop=(), dip=None, narrow=(), weak=No
     columns += [(f"v(xdut.q{bit})", outputs[bit]) for bit in range(BITS)]
     columns += [(f"v(xdut.xcol.bl{bit})", bl[bit]) for bit in range(BITS)]
     columns += [(f"v(xdut.xcol.blb{bit})", blb[bit]) for bit in range(BITS)]
-    wordlines = wordline_points(schedule, early_wl, wrong_wl)
+    wordlines = wordline_points(schedule, early_wl, wrong_wl, late_wl, held_wl)
     columns += [(f"v(xdut.xcore.wl{row})", wordlines[row]) for row in range(march.WORDS)]
     columns = [(name, points) for name, points in columns if name != drop]
     return write_wrdata(path, columns, t_end or t_stop)
@@ -211,6 +217,7 @@ def test_clean_march(tmp_path):
     assert figures.values["bl_split_mv"] == pytest.approx(200, abs=0.5)
     assert figures.values["sae_width_ns"] == pytest.approx(0.5, abs=0.01)
     assert figures.values["wl_to_sae_ns"] == pytest.approx(SAE_RISE - WL_RISE, abs=0.01)
+    assert figures.values["sae_to_wl_fall_ns"] == pytest.approx(WL_FALL - SAE_RISE, abs=0.01)
     # first read settles within 10 % at 2.30 + 0.2 ns after a clock 10.1 ns
     # after the edge, and the request is 0.95 ns ahead of that edge
     assert figures.values["t_wake_ns"] == pytest.approx(10 + 0.95 + 0.1 + 2.5, abs=0.01)
@@ -258,10 +265,28 @@ def test_longest_wordline_to_sae(tmp_path, position):
     assert figures.values["wl_to_sae_ns"] == pytest.approx(SAE_RISE - WL_EARLY_RISE, abs=0.01)
 
 
+@pytest.mark.parametrize("position", [0, -1])
+def test_latest_wordline_fall_after_sae(tmp_path, position):
+    edge = uncounted_read() if position == 0 else counted_reads()[-1]
+    figures = march.check_march(march_file(tmp_path / "late.txt", late_wl=(edge,)), VDD)
+    # 1.3 ns; the SAE fall would give 0.8 ns and the clean reads 1.0 ns
+    assert figures.values["sae_to_wl_fall_ns"] == pytest.approx(WL_LATE_FALL - SAE_RISE, abs=0.01)
+
+
+def test_wordline_held_past_its_cycle(tmp_path):
+    edge = counted_reads()[7]
+    figures = march.check_march(march_file(tmp_path / "held.txt", held_wl=(edge,)), VDD)
+    assert "sae_to_wl_fall_ns" not in figures.values
+    row = march.march_schedule().cycles[edge].address
+    assert any(f"edge {edge}" in note and f"wl{row} does not fall" in note
+               for note in figures.notes)
+
+
 def test_wordline_of_another_row(tmp_path):
     edge = counted_reads()[5]
     figures = march.check_march(march_file(tmp_path / "alias.txt", wrong_wl=edge), VDD)
     assert "wl_to_sae_ns" not in figures.values
+    assert "sae_to_wl_fall_ns" not in figures.values
     assert figures.values["bits_correct"] == 512
     row = march.march_schedule().cycles[edge].address
     assert any(f"edge {edge}" in note and f"wl{row} " in note for note in figures.notes)
@@ -334,7 +359,8 @@ def test_short_run_leaves_out_timing(tmp_path):
     figures = march.check_march(path, VDD)
     assert figures.values["reads_checked"] < 32
     assert figures.values["bits_correct"] == 16 * figures.values["reads_checked"]
-    for name in ("t_access_ns", "bl_split_mv", "sae_width_ns", "wl_to_sae_ns", "t_wake_ns"):
+    for name in ("t_access_ns", "bl_split_mv", "sae_width_ns", "wl_to_sae_ns",
+                 "sae_to_wl_fall_ns", "t_wake_ns"):
         assert name not in figures.values
 
 
@@ -385,6 +411,8 @@ def corrupt(path, line_number, transform):
     ("missing_file", "no such file"),
     ("missing_column", "bl7"),
     ("missing_wordline", "wl11"),
+    ("missing_sae", "sae"),
+    ("garbled_wordline", "non-numeric"),
     ("non_numeric", "non-numeric"),
     ("short_row", "values"),
     ("header_only", "no data rows"),
@@ -397,6 +425,12 @@ def test_bad_data_fails(tmp_path, damage, message):
         path = march_file(tmp_path / "data.txt", drop="v(xdut.xcol.bl7)")
     elif damage == "missing_wordline":
         path = march_file(tmp_path / "data.txt", drop="v(xdut.xcore.wl11)")
+    elif damage == "missing_sae":
+        path = march_file(tmp_path / "data.txt", drop="V(XDUT.SAE)")
+    elif damage == "garbled_wordline":
+        # the last column is wl15
+        path = corrupt(march_file(tmp_path / "data.txt"), 300,
+                       lambda line: line.rsplit(" ", 1)[0] + " 1.8e+0x")
     elif damage == "non_numeric":
         path = corrupt(march_file(tmp_path / "data.txt"), 200,
                        lambda line: line.replace("e", "x", 1))
@@ -662,7 +696,7 @@ def test_march_stimulus(tmp_path, wake_count):
 
 
 def test_committed_stimulus_is_current():
-    for name in ("march", "power", "penalty", "reset", "wake"):
+    for name in ("march", "power", "penalty", "reset", "wake", "gate"):
         command = f"python3 scripts/march.py stim {name} benches/{name}_stim.sp"
         expected = march.stimulus_text(march.SCHEDULES[name](1), command)
         assert (ROOT / "benches" / f"{name}_stim.sp").read_text() == expected, name
@@ -866,3 +900,104 @@ def test_reset_check_needs_every_output(tmp_path):
     path = reset_file(tmp_path / "reset.txt", drop="v(q7)")
     result, _ = run("check", "reset", path, "--vdd", VDD)
     assert result.returncode != 0
+
+
+# clock gate checks
+
+GATE_REQUEST_FALL = 0.5
+
+
+def gate_file(path, ungated=False, stuck=None, late_request=None, drop=None, stuck_bit=()):
+    schedule = march.gate_schedule()
+    windows = march.gated_windows(schedule)
+    gated = {edge for _, _, edges in windows for edge in edges}
+    clock = march.clock_points(schedule)
+    gclk = clock if ungated else [clock[0]] + [
+        points for edge, points in enumerate(clock[1:-1]) if edge not in gated] + [clock[-1]]
+
+    registers = {"rd": [(0.0, 0.0)], "wr": [(0.0, 0.0)]}
+    requests = {"rd": [(0.0, 0.0)], "wr": [(0.0, 0.0)]}
+    for edge, cycle in enumerate(schedule.cycles):
+        if not (cycle.is_read or cycle.is_write):
+            continue
+        name = "rd" if cycle.is_read else "wr"
+        start = march.edge_time(edge) + CLOCK_DELAY
+        ramp(requests[name], start - 5.0, 0.1, 0.0, VDD)
+        fall = GATE_REQUEST_FALL + (0.3 if late_request == edge else 0.0)
+        ramp(requests[name], start + fall, 0.1, VDD, 0.0)
+        ramp(registers[name], start + 0.3, 0.1, 0.0, VDD)
+        clear = 25.0 if stuck == edge else 2.5
+        ramp(registers[name], start + clear, 0.1, VDD, 0.0)
+
+    outputs = output_points(schedule, stuck=stuck_bit)
+    columns = [("v(clk)", logic_points(clock, CLOCK_DELAY)),
+               ("v(xdut.gclk)", logic_points(gclk, CLOCK_DELAY))]
+    columns += [(f"v(xdut.{name})", points) for name, points in registers.items()]
+    columns += [(f"v(xdut.{name}_req)", points) for name, points in requests.items()]
+    columns += [(f"v(q{bit})", outputs[bit]) for bit in range(BITS)]
+    columns = [(name, points) for name, points in columns if name != drop]
+    return write_wrdata(path, columns, schedule.params["t_stop"])
+
+
+def gate_access_edges():
+    return [edge for edge, access, _ in march.gated_windows(march.gate_schedule())]
+
+
+def test_gate_schedule_takes_sleep_with_an_access():
+    schedule = march.gate_schedule()
+    windows = march.gated_windows(schedule)
+    assert [access for _, access, _ in windows] == ["wr", "rd"]
+    for edge, _, gated in windows:
+        assert schedule.cycles[edge].sleep and schedule.cycles[edge].ce
+        assert len(gated) == march.GATE_SLEEP_CYCLES + 1
+        assert not any(schedule.cycles[later].ce for later in gated)
+        assert schedule.cycles[gated[-1] + 1].ce
+    expected = [schedule.cycles[edge].expect for edge in schedule.reads(counted_only=True)]
+    assert expected == [cb(0), march.GATE_WORD, cb(0)]
+
+
+def test_gate_check_clean(tmp_path):
+    result, figures = run("check", "gate", gate_file(tmp_path / "gate.txt"), "--vdd", VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["gate_bits_correct"] == 48
+    assert figures["gate_reads_checked"] == 3
+    assert figures["gate_accesses_cleared"] == 2
+    assert figures["gclk_rises_gated"] == 0
+    assert figures["gate_hold_margin_ns"] == pytest.approx(GATE_REQUEST_FALL, abs=0.01)
+    assert "note: " not in result.stdout
+
+
+def test_gate_check_counts_clock_edges_while_gated(tmp_path):
+    figures = march.check_gate(gate_file(tmp_path / "gate.txt", ungated=True), VDD)
+    assert figures.values["gclk_rises_gated"] == 2 * (march.GATE_SLEEP_CYCLES + 1)
+
+
+@pytest.mark.parametrize("position", [0, 1])
+def test_gate_check_finds_a_register_left_set(tmp_path, position):
+    edge = gate_access_edges()[position]
+    figures = march.check_gate(gate_file(tmp_path / "gate.txt", stuck=edge), VDD)
+    assert figures.values["gate_accesses_cleared"] == 1
+    assert any(f"edge {edge}" in note for note in figures.notes)
+
+
+@pytest.mark.parametrize("position", [0, 1])
+def test_gate_hold_margin_is_the_smaller(tmp_path, position):
+    # the other edge's request falls 0.3 ns later, so its margin is 0.8 ns
+    late = gate_access_edges()[1 - position]
+    figures = march.check_gate(gate_file(tmp_path / "gate.txt", late_request=late), VDD)
+    assert figures.values["gate_hold_margin_ns"] == pytest.approx(GATE_REQUEST_FALL, abs=0.01)
+
+
+def test_gate_check_finds_a_wrong_bit(tmp_path):
+    edge = march.gate_schedule().reads(counted_only=True)[1]
+    figures = march.check_gate(gate_file(tmp_path / "gate.txt", stuck_bit={(edge, 2)}), VDD)
+    assert figures.values["gate_bits_correct"] == 47
+
+
+@pytest.mark.parametrize("column", ["v(xdut.gclk)", "v(xdut.wr_req)"])
+def test_gate_check_needs_its_columns(tmp_path, column):
+    result, figures = run("check", "gate", gate_file(tmp_path / "gate.txt", drop=column),
+                          "--vdd", VDD)
+    assert result.returncode != 0
+    assert column[7:-1] in result.stderr
+    assert not figures
