@@ -137,7 +137,7 @@ xwr pr0 vdd_wl rwl vdd_wl 0 wl_driver
 
 * control
 xrs rbl rd pch_n sae rdet vdd_rs 0 replica_sense
-xtc clk rd wr rdet pchb wlen wen done_n vdd_tc 0 timing_ctrl
+xtc clk rd wr rdet sae pchb wlen wen done_n vdd_tc 0 timing_ctrl
 xpg pchb swon pch_n vdd_pg 0 precharge_gate
 xsd swin swon vdd_sd 0 sleep_driver
 
