@@ -93,6 +93,48 @@ spre_sl15 xcore.xarray.sl15 pre_sl15 pctl 0 preset
 vpre_rsl pre_rsl 0 {vdd}
 spre_rsl xcore.xarray.rsl pre_rsl pctl 0 preset
 
+* bitline preset asleep, every pair to VDD once the precharge is off and the clock has stopped
+* PCH_N rising at sleep entry lifts the floating pairs above VDD, and they fall back only through
+* the precharge devices' off current: at fs_hot and 85 C every pair was still 9 mV above VDD 259 ns
+* later, returning 10 nA to the column's supply in the asleep window. Floating, the pairs settle
+* within a few mV of VDD, where that same off current holds them (leakage bench).
+vpblctl pblctl 0 pwl(0 0 {t_preset_off+5n} 0 {t_preset_off+5.05n} 1 {t_preset_off+7n} 1 {t_preset_off+7.05n} 0)
+vpre_bl pre_bl 0 {vdd}
+spre_bl0 xcore.bl0 pre_bl pblctl 0 preset
+spre_blb0 xcore.blb0 pre_bl pblctl 0 preset
+spre_bl1 xcore.bl1 pre_bl pblctl 0 preset
+spre_blb1 xcore.blb1 pre_bl pblctl 0 preset
+spre_bl2 xcore.bl2 pre_bl pblctl 0 preset
+spre_blb2 xcore.blb2 pre_bl pblctl 0 preset
+spre_bl3 xcore.bl3 pre_bl pblctl 0 preset
+spre_blb3 xcore.blb3 pre_bl pblctl 0 preset
+spre_bl4 xcore.bl4 pre_bl pblctl 0 preset
+spre_blb4 xcore.blb4 pre_bl pblctl 0 preset
+spre_bl5 xcore.bl5 pre_bl pblctl 0 preset
+spre_blb5 xcore.blb5 pre_bl pblctl 0 preset
+spre_bl6 xcore.bl6 pre_bl pblctl 0 preset
+spre_blb6 xcore.blb6 pre_bl pblctl 0 preset
+spre_bl7 xcore.bl7 pre_bl pblctl 0 preset
+spre_blb7 xcore.blb7 pre_bl pblctl 0 preset
+spre_bl8 xcore.bl8 pre_bl pblctl 0 preset
+spre_blb8 xcore.blb8 pre_bl pblctl 0 preset
+spre_bl9 xcore.bl9 pre_bl pblctl 0 preset
+spre_blb9 xcore.blb9 pre_bl pblctl 0 preset
+spre_bl10 xcore.bl10 pre_bl pblctl 0 preset
+spre_blb10 xcore.blb10 pre_bl pblctl 0 preset
+spre_bl11 xcore.bl11 pre_bl pblctl 0 preset
+spre_blb11 xcore.blb11 pre_bl pblctl 0 preset
+spre_bl12 xcore.bl12 pre_bl pblctl 0 preset
+spre_blb12 xcore.blb12 pre_bl pblctl 0 preset
+spre_bl13 xcore.bl13 pre_bl pblctl 0 preset
+spre_blb13 xcore.blb13 pre_bl pblctl 0 preset
+spre_bl14 xcore.bl14 pre_bl pblctl 0 preset
+spre_blb14 xcore.blb14 pre_bl pblctl 0 preset
+spre_bl15 xcore.bl15 pre_bl pblctl 0 preset
+spre_blb15 xcore.blb15 pre_bl pblctl 0 preset
+spre_rbl xcore.rbl pre_bl pblctl 0 preset
+spre_rblb xcore.rblb pre_bl pblctl 0 preset
+
 * The control state is unknown at the first solution, so the macro is held idle and asleep there:
 * switches open, wordlines low, precharge on, write drivers and sense amplifiers off.
 .ic v(swon_in)=0 v(xcore.pch_n)=0 v(xcore.wen)=0 v(xcore.sae)=0 v(xcore.rwl)=0
@@ -104,7 +146,9 @@ spre_rsl xcore.xarray.rsl pre_rsl pctl 0 preset
 
 .control
 * the sleeping operating point, every cell's high node held by .ic
+* (every node saved: the device listing's savecurrents alone would save only the currents)
 option gmin=1e-16
+save all
 tran 1p 2p
 foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
   let found = 0
@@ -136,12 +180,13 @@ if dqmin < 0.8
 end
 destroy all
 
-* device listing: the transient ends at the end of a stopped window, where every device's
-* current is written (benches/standby_devices.sp, .option savecurrents)
+* device listing: the transient ends 1 ns before the end of a stopped window, clear of the
+* clock's next ramp, where every device's current is written (benches/standby_devices.sp,
+* .option savecurrents)
 if device_listing > 0
   set filetype=ascii
   foreach window awake asleep
-    let listing_to = t_{$window}_to
+    let listing_to = t_{$window}_to - 1n
     let listing_from = listing_to - 0.2n
     save swon_in xcore.swon ready
     tran 20p $&listing_to $&listing_from 100p

@@ -11,11 +11,13 @@ from pathlib import Path
 
 WINDOWS = ("awake", "asleep")
 SUPPLY = re.compile(r"vdd_(seq|reg|dec|col|ctl|arr)$")
-DEVICE = re.compile(r"sky130_fd_pr__[np]fet\w*$")
+DEVICE = re.compile(r"sky130_fd_pr__(special_)?[np]fet\w*$")
 CURRENT = re.compile(r"i\(@m\.(.+)\.m(sky130_fd_pr__\w+)\[id\]\)$")
 # the awake window has the switches closed and READY high, the asleep one both low
 STATE_NODES = ("swon_in", "xcore.swon", "ready")
 TOP_CELL = "(top)"
+# a node this far above its supply returns current to it
+REVERSE_V = 1e-3
 
 
 class ListingError(Exception):
@@ -199,12 +201,16 @@ def listing(devices, values, window, vdd):
             raise ListingError(f"device {path} is not in the netlist")
         device = devices[path]
         seen.add(path)
-        if SUPPLY.match(device.drain):
-            supply = value
-        elif SUPPLY.match(device.source):
-            supply = -value
-        else:
-            supply = None
+        # ngspice gives a MOSFET's id as the channel current in its conducting sense, the same
+        # sign whichever terminal is named the drain, so the direction comes from the terminals'
+        # levels. A device that is on sits within the solver's tolerance of its supply, either
+        # side, and feeds its load; only a node held above the supply returns current to it.
+        supply = None
+        for on_supply, other in ((device.drain, device.source), (device.source, device.drain)):
+            if SUPPLY.match(on_supply):
+                drop = _level(values, on_supply, vdd) - _level(values, other, vdd)
+                supply = -abs(value) if drop < -REVERSE_V else abs(value)
+                break
         rows.append(Row(device, value, supply))
     missing = set(devices) - seen
     if missing:
@@ -212,6 +218,18 @@ def listing(devices, values, window, vdd):
                            f"e.g. {sorted(missing)[0]}")
     rows.sort(key=lambda row: (row.supply_a is None, -abs(row.supply_a or row.id_a)))
     return rows
+
+
+def _level(values, net, vdd):
+    """A net's voltage at the listing's last point; a supply is at vdd and ground at 0."""
+    if net in ("0", "gnd"):
+        return 0.0
+    if SUPPLY.match(net):
+        return vdd
+    key = f"v({net})"
+    if key not in values:
+        raise ListingError(f"net {net} has no voltage in the listing")
+    return values[key]
 
 
 def group_of(device):

@@ -175,14 +175,18 @@ def raw_text(currents, states, points=2):
     return "\n".join(out) + "\n"
 
 
-AWAKE = {"swon_in": 1.8, "xcore.swon": 1.8, "ready": 1.8}
-ASLEEP = {"swon_in": 0.0, "xcore.swon": 0.001, "ready": 0.0}
+# the chain's input low, so MID and Z are high and OUT low; an on PMOS sits just below its supply
+LEVELS = {"in": 0.0, "xseq.mid": 1.79999, "out": 1e-6, "z": 1.79999}
+AWAKE = {"swon_in": 1.8, "xcore.swon": 1.8, "ready": 1.8, **LEVELS}
+ASLEEP = {"swon_in": 0.0, "xcore.swon": 0.001, "ready": 0.0, **LEVELS}
 
-# the first inverter's input low: its PMOS is on and supplies its NMOS's leak
+# the first inverter's input low: its PMOS is on and supplies its NMOS's leak; ngspice gives
+# id as the channel current in its conducting sense, the same sign whichever terminal is named
+# the drain (a pfet_01v8 at 1.8 V, gate low, read +183 uA with its drain and source either way)
 CURRENTS = {
-    "xseq.x1.xp": -3e-12, "xseq.x1.xn": 3e-12,
-    "xseq.x2.xp": -5e-12, "xseq.x2.xn": 5e-12,
-    "xreg.xp": -2e-9, "xreg.xn": 2e-9,
+    "xseq.x1.xp": 3e-12, "xseq.x1.xn": 3e-12,
+    "xseq.x2.xp": 5e-12, "xseq.x2.xn": 5e-12,
+    "xreg.xp": 2e-9, "xreg.xn": 2e-9,
 }
 
 
@@ -200,6 +204,16 @@ def test_flatten_maps_nets_and_cells():
     assert found["xreg.xp"].source == "vdd_reg"
     assert found["xreg.xn"].model == "nfet_01v8"
     assert {device.cell for device in found.values()} == {"inv"}
+
+
+def test_flatten_takes_the_kit_cells_special_devices():
+    # the kit's flip-flops hold sky130_fd_pr__special_nfet_01v8 devices
+    text = NETLIST.replace("xn Y A VSS VSS sky130_fd_pr__nfet_01v8",
+                           "xn Y A VSS VSS sky130_fd_pr__special_nfet_01v8")
+    found = devices.flatten(*devices.read_netlist([text]))
+    assert found["xreg.xn"].model == "special_nfet_01v8"
+    with pytest.raises(devices.ListingError, match="unknown subcircuit"):
+        devices.flatten(*devices.read_netlist([text.replace("special_nfet", "odd_nfet")]))
 
 
 def test_listing_known_answer(tmp_path):
@@ -222,7 +236,7 @@ def test_listing_known_answer(tmp_path):
 @pytest.mark.parametrize("larger", ["xseq.x1.xp", "xseq.x2.xp"])
 def test_listing_sorts_either_order(tmp_path, larger):
     currents = dict(CURRENTS)
-    currents[larger] = -9e-9
+    currents[larger] = 9e-9
     path = tmp_path / "devices_awake.raw"
     path.write_text(raw_text(currents, AWAKE))
     rows = devices.listing(netlist_devices(), devices.read_raw(path), "awake", 1.8)
@@ -232,14 +246,41 @@ def test_listing_sorts_either_order(tmp_path, larger):
     assert largest[0].device.path == larger
 
 
-def test_reverse_current_counts_negative(tmp_path):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reverse_current_counts_negative(tmp_path, sign):
+    # Z pushed above the supply: the PMOS returns current to it, whatever sign id has
     currents = dict(CURRENTS)
-    currents["xreg.xp"] = 2e-9
+    currents["xreg.xp"] = sign * 2e-9
     path = tmp_path / "devices_awake.raw"
-    path.write_text(raw_text(currents, AWAKE))
+    path.write_text(raw_text(currents, {**AWAKE, "z": 1.85}))
     rows = devices.listing(netlist_devices(), devices.read_raw(path), "awake", 1.8)
     row = next(row for row in rows if row.device.path == "xreg.xp")
     assert row.supply_a == pytest.approx(-2e-9)
+
+
+def test_on_device_a_hair_above_its_supply_still_feeds_it(tmp_path):
+    path = tmp_path / "devices_awake.raw"
+    path.write_text(raw_text(CURRENTS, {**AWAKE, "z": 1.8000004}))
+    rows = devices.listing(netlist_devices(), devices.read_raw(path), "awake", 1.8)
+    assert rows[0].device.path == "xreg.xp"
+    assert rows[0].supply_a == pytest.approx(2e-9)
+
+
+def test_drawn_current_ignores_the_sign_of_id(tmp_path):
+    currents = {path: -value for path, value in CURRENTS.items()}
+    path = tmp_path / "devices_awake.raw"
+    path.write_text(raw_text(currents, AWAKE))
+    rows = devices.listing(netlist_devices(), devices.read_raw(path), "awake", 1.8)
+    assert rows[0].device.path == "xreg.xp"
+    assert rows[0].supply_a == pytest.approx(2e-9)
+
+
+def test_listing_needs_the_terminal_levels(tmp_path):
+    states = {key: value for key, value in AWAKE.items() if key != "out"}
+    path = tmp_path / "devices_awake.raw"
+    path.write_text(raw_text(CURRENTS, states))
+    with pytest.raises(devices.ListingError, match="net out has no voltage"):
+        devices.listing(netlist_devices(), devices.read_raw(path), "awake", 1.8)
 
 
 def test_listing_refuses_the_wrong_state(tmp_path):

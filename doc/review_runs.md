@@ -197,3 +197,27 @@ The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst
     make tch-march
 
 `make tch-march` ran on the extracted array on commit 07394f8, whose table held ss_cold's own lead less 50 ps (15.252 ns) for 1.62 V and -40 C, on 2026-12-25 and took about 30 minutes on one thread. It read back 512 of 512 bits, with read access 2.150 ns, a bitline split of 1204 mV, SAE 1.87 ns wide, wordline to SAE 0.560 ns, and wake to data 17.421 ns at the worst phase. So CLK high for 4 ns serves every access of the march at ss_cold. The table committed since (fd129e4) moves that fall 29 ps later; the march was not run again with CLK high for 4 ns.
+
+## Standby current at the pins, before any change
+
+The standby bench (benches/standby.sp) gives each supply group of the macro its own grounded source and reads the current of each, averaged over the last 30 ns of a 200 ns interval with the clock stopped, awake and then asleep, and over 80 ns with the clock running at 100 MHz asleep. These runs are on commit c0919d5, which holds the bench and the supply groups and no change to any device, made on 2026-12-26 with one run a corner:
+
+    signoff sim signoff/sram16x16.toml standby --corner C --at temp=85 --out /tmp/base/C
+    signoff sim signoff/sram16x16.toml standby --corner tt --out /tmp/base/tt
+
+Supply current in nA at 85 C, clock stopped, by group:
+
+| Corner | State | Sequencer | Registers | Decoder | Column | Control | Array | Macro |
+|---|---|---|---|---|---|---|---|---|
+| tt | awake | 0.45 | 0.93 | 334.7 | 293.7 | 96.5 | 1.43 | 727.8 |
+| tt | asleep | 0.44 | 0.69 | 334.7 | 277.8 | 98.1 | 1.53 | 713.3 |
+| ss_cold | awake | 0.45 | 0.63 | 31.4 | 48.8 | 9.8 | 0.58 | 91.6 |
+| ss_cold | asleep | 0.35 | 0.35 | 31.4 | 38.0 | 9.7 | 0.97 | 80.8 |
+| ff_hot | awake | 1.88 | 5.49 | 3518 | 2370 | 1027 | 6.05 | 6928 |
+| ff_hot | asleep | 1.85 | 5.30 | 3518 | 2328 | 1138 | 3.57 | 6995 |
+| sf_cold | awake | 0.73 | 1.81 | 64.8 | 57.3 | 18.5 | 5.86 | 149.0 |
+| sf_cold | asleep | 0.67 | 1.57 | 64.8 | 44.3 | 19.3 | 2.24 | 132.9 |
+| fs_hot | awake | 1.21 | 3.82 | 765.7 | 927.9 | 234.8 | 0.37 | 1934 |
+| fs_hot | asleep | 1.15 | 3.61 | 765.7 | 888.6 | 235.4 | 2.10 | 1896.5 |
+
+With the clock running at 100 MHz asleep, at tt and 25 C, the macro drew 25.45 uA: 21.29 uA in the registers, 3.36 uA in the sequencer, 0.77 uA in the control and under 0.03 uA in the rest. At tt and 25 C with the clock stopped it drew 40.8 nA awake and 33.7 nA asleep. The awake row (100 nA) was met only at ss_cold, the asleep row (20 nA) at no corner, and the running-clock row (5 uA) not at tt. Every run found the state that its window assumes (SWON, READY, the access flags and SAE, and Q holding word 1) and every sleeping source line within 0.7 mV of its preset value. Each stopped window's total was within 2% of the 30 ns before it, except at tt and 25 C (4.4% awake, 2.2% asleep), where the currents are smallest.
