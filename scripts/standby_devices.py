@@ -16,8 +16,6 @@ CURRENT = re.compile(r"i\(@m\.(.+)\.m(sky130_fd_pr__\w+)\[id\]\)$")
 # the awake window has the switches closed and READY high, the asleep one both low
 STATE_NODES = ("swon_in", "xcore.swon", "ready")
 TOP_CELL = "(top)"
-# a node this far above its supply returns current to it
-REVERSE_V = 1e-3
 
 
 class ListingError(Exception):
@@ -203,13 +201,13 @@ def listing(devices, values, window, vdd):
         seen.add(path)
         # ngspice gives a MOSFET's id as the channel current in its conducting sense, the same
         # sign whichever terminal is named the drain, so the direction comes from the terminals'
-        # levels. A device that is on sits within the solver's tolerance of its supply, either
-        # side, and feeds its load; only a node held above the supply returns current to it.
+        # levels, from which the model computed it: the channel carries current from the higher
+        # terminal to the lower, even where an on device has microvolts across it.
         supply = None
         for on_supply, other in ((device.drain, device.source), (device.source, device.drain)):
             if SUPPLY.match(on_supply):
                 drop = _level(values, on_supply, vdd) - _level(values, other, vdd)
-                supply = -abs(value) if drop < -REVERSE_V else abs(value)
+                supply = abs(value) if drop > 0 else -abs(value) if drop < 0 else 0.0
                 break
         rows.append(Row(device, value, supply))
     missing = set(devices) - seen

@@ -171,7 +171,7 @@ def raw_text(currents, states, points=2):
     for point in range(points):
         scale = 1.0 if point == points - 1 else 0.5
         out.append(f" {point}\t{1e-9 * (point + 1):.6e}")
-        out += [f"\t{value * scale:.6e}" for value in values]
+        out += [f"\t{value * scale:.12e}" for value in values]
     return "\n".join(out) + "\n"
 
 
@@ -258,12 +258,14 @@ def test_reverse_current_counts_negative(tmp_path, sign):
     assert row.supply_a == pytest.approx(-2e-9)
 
 
-def test_on_device_a_hair_above_its_supply_still_feeds_it(tmp_path):
+@pytest.mark.parametrize("level, sign", [(1.7999996, 1), (1.8000004, -1)])
+def test_direction_follows_the_terminals_to_the_microvolt(tmp_path, level, sign):
+    # an on device with its load a hair below its supply feeds it, a hair above returns to it
     path = tmp_path / "devices_awake.raw"
-    path.write_text(raw_text(CURRENTS, {**AWAKE, "z": 1.8000004}))
+    path.write_text(raw_text(CURRENTS, {**AWAKE, "z": level}))
     rows = devices.listing(netlist_devices(), devices.read_raw(path), "awake", 1.8)
-    assert rows[0].device.path == "xreg.xp"
-    assert rows[0].supply_a == pytest.approx(2e-9)
+    row = next(row for row in rows if row.device.path == "xreg.xp")
+    assert row.supply_a == pytest.approx(sign * 2e-9)
 
 
 def test_drawn_current_ignores_the_sign_of_id(tmp_path):

@@ -221,3 +221,50 @@ Supply current in nA at 85 C, clock stopped, by group:
 | fs_hot | asleep | 1.15 | 3.61 | 765.7 | 888.6 | 235.4 | 2.10 | 1896.5 |
 
 With the clock running at 100 MHz asleep, at tt and 25 C, the macro drew 25.45 uA: 21.29 uA in the registers, 3.36 uA in the sequencer, 0.77 uA in the control and under 0.03 uA in the rest. At tt and 25 C with the clock stopped it drew 40.8 nA awake and 33.7 nA asleep. The awake row (100 nA) was met only at ss_cold, the asleep row (20 nA) at no corner, and the running-clock row (5 uA) not at tt. Every run found the state that its window assumes (SWON, READY, the access flags and SAE, and Q holding word 1) and every sleeping source line within 0.7 mV of its preset value. Each stopped window's total was within 2% of the 30 ns before it, except at tt and 25 C (4.4% awake, 2.2% asleep), where the currents are smallest.
+
+### Device listing before the change
+
+The device listing deck (benches/standby_devices.sp, written by scripts/standby_devices.py from the standby deck) runs the same stimulus, saves every transistor's channel current 1 ns before the end of each stopped window, and sorts the devices by the current each draws from its group's supply. On commit c0919d5 with the listing fixes of commit 2a2865c applied (the deck's saved nodes, the listing's window end and its sign of each device's current), at ff_hot and fs_hot at 85 C:
+
+    signoff sim signoff/sram16x16.toml standby_devices --corner C --at temp=85 --out /tmp/base/dev_C
+
+The channel currents drawn from the supplies add up to 6911 nA awake and 6975 nA asleep at ff_hot, and 1931 and 1891 nA at fs_hot, against the standby bench's 6928, 6995, 1934 and 1897 nA. The listing counts channel currents only, so the groups of the kit's flip-flops, whose junction and gate currents are a large part of a few nA, come out a few nA off, some below zero; the listing ranks devices and the bench gives the figures. Asleep, by cell kind (nA):
+
+| Cell | ff_hot | fs_hot | Largest device |
+|---|---|---|---|
+| wl_driver, 17 | 2321 | 468 | output pull-up, pfet_01v8 3.0/0.15 um, 137 nA each at ff_hot |
+| dout_latch, 16 | 2041 | 780 | Q pull-up, pfet_01v8 2.0/0.15 um, 95 nA each at ff_hot |
+| predecoder, 3 | 1196 | 298 | output inverters' pull-ups, pfet_01v8 2.0/0.15 um, 95 nA each at ff_hot |
+| replica_sense | 391 | 85 | SAE driver pull-up, pfet_01v8 6.0/0.15 um, 239 nA at ff_hot |
+| timing_ctrl | 391 | 101 | WEN and WLEN drivers' pull-ups, pfet_01v8 3.0 and 2.0/0.15 um |
+| sleep_driver | 357 | 50 | the 8 um pfet_01v8 output pull-up alone |
+| write_driver, 16 | 295 | 118 | data inverter pull-up, pfet_01v8 0.84/0.15 um, 37 nA each at ff_hot |
+
+Every leader is a regular-threshold PMOS whose gate sits at its source while its drain is low, which is what the device choice of this issue replaces. The kit's flip-flops of the registers and the sequencer draw 19.9 and 6.1 nA at ff_hot, the array 2.3 nA.
+
+### Device listing after the change
+
+The same listing on commit 2a2865c, with every periphery device that is off in standby made a low-leakage one (`signoff sim signoff/sram16x16.toml standby_devices --corner C --at temp=85 --out /tmp/post/dev_C`), at 85 C. Asleep, the largest kinds (nA):
+
+| Cell | ff_hot | fs_hot |
+|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1, 23 | 4.98 | 2.96 |
+| dout_latch, 16 | 2.12 | 2.06 |
+| array | 1.55 | 0.30 |
+| precharge, 17 | 1.04 | 2.03 |
+| precharge_gate | 0.54 | 0.68 |
+
+The largest single device asleep is the precharge gate's pfet_01v8_hvt 0.42/0.15 um pull-up, which is on and holds PCH_N high, 0.54 nA at ff_hot and 0.68 nA at fs_hot. The precharge devices keep the regular pfet_01v8: their off current holds the floating pairs at VDD, at most 0.033 nA a device at ff_hot and 0.064 nA at fs_hot.
+
+## Access registers powered up set, after the clock gate
+
+The clock gate runs the registers' clock only while READY is high or RST_N is low, so the power-up bench (benches/powerup.sp, both access registers set at time zero, then the reset schedule) was run at tt on commit 2a2865c, and on commit c0919d5 before the change, outside CI:
+
+    signoff sim benches/powerup.toml powerup --corner tt --out /tmp/val/powerup_tt
+
+| Commit | Bits read back after reset | WLEN before the first edge | Mean supply current, 1 to 4.9 ns |
+|---|---|---|---|
+| c0919d5 | 96 of 96 | high, 1.80 V | 177.7 uA |
+| 2a2865c | 96 of 96 | low, under 0.1 mV | 163.2 uA |
+
+The first edge clears both registers in both runs. With the wordline ended by SAE, the SAE latch of the replica detector, which powered up set in this run, holds WLEN low, so the write that both registers hold at power-up reaches no cell. A copy of the run's deck that saved every device current from 4.3 to 4.5 ns gave a supply current of 1.67 uA at 4.5 ns, so the mean over the first 4 ns is almost all the settling of the nodes from their power-up state. The crossing runs note's 9.71 uA at tt, from commit 5073d08, no longer holds on c0919d5; the other four corners were not run again.
