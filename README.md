@@ -39,27 +39,34 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 36132af with an empty HOME, at the five corners of the specification. The run took 36 minutes 4 seconds on 8 cores and ended with exit status 0, with every figure the same as in the run of 6586a64 before it; the commit after it, which records these figures, changes only README.md and doc/. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
+The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 0975c1a with an empty HOME, at the five corners of the specification. The run took 80 minutes 5 seconds on 8 cores, over the specification's aim of 30 minutes, and ended with exit status 0; the commit after it, which records these figures, changes only README.md and doc/. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | March, bits read back correctly | 512 | 512 | every corner | extracted array |
-| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 2.12 ns | ss_cold | extracted array |
-| Read access penalty of the switch | 10% | -0.01% | ss_cold | extracted array |
-| Bitline split at SAE | at least 100 mV | 827 mV | fs_hot | extracted array |
-| Sense amplifier offset, sigma of 40 | 15 mV | 7.95 mV | tt | schematic |
-| Hold SNM asleep, worst of 40 | at least 60 mV | 399 mV | sf_cold | drawn row and half-cell schematic |
+| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 3.07 ns | ss_cold | extracted array |
+| Read access penalty of the switch | 10% | 0.09% | ss_cold | extracted array |
+| Bitline split at SAE | at least 100 mV | 1047 mV | fs_hot | extracted array |
+| Sense amplifier offset, sigma of 40 | 15 mV | 7.04 mV | tt | schematic |
+| Hold SNM asleep, worst of 40 | at least 60 mV | 403 mV | sf_cold | drawn row and half-cell schematic |
 | Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | extracted array |
-| Wake request to first valid read, at the worst phase | 20 ns | 17.4 ns | ss_cold | extracted array |
-| Power, alternating read and write | 1 mW | 0.458 mW | tt | extracted array |
+| Wake request to first valid read, at the worst phase | 20 ns | 18.4 ns | ss_cold | extracted array |
+| Power, alternating read and write | 1 mW | 0.475 mW | tt | extracted array |
 | Leakage model against transistors | 15% | 1.38% | fs_hot | model and extracted array |
 | Sequencer bench mismatches, cycles compared | 0, at least 1000 | 0, 6309 | | RTL and gate netlist |
 | Sequencer outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
 | Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 | 0.113 ns, 0.313 ns | | routed layout |
 | Sequencer route violations | 0 | 0 | | routed layout |
-| Bitline restore from VSS after SWON rises (the project's own row) | 4 ns | 0.647 ns | sf_cold | extracted array |
+| Bitline restore from VSS after SWON rises (the project's own row) | 4 ns | 0.745 ns | ss_cold | extracted array |
+| Macro supply current awake, clock stopped, 85 C (own row) | 100 nA | 30.4 nA | ff_hot | extracted array |
+| Macro supply current asleep, clock stopped, 85 C (own row) | 20 nA | 15.0 nA | ff_hot | extracted array |
+| Macro supply current asleep, clock running at 100 MHz (own row) | 5 uA at tt | 4.10 uA | tt | extracted array |
+| Reset with a write at its edge, bits read back (own row) | 96 | 96 | every corner | extracted array |
+| Accesses at the edge that takes SLEEP: bits read back, accesses ended, gated clock edges (own rows) | 48, 2, 0 | 48, 2, 0 | every corner | extracted array |
 
-"Extracted array" means the drawn array's extraction, with the decoder, columns, timing control, sequencer and registers as transistor schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout. The sleep leakage ratio is met at ff_hot (5.66) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the seven attempts and the analysis, and signoff/pending lists the row. The array's own configuration found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The four planted faults (a precharge gate tied low, a source-line contact on the substrate tap, the sleep driver's pull-down gated from the wrong node, and a sequencer whose DRAIN state ignores SLEEP) each turned a passing check into a failing one in the same run.
+"Extracted array" means the drawn array's extraction, with the decoder, columns, timing control, sequencer and registers as transistor schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout. The sleep leakage ratio is met at ff_hot (5.65) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the seven attempts and the analysis, and signoff/pending lists the row. The array's own configuration found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The four planted faults (a precharge gate tied low, a source-line contact on the substrate tap, the sleep driver's pull-down gated from the wrong node, and a sequencer whose DRAIN state ignores SLEEP) each turned a passing check into a failing one in the same run.
+
+The macro's standby current at its VDD pin, before the periphery's devices were chosen for it, was 728 nA awake and 713 nA asleep at tt and 85 C, up to 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running (standby bench on commit c0919d5). Every periphery device that is off in standby is now a high-threshold PMOS or a longer or stacked NMOS, the registers' clock is gated while READY is low, and the wordline ends at SAE. The price is read access, 3.07 ns at ss_cold against 2.12 ns before, over the plan's budget of 3.0 ns and within the stretch limit.
 
 ## Tools
 
@@ -75,14 +82,14 @@ Run the tests and the whole sign-off of both configurations, the drawn array alo
 
     make all && python3 -m pytest -q tests && signoff run signoff/sram16x16_array.toml && signoff run signoff/sram16x16.toml
 
-Redraw the layout picture after a change to the layout (`make plots`). Redraw the leakage curves of the model with `make -j3 curves`, which also runs the leakage bench at the five corners (described in the document "Leakage model"). Redraw the access-time figure and the timing diagram with `make -j2 figures`, which runs a read stimulus at 17 points and the march at tt (about 70 CPU-minutes). Find the worst phase of SLEEP against CLK with `make -j3 wake`, which runs the wake bench at the five corners (about 200 CPU-minutes), and take its record for the march's phase table with `make wake-record`. `make tch-search` and `make tch-march` run the clock high-time bench and the march at ss_cold with CLK high for the stated minimum.
+Redraw the layout picture after a change to the layout (`make plots`). Redraw the leakage curves of the model with `make -j3 curves`, which also runs the leakage bench at the five corners (described in the document "Leakage model"). Redraw the access-time figure and the timing diagram with `make -j2 figures`, which runs a read stimulus at 17 points and the march at tt (about 70 CPU-minutes). Find the worst phase of SLEEP against CLK with `make -j3 wake`, which runs the wake bench at the five corners (about 200 CPU-minutes), and take its record for the march's phase table with `make wake-record`. `make tch-search` and `make tch-march` run the clock high-time bench and the march at ss_cold with CLK high for the stated minimum. `make standby-devices` runs the device listing of the standby bench at ff_hot and fs_hot and writes every transistor's current, sorted, to build/standby.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | leaf cells as xschem schematics |
-| spice | the levels above, hand-written (row_decoder, column, sram_core, sram16x16) or written by `scripts/gen_array.py` (array, one row) |
+| spice | the levels above, hand-written (row_decoder, column, sram_core, registers, sram16x16) or written by `scripts/gen_array.py` (array, one row) |
 | layout | the Magic script that draws the array and the single row |
 | rtl | the sleep sequencer in SystemVerilog |
 | flow | the sequencer's OpenROAD-flow-scripts configuration, constraints and timing script |

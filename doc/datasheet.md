@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 2.12 ns at its slowest corner (march on the extracted array, CI run of 36132af). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
+sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 3.07 ns at its slowest corner (march on the extracted array, CI run of 0975c1a). With the clock stopped at 85 C it draws at most 30.4 nA from VDD awake and 15.0 nA asleep (standby bench, same run). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
 
 The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um), and the benches simulate its extraction. The hold noise margin takes its source line from a drawn row and its butterfly curves from the half-cell schematic. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
 
@@ -41,7 +41,7 @@ At the end of each row, one sl_gate ties the row's source line (SL0 to SL15) to 
 
 ### Row decoder and wordline drivers
 
-Two 2-to-4 predecoders decode A[3:0] into two one-hot groups of four. Sixteen wordline drivers, each a NAND2 of one line of each group followed by an inverter (pfet_01v8_hvt 4.0/0.18 um pull-up, 1.5/0.15 um pull-down), drive 32 access gates and the wordline wire, sized for a 60 ps edge. The wordline enable (WLEN) from timing_ctrl gates the predecoders, and a 17th driver raises RWL with every read.
+Two 2-to-4 predecoders decode A[3:0] into two one-hot groups of four. Sixteen wordline drivers, each a NAND2 of one line of each group followed by an inverter (pfet_01v8_hvt 4.0/0.18 um pull-up, 1.5/0.15 um pull-down), drive 32 access gates and the wordline wire, sized for a 60 ps edge. The wordline enable (WLEN) from timing_ctrl gates the predecoders, and a 17th driver raises RWL with every read. SAE ends WLEN, so the wordline of a read falls as soon as the amplifiers fire.
 
 ### Bitline precharge and equalize with the write drivers
 
@@ -49,11 +49,11 @@ Each column has two PMOS precharge devices of 1.0/0.15 um and a 0.42/0.15 um equ
 
 ### Latch-type sense amplifier timed by a replica bitline
 
-Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.18 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.95 mV from 40 mismatch samples, untrimmed (schematic, CI run of 36132af). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (pfet_01v8_hvt 3.0/0.18 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
+Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loads 0.84/0.3 um, tail 2.0/0.18 um) with PMOS isolation devices that cut it from its bitlines when SAE rises. Its input offset has a sigma of 7.04 mV from 40 mismatch samples, untrimmed (schematic, CI run of 0975c1a). The replica bitline is discharged by four replica cells at once, so it falls four times faster than a read bitline. A detector with a high trip point (pfet_01v8_hvt 3.0/0.18 um pull-up against 0.42/0.15 um) sets SAE through a set-reset latch, which holds SAE until the precharge returns. A registered read flag gates SAE, so a write never moves the output latches. Each output latch (dout_latch) is set by the amplifier only while SAE is high, and holds Q until the next read.
 
 ### Control and sequencer
 
-timing_ctrl makes the precharge enable, WLEN, WEN and DONE_N from CLK and the two access flags. The precharge gate (precharge_gate, on the always-on supply) turns the enable into PCH_N and holds PCH_N high while SWON is low. A read ends when SAE has fired, and a write has its own delay, sized at sf_cold to at least 1.5 times the shortest pulse that writes. DONE_N clears the access registers (sky130_fd_sc_hd__dfrtp_1) after each access. The address and data registers are sky130_fd_sc_hd__dfxtp_1. The sleep driver is two inverters that drive SWON onto the 82 switch fingers of the array. The sleep sequencer is synthesisable SystemVerilog, mapped by yosys to sky130_fd_sc_hd cells, and the macro's benches simulate it as the kit's transistor netlists of those cells.
+timing_ctrl makes the precharge enable, WLEN, WEN and DONE_N from the registers' gated clock and the two access flags. Its WLEN output is a NOR of the wordline enable and SAE (pull-ups two pfet_01v8_hvt 4.0/0.15 um in series, twice the inverter's 2.0 um that it replaced), so a read's wordline ends at SAE. The precharge gate (precharge_gate, on the always-on supply) turns the enable into PCH_N and holds PCH_N high while SWON is low. A read ends when SAE has fired, and a write has its own delay, sized at sf_cold to at least 1.5 times the shortest pulse that writes. DONE_N clears the access registers (sky130_fd_sc_hd__dfrtp_1) after each access. The address and data registers are sky130_fd_sc_hd__dfxtp_1. The registers and timing_ctrl take their clock from the kit's clock gate sky130_fd_sc_hd__sdlclkp_4, enabled by READY, so that asleep only the sequencer's own flip-flops and the gate itself are clocked. Its SCE input, driven from RST_N through an inverter, runs the clock during reset as well, when READY is low, because an access register that powered up set is cleared only by a clock edge or at the end of an access. The gate is the kit's strongest size, because its delay adds to the read access. The sleep driver is two inverters that drive SWON onto the 82 switch fingers of the array. The sleep sequencer is synthesisable SystemVerilog, mapped by yosys to sky130_fd_sc_hd cells, and the macro's benches simulate it as the kit's transistor netlists of those cells.
 
 Every periphery device that is off with the clock stopped, awake or asleep, is a pfet_01v8_hvt, or an nfet_01v8 of 0.18 um or longer or stacked under another off device, as in the kit's own cells. At 85 C and ff a 1/0.15 um pfet_01v8 leaks 57 nA off, the same device as a pfet_01v8_hvt 93 pA, and as a pfet_01v8_hvt of 0.18 um about 4 pA, while an nfet_01v8 drops from 46 pA to 4 pA between 0.15 and 0.18 um. Drivers on the read and wake paths were widened to make up for the weaker high-threshold device. Two groups keep the regular pfet_01v8: the precharge devices, which are on while awake and whose off current asleep only holds the floating pairs at VDD, and the delay chains of 0.3 um and longer, which leak under 1 pA off.
 
@@ -90,7 +90,7 @@ An access presented while READY is low is ignored, and Q keeps its value. The ma
 
 ### Read
 
-A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. Then the wordline falls, the precharge returns and DONE_N clears the access register. Q changes once, 1.08 to 2.12 ns after the edge over the five corners (march on the extracted array, CI run of 36132af), and holds until the next read.
+A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. SAE ends the wordline, the precharge returns and DONE_N clears the access register. Q changes once, 1.45 to 3.07 ns after the edge over the five corners (march on the extracted array, CI run of 0975c1a), and holds until the next read.
 
 ### Write
 
@@ -98,19 +98,19 @@ A write is presented with CE and WE high while READY is high. At the rising edge
 
 ### Sleep
 
-SLEEP sampled high while the macro is awake drops READY after that edge. An access accepted at that same edge completes. At the next edge the sequencer opens the switches (SWON falls) and the macro is asleep. If SLEEP is low again at that edge, the sequencer returns to awake with SWON still high. Asleep, each source line charges by leakage alone, over microseconds, to the voltage where the clamp's current, the open switch's leakage and the junctions of the line balance the row's cell leakage. The wordlines stay low. The precharge is held off and the pairs float, held within 4 mV of VDD at 85 C by the precharge devices' off current (leakage bench). When SWON rises, PCH_N falls and the precharge restores both lines of every pair. From VSS, the lowest level a floating pair can reach, both lines of every pair are within 3% of VDD 0.29 to 0.65 ns after SWON rises, worst at sf_cold, with a supply peak of up to 5.5 mA (restore bench on the extracted array, `signoff sim signoff/sram16x16.toml bitline_restore --corner CORNER` at the five corners).
+SLEEP sampled high while the macro is awake drops READY after that edge. An access accepted at that same edge completes, since the clock gate passes the high phase of that edge's clock to the registers and timing_ctrl, and it stops their clock from the next edge on while READY is low. At the next edge the sequencer opens the switches (SWON falls) and the macro is asleep. If SLEEP is low again at that edge, the sequencer returns to awake with SWON still high. Asleep, each source line charges by leakage alone, over microseconds, to the voltage where the clamp's current, the open switch's leakage and the junctions of the line balance the row's cell leakage. The wordlines stay low. The precharge is held off and the pairs float, held within 4 mV of VDD at 85 C by the precharge devices' off current (leakage bench). When SWON rises, PCH_N falls and the precharge restores both lines of every pair. From VSS, the lowest level a floating pair can reach, both lines of every pair are within 3% of VDD 0.34 to 0.75 ns after SWON rises, worst at ss_cold, with a supply peak of up to 4.9 mA (restore bench on the extracted array, CI run of 0975c1a).
 
 ### Wake
 
-SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. There the first read gives valid data 16.29 to 17.47 ns after SLEEP falls over the five corners, worst at ss_cold (wake bench on the extracted array, `make wake` on commit 07394f8, review runs note, section Wake at its worst phase).
+SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. There the first read gave valid data 16.29 to 17.47 ns after SLEEP falls over the five corners, worst at ss_cold (wake bench on the extracted array, `make wake` on commit 07394f8, review runs note, section Wake at its worst phase), before the periphery's devices were chosen for standby. With the slower high-threshold devices, the march at that phase gives 16.6 to 18.4 ns, worst at ss_cold (CI run of 0975c1a); the wake bench's phase search was not run again, so the worst phase is that of commit 07394f8. The registers' clock gate passes the first rising edge after READY rises, since the gate's latch takes READY while CLK is low before that edge.
 
 ### Clock
 
-CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needs CLK high for 2.75 ns (clock bench, review runs note, section Clock high and low time), and a march at ss_cold with CLK high for exactly 4 ns read back 512 of 512 bits (`make tch-march` on commit 07394f8). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.39 ns at ss_cold (wake bench, `make wake` on commit 07394f8), and lets the access registers recover from their clear. With CLK low for exactly 4 ns at ss_cold, a march read back 512 of 512 bits, and a wake taken at the falling edge gave valid data at the read 4 ns later, with every source line restored 1.39 ns after that edge (review runs note, section Clock high and low time, runs on commit aa5d4ca).
+CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needed CLK high for 2.75 ns before the periphery's devices were chosen for standby (clock bench, review runs note, section Clock high and low time) and works with 3.0 ns after it (section Clock high time after the device change, commit 0975c1a), and a march at ss_cold with CLK high for exactly 4 ns read back 512 of 512 bits (`make tch-march` on commit 07394f8). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.39 ns at ss_cold (wake bench, `make wake` on commit 07394f8), and lets the access registers recover from their clear. With CLK low for exactly 4 ns at ss_cold, a march read back 512 of 512 bits, and a wake taken at the falling edge gave valid data at the read 4 ns later, with every source line restored 1.39 ns after that edge (review runs note, section Clock high and low time, runs on commit aa5d4ca).
 
 ### Power-up and reset
 
-After power-up the clock must run with RST_N low for two edges or more. The falling-edge flop of the sequencer has no reset of its own, so SWON and READY can be high from power-up until the first falling edge that samples RST_N low. READY is therefore valid only after reset, and no access request leaves the sequencer while RST_N is low. The read and write registers are cleared only when an access ends, so either can power up set. With both set, the macro holds a write of its power-up address and data until the first clock edge and draws up to 16.3 uA from VDD meanwhile (ff_hot). The first edge clears both registers, and every word written after the reset reads back at all five corners ("Crossings and mismatch runs", section Access registers powered up set). Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
+After power-up the clock must run with RST_N low for two edges or more. The falling-edge flop of the sequencer has no reset of its own, so SWON and READY can be high from power-up until the first falling edge that samples RST_N low. READY is therefore valid only after reset, and no access request leaves the sequencer while RST_N is low. The read and write registers are cleared only when an access ends or by a clock edge, so either can power up set. The registers' clock gate passes CLK while RST_N is low, so the first edge of the reset clears both registers, and every word written after the reset reads back (power-up bench, both registers set at time zero, at tt on commit 2a2865c; review runs note, section Access registers powered up set, after the clock gate). Until that edge, both registers set hold a write of the power-up address and data, which reaches a cell only if the SAE latch powers up clear, since SAE ends the wordline. In that run the mean supply current over the first 4 ns was 163 uA, almost all of it the nodes settling from their power-up state, and 1.7 uA remained at 4.5 ns. The power-up bench was run at the other four corners only before the clock gate ("Crossings and mismatch runs", section Access registers powered up set). Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
 
 ### Timing diagram
 
@@ -120,19 +120,19 @@ The diagram is drawn from the march at tt on the extracted array (`make figures`
 
 ## Characteristics
 
-Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit 36132af with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage rows move every corner to 85 C. Limits are the specification's. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
+Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit 0975c1a with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage and standby rows move every corner to 85 C. Limits are the specification's, except the rows marked as the project's own. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
 
 | Parameter | Limit | Worst | Where | Typical | Source | Bench |
 |---|---|---|---|---|---|---|
 | March, bits read back of 512 | 512 | 512 | every corner | 512 | extracted array | march |
-| Read access, clock to data | at most 4.5 ns (stretch 3.5 ns) | 2.12 ns | ss_cold | 1.38 ns | extracted array | march |
-| Read access penalty of the switch | at most 10% at ss_cold | -0.01% | ss_cold | | extracted array, both runs | penalty |
-| Bitline split at SAE | at least 100 mV | 827 mV | fs_hot | 1213 mV | extracted array | march |
-| Sense amplifier offset, sigma of 40 samples | at most 15 mV | 7.95 mV | tt | 7.95 mV | schematic | sa_offset |
+| Read access, clock to data | at most 4.5 ns (stretch 3.5 ns) | 3.07 ns | ss_cold | 1.92 ns | extracted array | march |
+| Read access penalty of the switch | at most 10% at ss_cold | 0.09% | ss_cold | | extracted array, both runs | penalty |
+| Bitline split at SAE | at least 100 mV | 1047 mV | fs_hot | 1391 mV | extracted array | march |
+| Sense amplifier offset, sigma of 40 samples | at most 15 mV | 7.04 mV | tt | 7.04 mV | schematic | sa_offset |
 | Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | 2.68 | extracted array | leakage |
-| Hold SNM asleep, worst of 40 samples | at least 60 mV | 399 mV | sf_cold | 545 mV | line from the drawn row, butterfly from the half-cell schematic | snm |
-| Wake request to first valid read, SLEEP at the worst phase | at most 20 ns | 17.4 ns | ss_cold | 16.6 ns | extracted array | march |
-| Power, alternating read and write at 100 MHz | at most 1 mW at tt | 0.458 mW | tt | 0.458 mW | extracted array | power |
+| Hold SNM asleep, worst of 40 samples | at least 60 mV | 403 mV | sf_cold | 548 mV | line from the drawn row, butterfly from the half-cell schematic | snm |
+| Wake request to first valid read, SLEEP at the worst phase | at most 20 ns | 18.4 ns | ss_cold | 17.1 ns | extracted array | march |
+| Power, alternating read and write at 100 MHz | at most 1 mW at tt | 0.475 mW | tt | 0.475 mW | extracted array | power |
 | Model against transistors, sleeping array current | at most 15% | 1.38% | fs_hot | 0.05% | model and extracted array | model |
 | Sequencer bench, mismatches | 0 | 0 | | | RTL and gate netlist | sequencer |
 | Sequencer bench, cycles compared | at least 1000 | 6309 | | | RTL and gate netlist | sequencer |
@@ -140,23 +140,60 @@ Every figure in this table comes from the whole CI run (.ci/run, which runs `sig
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 | 0.113 ns | slow | | routed layout | sequencer_flow |
 | Sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.313 ns | fast | | routed layout | sequencer_flow |
 | Sequencer detailed-route violations | 0 | 0 | | | routed layout | sequencer_flow |
-| Bitline restore from VSS, both lines within 3% of VDD after SWON rises (the project's own row) | at most 4 ns | 0.647 ns | sf_cold | 0.427 ns | extracted array | bitline_restore |
+| Bitline restore from VSS, both lines within 3% of VDD after SWON rises (the project's own row) | at most 4 ns | 0.745 ns | ss_cold | 0.464 ns | extracted array | bitline_restore |
+| Macro supply current awake, clock stopped, 85 C (the project's own row) | at most 100 nA | 30.4 nA | ff_hot | 13.1 nA | extracted array | standby |
+| Macro supply current asleep, clock stopped, 85 C (the project's own row) | at most 20 nA | 15.0 nA | ff_hot | 5.29 nA | extracted array | standby |
+| Macro supply current asleep, clock running at 100 MHz (the project's own row) | at most 5 uA at tt | 4.10 uA | tt | 4.10 uA | extracted array | standby |
+| Reset mid-run with a write presented at its edge, bits read back of 96 (the project's own row) | 96 | 96 | every corner | 96 | extracted array | reset |
+| Accesses at the edge that takes SLEEP, bits read back of 48 (the project's own row) | 48 | 48 | every corner | 48 | extracted array | clock_gate |
+| Both of those accesses ended, registers cleared asleep (the project's own row) | 2 | 2 | every corner | 2 | extracted array | clock_gate |
+| Registers' clock edges while READY is low, outside reset (the project's own row) | 0 | 0 | every corner | 0 | extracted array | clock_gate |
 
 Figures by corner:
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Read access (ns) | 1.38 | 2.12 | 1.08 | 1.82 | 1.69 |
-| Bitline split at SAE (mV) | 1213 | 1204 | 1242 | 1321 | 827 |
-| Wake request to first valid read, SLEEP at the worst phase (ns) | 16.6 | 17.4 | 16.2 | 17.1 | 16.9 |
-| Bitline restore from VSS (ns) | 0.43 | 0.60 | 0.29 | 0.65 | 0.46 |
-| Hold SNM asleep, worst of 40 (mV) | 545 | 465 | 570 | 399 | 597 |
-| Array current awake at 85 C (pA) | 1883 | 655 | 9704 | 10274 | 461 |
+| Read access (ns) | 1.92 | 3.07 | 1.45 | 2.67 | 2.38 |
+| Bitline split at SAE (mV) | 1391 | 1364 | 1384 | 1384 | 1047 |
+| Wordline fall after SAE (ns) | 0.53 | 0.79 | 0.41 | 0.69 | 0.65 |
+| Wake request to first valid read, SLEEP at the worst phase (ns) | 17.1 | 18.4 | 16.6 | 18.0 | 17.6 |
+| Bitline restore from VSS (ns) | 0.46 | 0.75 | 0.34 | 0.70 | 0.51 |
+| Hold SNM asleep, worst of 40 (mV) | 548 | 469 | 572 | 403 | 600 |
+| Array current awake at 85 C (pA) | 1883 | 655 | 9699 | 10274 | 461 |
 | Array current asleep at 85 C (pA) | 704 | 493 | 1716 | 1787 | 396 |
-| Sleep leakage ratio at 85 C | 2.68 | 1.33 | 5.66 | 5.75 | 1.16 |
+| Sleep leakage ratio at 85 C | 2.68 | 1.33 | 5.65 | 5.75 | 1.16 |
 | Model error, sleeping current at the corner's own temperature (%) | 0.05 | 0.70 | 0.90 | 0.52 | 1.38 |
+| Macro supply current awake at 85 C (nA) | 13.1 | 14.3 | 30.4 | 24.6 | 20.0 |
+| Macro supply current asleep at 85 C (nA) | 5.29 | 5.19 | 14.98 | 8.29 | 10.81 |
 
-The array currents are the current out of the array's VSS pin plus any current that leaves it through a bitline, with the cells holding a checkerboard, the precharge on awake and off asleep, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot. The march drops SLEEP at the worst phase of its corner, from the wake bench's record, so its wake figure is 23 to 114 ps short of the wake bench's worst (16.29 to 17.47 ns, see Wake). The hold SNM takes its source line from a drawn row whose pairs are held at VDD, which gives the highest line, and its butterfly curves from the half-cell schematic with the access devices' drains at VDD and at VSS, the two ends of the floating pairs' range, and reports the worse.
+The array currents are the current out of the array's VSS pin plus any current that leaves it through a bitline, with the cells holding a checkerboard, the precharge on awake and off asleep, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot. The march drops SLEEP at the worst phase of its corner, from the wake bench's record of commit 07394f8, which was not run again after the periphery's devices changed. The hold SNM takes its source line from a drawn row whose pairs are held at VDD, which gives the highest line, and its butterfly curves from the half-cell schematic with the access devices' drains at VDD and at VSS, the two ends of the floating pairs' range, and reports the worse.
+
+The periphery's devices were chosen for standby in this run's commit: every device that is off in standby became a low-leakage one, and drivers on the read and wake paths were widened (see Control and sequencer). Against the CI run of 36132af before it, read access grew from 2.12 to 3.07 ns at ss_cold and wake to data from 17.4 to 18.4 ns, power at tt rose from 0.458 to 0.475 mW, and the sense amplifier's offset sigma moved from 7.95 to 7.04 mV with its tail at 0.18 um. The wordline ended by SAE did not shorten the bitlines' swing, because the high-threshold devices slowed the SAE path (wordline to SAE 0.71 ns at ss_cold against 0.52 ns before), and the clock gate's own switching more than made up the power that the shorter wordline saves.
+
+## Supply current in standby
+
+The macro's current at its VDD pin, from the standby bench (benches/standby.sp) in the CI run of 0975c1a. Each supply group of the macro (the sequencer, the registers with their clock gate, the row decoder, the columns, the control and the array) has its own source, and the bench reads each group's current averaged over the last 30 ns of 200 ns with the clock stopped, after a write, a read and idle edges, awake and then asleep, with every register and latch in the state that the last access left. The asleep window follows the sleep entry, with each source line and each bitline pair preset to its settled level. These are rows of the project's own: awake at most 100 nA and asleep at most 20 nA at 85 C at every corner, and asleep with the clock running at 100 MHz at most 5 uA at tt.
+
+Clock stopped, 85 C (nA):
+
+| Corner | State | Sequencer | Registers | Decoder | Column | Control | Array | Macro |
+|---|---|---|---|---|---|---|---|---|
+| tt | awake | 0.47 | 1.01 | 0.12 | 9.75 | 0.33 | 1.43 | 13.10 |
+| tt | asleep | 0.41 | 0.80 | 0.12 | 2.28 | 0.74 | 0.95 | 5.29 |
+| ss_cold | awake | 0.44 | 1.47 | 0.08 | 11.37 | 0.33 | 0.58 | 14.26 |
+| ss_cold | asleep | 0.36 | 0.43 | 0.08 | 2.67 | 0.86 | 0.79 | 5.19 |
+| ff_hot | awake | 2.02 | 7.03 | 0.31 | 14.25 | 0.73 | 6.05 | 30.40 |
+| ff_hot | asleep | 1.83 | 5.90 | 0.31 | 4.03 | 1.05 | 1.87 | 14.98 |
+| sf_cold | awake | 0.81 | 2.47 | 0.13 | 14.67 | 0.70 | 5.86 | 24.65 |
+| sf_cold | asleep | 0.67 | 1.70 | 0.13 | 2.83 | 0.92 | 2.03 | 8.29 |
+| fs_hot | awake | 1.08 | 4.05 | 0.73 | 13.06 | 0.68 | 0.37 | 19.97 |
+| fs_hot | asleep | 1.02 | 3.06 | 0.46 | 4.64 | 1.10 | 0.53 | 10.81 |
+
+Asleep with the clock running at 100 MHz, at tt and 25 C: 4.10 uA, of which the sequencer draws 3.35 uA and the registers with their clock gate 0.74 uA. At tt and 25 C with the clock stopped the macro draws 10.4 nA awake and 3.87 nA asleep.
+
+Before the periphery's devices were chosen for standby, the same bench gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (commit c0919d5, review runs note, section Standby current at the pins, before any change). Awake, the columns draw most at every corner, 9.1 to 14.7 nA, through the precharge devices, which are on and feed the bitlines' leakage into the cells, and through the output latches (device listing at ff_hot and fs_hot, review runs note, section Device listing after the change). Asleep, the columns and the registers' flip-flops draw most.
+
+The stopped windows are not fully settled: each window's total was still falling, by 1.2 to 12.8% awake and 1.8 to 6.6% asleep against the 30 ns before it, so if they keep falling they settle below these figures. The bench's own check prints a note for every window that moved by more than 2%.
 
 ## Leakage against temperature and supply
 
@@ -186,7 +223,7 @@ The access-time model (model/access.py) is the sum of three stages: CLK to the w
 
 ![Drawn array](array_layout.png)
 
-The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. In the CI run of 36132af the array's own configuration (signoff/sram16x16_array.toml) found no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses, and its planted layout fault (a source-line contact strapped to the substrate tap beside it) failed LVS.
+The array, its source-line gates and the replica column are drawn flat by `layout/array.tcl`, which `make layout` runs in Magic. Straps at both ends and after column 7 tap the nwell and the substrate and carry VDD and VSS on metal2. Each row's source line runs on metal1 and crosses to its gate on metal3, and the gate column at the right end holds one sl_gate for each row. The top cell labels every port, each source line (SL0 to SL15), the replica's line (RSL) and every storage node. In the CI run of 0975c1a the array's own configuration (signoff/sram16x16_array.toml) found no DRC error in the kit's KLayout and Magic decks and an LVS match for the array (1731 devices) and for the single row that the SNM bench uses, and its planted layout fault (a source-line contact strapped to the substrate tap beside it) failed LVS.
 
 ## What is not met
 

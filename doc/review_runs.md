@@ -268,3 +268,32 @@ The clock gate runs the registers' clock only while READY is high or RST_N is lo
 | 2a2865c | 96 of 96 | low, under 0.1 mV | 163.2 uA |
 
 The first edge clears both registers in both runs. With the wordline ended by SAE, the SAE latch of the replica detector, which powered up set in this run, holds WLEN low, so the write that both registers hold at power-up reaches no cell. A copy of the run's deck that saved every device current from 4.3 to 4.5 ns gave a supply current of 1.67 uA at 4.5 ns, so the mean over the first 4 ns is almost all the settling of the nodes from their power-up state. The crossing runs note's 9.71 uA at tt, from commit 5073d08, no longer holds on c0919d5; the other four corners were not run again.
+
+## CI time with the standby rows
+
+The whole of .ci/run on a clean clone of commit 0975c1a with an empty HOME and the shared folder beside it, run on 2026-12-26, took 4805 s on 8 cores (80 minutes 5 seconds) and ended with exit status 0: SIGNOFF OPEN for both configurations, with only the sleep leakage ratio open, as the pending list says. Of that, `signoff run` on the macro spent 4055 s on the rows and 602 s on the faults check, whose three planted faults each failed their row. The run of 36132af before it took 36 minutes; the standby bench (six runs of 13 to 22 minutes each on one thread), the clock-gate bench and the reset bench's new row add the rest, and the slower high-threshold periphery lengthens every run of the macro. This is well over the specification's aim of 30 minutes. It was not run on a 2-core machine.
+
+The same run's march printed, at tt, ss_cold, ff_hot, sf_cold and fs_hot: read access 1.92, 3.07, 1.45, 2.67 and 2.38 ns; bitline split 1391, 1364, 1384, 1384 and 1047 mV; the longest delay from the addressed wordline to SAE 0.426, 0.713, 0.318, 0.620 and 0.544 ns; the wordline's fall after SAE 0.530, 0.789, 0.408, 0.687 and 0.652 ns; and wake to data 17.1, 18.4, 16.6, 18.0 and 17.6 ns. The plan's budgets of 0.6 ns from the wordline to SAE and of 3.0 ns for the whole read access are exceeded at ss_cold (0.713 and 3.07 ns), and the first also at sf_cold (0.620 ns); the specification's limit of 4.5 ns and its stretch of 3.5 ns are met.
+
+## Sense path and write pulse after the device change
+
+The sense-path and write-margin benches have no row, so CI does not run them. On commit 0975c1a, on the schematic:
+
+    signoff sim signoff/sram16x16.toml sense_check --corner ss_cold --out /tmp/val/sense_ss_cold   (and sf_cold)
+    signoff sim signoff/sram16x16.toml write_margin --corner sf_cold --out /tmp/val/wm_sf
+
+With a 45 mV split applied through 1 kohm, SAE lasted 1.95 ns at ss_cold and 1.78 ns at sf_cold, and Q settled at 1.62 V for +45 mV and at 0 V for -45 mV at both corners. The designed write pulse at sf_cold is 2.51 ns and the shortest pulse through the same driver that writes the cell 0.105 ns, 24 times shorter.
+
+## Clock high time after the device change
+
+The registers' clock now passes through the clock gate, and the high-threshold periphery lengthens the access, so the clock bench ran again at ss_cold on commit 0975c1a, outside CI:
+
+    make tch-search TCH_SEARCH_NS=3,3.5,4 TCH_CORES=3
+
+| CLK high (ns) | Bits right of 48 | Read access (ns) |
+|---|---|---|
+| 3.0 | 48 | 3.068 |
+| 3.5 | 48 | 3.059 |
+| 4.0 | 48 | 3.059 |
+
+Every high time from 3.0 ns works, so the stated tCH = 4 ns keeps at least 1 ns over the shortest that works; high times under 3.0 ns were not run.
