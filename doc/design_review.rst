@@ -113,8 +113,8 @@ The plan was read against the specification by readers who had no part in it, an
      - Read-disturb and write-margin benches, 40 samples each, in the crossing runs note.
    * - The access registers can power up set, and nothing clears them before the first clock edge.
      - minor
-     - None in the circuit. With both set, the macro holds a write of its power-up address until the first edge, drawing up to 16.3 uA (ff_hot), and the first edge clears both. The datasheet requires the clock to run with RST_N low after power-up.
-     - ``benches/powerup.sp`` at the five corners on the extracted array, every word written after the reset read back (crossing runs note, section Access registers powered up set).
+     - None in the circuit. With both set, the macro holds a write of its power-up address until the first edge, and the first edge clears both. The registers' clock gate passes CLK while RST_N is low, so that edge still reaches them. The datasheet requires the clock to run with RST_N low after power-up.
+     - ``benches/powerup.sp`` at the five corners on the extracted array before the clock gate, every word written after the reset read back, up to 16.3 uA before the first edge (crossing runs note, section Access registers powered up set); at tt after the clock gate, 96 of 96 bits, with a mean of 163 uA over the first 4 ns, almost all of it settling, and 177.7 uA on the commit before the gate (review runs note, section Access registers powered up set, after the clock gate).
    * - A SLEEP edge inside the state flops' setup and hold window takes one flop to its new value and leaves the other, so READY can be high for a cycle with SWON low, and an access then runs with every source line floating. The request gate looked at READY alone.
      - serious
      - The READY pin is the AND of the ready and swon flops (or the falling-edge wake flop, which raises SWON as well), and the access requests are gated by SWON as well as READY. The mixed code (ready set, swon clear) returns to AWAKE when SLEEP is low and to ASLEEP otherwise, and every unused code returns to ASLEEP. DRAIN and WAKE now end on the falling-edge sample, so the wake from ASLEEP is the only step in which two flops take SLEEP.

@@ -106,7 +106,7 @@ SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWO
 
 ### Clock
 
-CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needed CLK high for 2.75 ns before the periphery's devices were chosen for standby (clock bench, review runs note, section Clock high and low time) and works with 3.0 ns after it (section Clock high time after the device change, commit 0975c1a), and a march at ss_cold with CLK high for exactly 4 ns read back 512 of 512 bits (`make tch-march` on commit 07394f8). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.39 ns at ss_cold (wake bench, `make wake` on commit 07394f8), and lets the access registers recover from their clear. With CLK low for exactly 4 ns at ss_cold, a march read back 512 of 512 bits, and a wake taken at the falling edge gave valid data at the read 4 ns later, with every source line restored 1.39 ns after that edge (review runs note, section Clock high and low time, runs on commit aa5d4ca).
+CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needed CLK high for 2.75 ns before the periphery's devices were chosen for standby (clock bench, review runs note, section Clock high and low time) and works with 3.0 ns after it (section Clock high time after the device change, commit 0975c1a), and a march at ss_cold with CLK high for exactly 4 ns read back 512 of 512 bits, on commit 07394f8 and again after the device change on commit 0975c1a with read access 3.07 ns (`make tch-march`). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.39 ns at ss_cold (wake bench, `make wake` on commit 07394f8), and lets the access registers recover from their clear. With CLK low for exactly 4 ns at ss_cold, a march read back 512 of 512 bits, and a wake taken at the falling edge gave valid data at the read 4 ns later, with every source line restored 1.39 ns after that edge (review runs note, section Clock high and low time, runs on commit aa5d4ca).
 
 ### Power-up and reset
 

@@ -297,3 +297,6 @@ The registers' clock now passes through the clock gate, and the high-threshold p
 | 4.0 | 48 | 3.059 |
 
 Every high time from 3.0 ns works, so the stated tCH = 4 ns keeps at least 1 ns over the shortest that works; high times under 3.0 ns were not run.
+
+The march at ss_cold with CLK high for exactly 4 ns (`make tch-march`, on commit 0975c1a, outside CI, about 20 minutes on one thread) read back 512 of 512 bits, with read access 3.068 ns, a bitline split of 1364 mV, SAE 2.04 ns wide, wordline to SAE 0.713 ns, the wordline's fall 0.789 ns after SAE and wake to data 18.377 ns at the worst phase of the table.
+
