@@ -55,7 +55,7 @@ Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loa
 
 timing_ctrl makes the precharge enable, WLEN, WEN and DONE_N from the registers' gated clock and the two access flags. Its WLEN output is a NOR of the wordline enable and SAE (pull-ups two pfet_01v8_hvt 4.0/0.15 um in series, twice the inverter's 2.0 um that it replaced), so a read's wordline ends at SAE. The precharge gate (precharge_gate, on the always-on supply) turns the enable into PCH_N and holds PCH_N high while SWON is low. A read ends when SAE has fired, and a write has its own delay, sized at sf_cold to at least 1.5 times the shortest pulse that writes. DONE_N clears the access registers (sky130_fd_sc_hd__dfrtp_1) after each access. The address and data registers are sky130_fd_sc_hd__dfxtp_1. The registers and timing_ctrl take their clock from the kit's clock gate sky130_fd_sc_hd__sdlclkp_4, enabled by READY, so that asleep only the sequencer's own flip-flops and the gate itself are clocked. Its SCE input, driven from RST_N through an inverter, runs the clock during reset as well, when READY is low, because an access register that powered up set is cleared only by a clock edge or at the end of an access. The gate is the kit's strongest size, because its delay adds to the read access. The sleep driver is two inverters that drive SWON onto the 82 switch fingers of the array. The sleep sequencer is synthesisable SystemVerilog, mapped by yosys to sky130_fd_sc_hd cells, and the macro's benches simulate it as the kit's transistor netlists of those cells.
 
-Every periphery device that is off with the clock stopped, awake or asleep, is a pfet_01v8_hvt, or an nfet_01v8 of 0.18 um or longer or stacked under another off device, as in the kit's own cells. At 85 C and ff a 1/0.15 um pfet_01v8 leaks 57 nA off, the same device as a pfet_01v8_hvt 93 pA, and as a pfet_01v8_hvt of 0.18 um about 4 pA, while an nfet_01v8 drops from 46 pA to 4 pA between 0.15 and 0.18 um. Drivers on the read and wake paths were widened to make up for the weaker high-threshold device. Two groups keep the regular pfet_01v8: the precharge devices, which are on while awake and whose off current asleep only holds the floating pairs at VDD, and the delay chains of 0.3 um and longer, which leak under 1 pA off.
+Every periphery device that is off with the clock stopped, awake or asleep, is a pfet_01v8_hvt, or an nfet_01v8 of 0.18 um or longer or stacked under another off device, as in the kit's own cells. At 85 C and ff a 1/0.15 um pfet_01v8 leaks 57 nA off and the same device as a pfet_01v8_hvt 93 pA ("Tool notes", section SKY130); the longer devices leak less again, and the standby bench and its device listing give what each block draws (Supply current in standby). Drivers on the read and wake paths were widened to make up for the weaker high-threshold device. Two groups keep the regular pfet_01v8: the precharge devices, which are on while awake and whose off current asleep only holds the floating pairs at VDD, and the delay chains of 0.3 um and longer, which leak under 1 pA off.
 
 ## Pins
 
