@@ -96,7 +96,7 @@ spre_rsl xcore.xarray.rsl pre_rsl pctl 0 preset
 * bitline preset asleep, every pair to VDD once the precharge is off and the clock has stopped
 * PCH_N rising at sleep entry lifts the floating pairs above VDD, and they fall back only through
 * the precharge devices' off current: at fs_hot and 85 C every pair was still 9 mV above VDD 259 ns
-* later, returning 10 nA to the column's supply in the asleep window. Floating, the pairs settle
+* later, and the column's supply read -7.05 nA in the asleep window (failure note on the pairs). Floating, the pairs settle
 * within a few mV of VDD, where that same off current holds them (leakage bench).
 vpblctl pblctl 0 pwl(0 0 {t_preset_off+5n} 0 {t_preset_off+5.05n} 1 {t_preset_off+7n} 1 {t_preset_off+7.05n} 0)
 vpre_bl pre_bl 0 {vdd}

@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 840 390 0 1 {name=l10a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 840 450 0 1 {name=l10b sig_type=std_logic lab=AD1}
 C {devices/lab_pin.sym} 800 420 0 0 {name=l10c sig_type=std_logic lab=ACT}
 C {devices/lab_pin.sym} 840 420 0 1 {name=l10d sig_type=std_logic lab=VDD}
-T {hold-off chain, precharge returns after the wordline and drivers end; long chains keep the regular vt, under 1 pA off at 0.3 um} 880 460 0 0 0.2 0.2 {}
+T {hold-off chain, precharge returns after the wordline and drivers end; long chains keep the regular vt: the 0.84/0.3 um pull-up leaks 1.3 pA off at ff_hot} 880 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 420 0 0 {name=MN5
 L=0.3
 W=0.42

@@ -142,7 +142,7 @@ The plan was read against the specification by readers who had no part in it, an
    * - Finding 12: the periphery leaks hundreds of times the array. With the clock stopped at 85 C the macro drew 728 nA awake and 713 nA asleep at tt, and 6.93 and 6.99 uA at ff_hot, of which the array took 1.4 to 6.1 nA, so the sleep mode saved nothing at the VDD pin.
      - serious
      - Every periphery device that is off in standby is a pfet_01v8_hvt, or an nfet_01v8 of 0.18 um or longer or stacked under another off device, as in the kit's own cells, starting with the sleep driver's 8 um pfet_01v8. Drivers on the read and wake paths were widened to make up for the weaker device. The precharge devices keep the pfet_01v8, since their off current holds the floating pairs at VDD (at most 0.064 nA a device asleep), and so do delay-chain devices of 0.3 um and longer. The registers' clock is gated (row below). The periphery stays on VDD asleep.
-     - Standby bench, one supply a group, at the five corners at 85 C: before the change on commit c0919d5, and in CI on commit 0975c1a: awake 13.1 to 30.4 nA against a row of 100 nA, asleep 5.19 to 14.98 nA against a row of 20 nA. Device listing at ff_hot and fs_hot before and after the change (review runs note, section Standby current at the pins, before any change; failure note on the floating pairs lifted above VDD asleep).
+     - Standby bench on the extracted array, one supply a group, at the five corners at 85 C: before the change on commit c0919d5, and in CI on commit 0975c1a: awake 13.1 to 30.4 nA against a row of 100 nA, asleep 5.19 to 14.98 nA against a row of 20 nA. Device listing at ff_hot and fs_hot before and after the change (review runs note, section Standby current at the pins, before any change; failure note on the floating pairs lifted above VDD asleep).
    * - Finding 15: the bitlines swing fully on every read, and the wordline stays up 0.57 to 1.17 ns after SAE.
      - minor
      - The wordline is ended by SAE: timing_ctrl's WLEN output is a NOR of the wordline enable and SAE. No upper bound is set on the split (finding 18).
@@ -150,8 +150,8 @@ The plan was read against the specification by readers who had no part in it, an
    * - Finding 19, clock part: a kit flip-flop clocked at 100 MHz draws about 0.9 uA with D constant, and the macro drew 25.45 uA asleep with the clock running at tt and 25 C, 21.29 uA of it in the registers.
      - serious
      - The registers and timing_ctrl take their clock from the kit's clock gate (sky130_fd_sc_hd__sdlclkp_4), enabled by READY and, through its SCE input, by RST_N low, so that reset still clears an access register that powered up set. Asleep only the sequencer's flip-flops and the gate are clocked.
-     - Standby bench's running-clock case at tt in CI, 4.10 uA against a row of 5 uA (sequencer 3.35 uA, registers with the gate 0.74 uA). Clock-gate bench at the five corners in CI, a write and a read presented at the edge that takes SLEEP and read back, with rows on the bits, on both accesses cleared and on no gated clock edge while READY is low; the reset bench's row at the five corners; the power-up bench at tt (review runs note, section Access registers powered up set, after the clock gate).
+     - Standby bench's running-clock case at tt in CI on the extracted array, 4.10 uA against a row of 5 uA (sequencer 3.35 uA, registers with the gate 0.74 uA). Clock-gate bench at the five corners in CI, a write and a read presented at the edge that takes SLEEP and read back, with rows on the bits, on both accesses cleared and on no gated clock edge while READY is low; the reset bench's row at the five corners; the power-up bench at tt (review runs note, section Access registers powered up set, after the clock gate).
    * - The high-threshold periphery and the clock gate slow the read: the read access at ss_cold is 3.07 ns, over the plan's budget of 3.0 ns, and the wordline-to-SAE delay 0.71 ns at ss_cold and 0.62 ns at sf_cold, over its budget of 0.6 ns.
      - minor
      - None. The limit of 4.5 ns and the stretch of 3.5 ns are met, and the bitline split stays over 1 V. The datasheet states the new figures.
-     - The march at the five corners in CI on commit 0975c1a (review runs note, section CI time with the standby rows).
+     - The march at the five corners in CI on commit 0975c1a, on the extracted array (review runs note, section CI time with the standby rows).

@@ -2,9 +2,8 @@
 .subckt registers CLK READY RST_N A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RD_REQ WR_REQ DONE_N AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 RD WR GCLK VDD VSS
 
 * clock gate, open while READY is high or during reset
-* The gate's delay adds to the read access, so the strongest size drives the 22 flops and the
-* timing control: it delays the access register's output by 0.29 ns at ss_cold, the smallest
-* size by 0.64 ns.
+* The gate's delay adds to the read access, so the kit's strongest size drives the 22 flops and
+* the timing control.
 * SCE runs the clock through reset: READY is low there, and an access register that powered
 * up set is cleared only by a clock edge or by DONE_N while GCLK is high.
 XRSTINV RST_N VSS VSS VDD VDD RESET sky130_fd_sc_hd__inv_1

@@ -39,7 +39,7 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 0975c1a with an empty HOME, at the five corners of the specification. The run took 80 minutes 5 seconds on 8 cores, over the specification's aim of 30 minutes, and ended with exit status 0; the commits after it, which record these figures, change only README.md and doc/. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
+The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 0975c1a with an empty HOME, at the five corners of the specification. The run took 80 minutes 5 seconds on 8 cores, over the specification's aim of 30 minutes, and ended with exit status 0; the commits after it, which record these figures, change only README.md, doc/ and comments in cells/timing_ctrl.sch, spice/registers.sp and benches/standby.sp (with its generated listing deck), and the netlists these make differ from those of the CI run only in comment lines. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 3.07 ns at its slowest corner (march on the extracted array, CI run of 0975c1a). With the clock stopped at 85 C it draws at most 30.4 nA from VDD awake and 15.0 nA asleep (standby bench, same run). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
+sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 3.07 ns at its slowest corner (march on the extracted array, CI run of 0975c1a). With the clock stopped at 85 C it draws at most 30.4 nA from VDD awake and 15.0 nA asleep (standby bench on the extracted array, same run). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
 
 The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um), and the benches simulate its extraction. The hold noise margin takes its source line from a drawn row and its butterfly curves from the half-cell schematic. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
 
@@ -55,7 +55,7 @@ Each column's amplifier is a cross-coupled latch (NMOS pair 2.0/0.4 um, PMOS loa
 
 timing_ctrl makes the precharge enable, WLEN, WEN and DONE_N from the registers' gated clock and the two access flags. Its WLEN output is a NOR of the wordline enable and SAE (pull-ups two pfet_01v8_hvt 4.0/0.15 um in series, twice the inverter's 2.0 um that it replaced), so a read's wordline ends at SAE. The precharge gate (precharge_gate, on the always-on supply) turns the enable into PCH_N and holds PCH_N high while SWON is low. A read ends when SAE has fired, and a write has its own delay, sized at sf_cold to at least 1.5 times the shortest pulse that writes. DONE_N clears the access registers (sky130_fd_sc_hd__dfrtp_1) after each access. The address and data registers are sky130_fd_sc_hd__dfxtp_1. The registers and timing_ctrl take their clock from the kit's clock gate sky130_fd_sc_hd__sdlclkp_4, enabled by READY, so that asleep only the sequencer's own flip-flops and the gate itself are clocked. Its SCE input, driven from RST_N through an inverter, runs the clock during reset as well, when READY is low, because an access register that powered up set is cleared only by a clock edge or at the end of an access. The gate is the kit's strongest size, because its delay adds to the read access. The sleep driver is two inverters that drive SWON onto the 82 switch fingers of the array. The sleep sequencer is synthesisable SystemVerilog, mapped by yosys to sky130_fd_sc_hd cells, and the macro's benches simulate it as the kit's transistor netlists of those cells.
 
-Every periphery device that is off with the clock stopped, awake or asleep, is a pfet_01v8_hvt, or an nfet_01v8 of 0.18 um or longer or stacked under another off device, as in the kit's own cells. At 85 C and ff a 1/0.15 um pfet_01v8 leaks 57 nA off and the same device as a pfet_01v8_hvt 93 pA ("Tool notes", section SKY130); the longer devices leak less again, and the standby bench and its device listing give what each block draws (Supply current in standby). Drivers on the read and wake paths were widened to make up for the weaker high-threshold device. Two groups keep the regular pfet_01v8: the precharge devices, which are on while awake and whose off current asleep only holds the floating pairs at VDD, and the delay chains of 0.3 um and longer, which leak under 1 pA off.
+Every periphery device that is off with the clock stopped, awake or asleep, is a pfet_01v8_hvt, or an nfet_01v8 of 0.18 um or longer or stacked under another off device, as in the kit's own cells. At 85 C and ff a 1/0.15 um pfet_01v8 leaks 57 nA off and the same device as a pfet_01v8_hvt 93 pA ("Tool notes", section SKY130); the longer devices leak less again, and the standby bench and its device listing give what each block draws (Supply current in standby). Drivers on the read and wake paths were widened to make up for the weaker high-threshold device. Two groups keep the regular pfet_01v8: the precharge devices, which are on while awake and whose off current asleep only holds the floating pairs at VDD, and the delay chains of 0.3 um and longer, whose 0.84/0.3 um pull-ups leak 1.3 pA off at ff_hot and 85 C (review runs note, section Off currents behind the sizes).
 
 ## Pins
 
@@ -106,11 +106,11 @@ SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWO
 
 ### Clock
 
-CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needed CLK high for 2.75 ns before the periphery's devices were chosen for standby (clock bench, review runs note, section Clock high and low time) and works with 3.0 ns after it (section Clock high time after the device change, commit 0975c1a), and a march at ss_cold with CLK high for exactly 4 ns read back 512 of 512 bits, on commit 07394f8 and again after the device change on commit 0975c1a with read access 3.07 ns (`make tch-march`). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.39 ns at ss_cold (wake bench, `make wake` on commit 07394f8), and lets the access registers recover from their clear. With CLK low for exactly 4 ns at ss_cold, a march read back 512 of 512 bits, and a wake taken at the falling edge gave valid data at the read 4 ns later, with every source line restored 1.39 ns after that edge (review runs note, section Clock high and low time, runs on commit aa5d4ca).
+CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The read and write registers are cleared only while CLK is high, when the access has ended, and at ss_cold an access needed CLK high for 2.75 ns before the periphery's devices were chosen for standby (clock bench, review runs note, section Clock high and low time) and works with 3.0 ns after it (section Clock high time after the device change, extracted array, commit 0975c1a), and a march at ss_cold with CLK high for exactly 4 ns read back 512 of 512 bits, on commit 07394f8 and again after the device change on commit 0975c1a with read access 3.07 ns (`make tch-march`). The low phase must bring the source lines back to VSS after a wake request taken at a falling edge before the next rising edge accepts a read, which took at most 1.39 ns at ss_cold (wake bench, `make wake` on commit 07394f8), and lets the access registers recover from their clear. With CLK low for exactly 4 ns at ss_cold, a march read back 512 of 512 bits, and a wake taken at the falling edge gave valid data at the read 4 ns later, with every source line restored 1.39 ns after that edge (review runs note, section Clock high and low time, runs on commit aa5d4ca).
 
 ### Power-up and reset
 
-After power-up the clock must run with RST_N low for two edges or more. The falling-edge flop of the sequencer has no reset of its own, so SWON and READY can be high from power-up until the first falling edge that samples RST_N low. READY is therefore valid only after reset, and no access request leaves the sequencer while RST_N is low. The read and write registers are cleared only when an access ends or by a clock edge, so either can power up set. The registers' clock gate passes CLK while RST_N is low, so the first edge of the reset clears both registers, and every word written after the reset reads back (power-up bench, both registers set at time zero, at tt on commit 2a2865c; review runs note, section Access registers powered up set, after the clock gate). Until that edge, both registers set hold a write of the power-up address and data, which reaches a cell only if the SAE latch powers up clear, since SAE ends the wordline. In that run the mean supply current over the first 4 ns was 163 uA, almost all of it the nodes settling from their power-up state, and 1.7 uA remained at 4.5 ns. The power-up bench was run at the other four corners only before the clock gate ("Crossings and mismatch runs", section Access registers powered up set). Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
+After power-up the clock must run with RST_N low for two edges or more. The falling-edge flop of the sequencer has no reset of its own, so SWON and READY can be high from power-up until the first falling edge that samples RST_N low. READY is therefore valid only after reset, and no access request leaves the sequencer while RST_N is low. The read and write registers are cleared only when an access ends or by a clock edge, so either can power up set. The registers' clock gate passes CLK while RST_N is low, so the first edge of the reset clears both registers, and every word written after the reset reads back (power-up bench on the extracted array, both registers set at time zero, at tt on commit 2a2865c; review runs note, section Access registers powered up set, after the clock gate). Until that edge, both registers set hold a write of the power-up address and data, which reaches a cell only if the SAE latch powers up clear, since SAE ends the wordline. In that run the mean supply current over the first 4 ns was 163 uA, almost all of it the nodes settling from their power-up state, and 1.7 uA remained at 4.5 ns. The power-up bench was run at the other four corners only before the clock gate ("Crossings and mismatch runs", section Access registers powered up set). Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
 
 ### Timing diagram
 
@@ -172,7 +172,7 @@ The periphery's devices were chosen for standby in this run's commit: every devi
 
 ## Supply current in standby
 
-The macro's current at its VDD pin, from the standby bench (benches/standby.sp) in the CI run of 0975c1a. Each supply group of the macro (the sequencer, the registers with their clock gate, the row decoder, the columns, the control and the array) has its own source, and the bench reads each group's current averaged over the last 30 ns of 200 ns with the clock stopped, after a write, a read and idle edges, awake and then asleep, with every register and latch in the state that the last access left. The asleep window follows the sleep entry, with each source line and each bitline pair preset to its settled level. These are rows of the project's own: awake at most 100 nA and asleep at most 20 nA at 85 C at every corner, and asleep with the clock running at 100 MHz at most 5 uA at tt.
+The macro's current at its VDD pin, from the standby bench (benches/standby.sp) in the CI run of 0975c1a, on the extracted array with every other block as its transistor schematic. Each supply group of the macro (the sequencer, the registers with their clock gate, the row decoder, the columns, the control and the array) has its own source, and the bench reads each group's current averaged over the last 30 ns of 200 ns with the clock stopped, after a write, a read and idle edges, awake and then asleep, with every register and latch in the state that the last access left. The asleep window follows the sleep entry, with each source line and each bitline pair preset to its settled level. These are rows of the project's own: awake at most 100 nA and asleep at most 20 nA at 85 C at every corner, and asleep with the clock running at 100 MHz at most 5 uA at tt.
 
 Clock stopped, 85 C (nA):
 
@@ -191,7 +191,7 @@ Clock stopped, 85 C (nA):
 
 Asleep with the clock running at 100 MHz, at tt and 25 C: 4.10 uA, of which the sequencer draws 3.35 uA and the registers with their clock gate 0.74 uA. At tt and 25 C with the clock stopped the macro draws 10.4 nA awake and 3.87 nA asleep.
 
-Before the periphery's devices were chosen for standby, the same bench gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (commit c0919d5, review runs note, section Standby current at the pins, before any change). Awake, the columns draw most at every corner, 9.1 to 14.7 nA, through the precharge devices, which are on and feed the bitlines' leakage into the cells, and through the output latches (device listing at ff_hot and fs_hot, review runs note, section Device listing after the change). Asleep, the columns and the registers' flip-flops draw most.
+Before the periphery's devices were chosen for standby, the same bench gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (extracted array, commit c0919d5, review runs note, section Standby current at the pins, before any change). Awake, the columns draw most at every corner, 9.1 to 14.7 nA, through the precharge devices, which are on and feed the bitlines' leakage into the cells, and through the output latches (device listing at ff_hot and fs_hot, review runs note, section Device listing after the change). Asleep, the columns and the registers' flip-flops draw most.
 
 The stopped windows are not fully settled: each window's total was still falling, by 1.2 to 12.8% awake and 1.8 to 6.6% asleep against the 30 ns before it, so if they keep falling they settle below these figures. The bench's own check prints a note for every window that moved by more than 2%.
 

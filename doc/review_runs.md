@@ -200,7 +200,7 @@ The march at ss_cold with CLK high for exactly 4 ns (period 10 ns), at the worst
 
 ## Standby current at the pins, before any change
 
-The standby bench (benches/standby.sp) gives each supply group of the macro its own grounded source and reads the current of each, averaged over the last 30 ns of a 200 ns interval with the clock stopped, awake and then asleep, and over 80 ns with the clock running at 100 MHz asleep. These runs are on commit c0919d5, which holds the bench and the supply groups and no change to any device, made on 2026-12-26 with one run a corner:
+The standby bench (benches/standby.sp) gives each supply group of the macro its own grounded source and reads the current of each, averaged over the last 30 ns of a 200 ns interval with the clock stopped, awake and then asleep, and over 80 ns with the clock running at 100 MHz asleep. These runs are on commit c0919d5, which holds the bench and the supply groups and no change to any device, made on 2026-12-26 with one run a corner, on the extracted array with every other block as its transistor schematic:
 
     signoff sim signoff/sram16x16.toml standby --corner C --at temp=85 --out /tmp/base/C
     signoff sim signoff/sram16x16.toml standby --corner tt --out /tmp/base/tt
@@ -220,11 +220,11 @@ Supply current in nA at 85 C, clock stopped, by group:
 | fs_hot | awake | 1.21 | 3.82 | 765.7 | 927.9 | 234.8 | 0.37 | 1934 |
 | fs_hot | asleep | 1.15 | 3.61 | 765.7 | 888.6 | 235.4 | 2.10 | 1896.5 |
 
-With the clock running at 100 MHz asleep, at tt and 25 C, the macro drew 25.45 uA: 21.29 uA in the registers, 3.36 uA in the sequencer, 0.77 uA in the control and under 0.03 uA in the rest. At tt and 25 C with the clock stopped it drew 40.8 nA awake and 33.7 nA asleep. The awake row (100 nA) was met only at ss_cold, the asleep row (20 nA) at no corner, and the running-clock row (5 uA) not at tt. Every run found the state that its window assumes (SWON, READY, the access flags and SAE, and Q holding word 1) and every sleeping source line within 0.7 mV of its preset value. Each stopped window's total was within 2% of the 30 ns before it, except at tt and 25 C (4.4% awake, 2.2% asleep), where the currents are smallest.
+With the clock running at 100 MHz asleep, at tt and 25 C, the macro drew 25.45 uA: 21.29 uA in the registers, 3.36 uA in the sequencer, 0.77 uA in the control and under 0.03 uA in the rest. At tt and 25 C with the clock stopped it drew 40.8 nA awake and 33.7 nA asleep. The awake row (100 nA) was met only at ss_cold, the asleep row (20 nA) at no corner, and the running-clock row (5 uA) not at tt. The first run at tt and 85 C was stopped by the kernel's out-of-memory killer while eleven runs of the whole macro shared the machine (each holds about 2.3 GB), and was run again with fewer beside it; the runs at ss_cold and sf_cold at their own -40 C, which no row needs, ran out of their 30 minutes under that load and were not repeated. CI runs at most eight at once, about 19 GB. Every run found the state that its window assumes (SWON, READY, the access flags and SAE, and Q holding word 1) and every sleeping source line within 0.7 mV of its preset value. Each stopped window's total was within 2% of the 30 ns before it, except at tt and 25 C (4.4% awake, 2.2% asleep), where the currents are smallest.
 
 ### Device listing before the change
 
-The device listing deck (benches/standby_devices.sp, written by scripts/standby_devices.py from the standby deck) runs the same stimulus, saves every transistor's channel current 1 ns before the end of each stopped window, and sorts the devices by the current each draws from its group's supply. On commit c0919d5 with the listing fixes of commit 2a2865c applied (the deck's saved nodes, the listing's window end and its sign of each device's current), at ff_hot and fs_hot at 85 C:
+The device listing deck (benches/standby_devices.sp, written by scripts/standby_devices.py from the standby deck) runs the same stimulus, saves every transistor's channel current 1 ns before the end of each stopped window, and sorts the devices by the current each draws from its group's supply. On commit c0919d5 with the listing fixes of commits 2a2865c and 0975c1a applied (the deck's saved nodes, the listing's window end and the direction of each device's current), at ff_hot and fs_hot at 85 C, on the extracted array:
 
     signoff sim signoff/sram16x16.toml standby_devices --corner C --at temp=85 --out /tmp/base/dev_C
 
@@ -244,7 +244,7 @@ Every leader is a regular-threshold PMOS whose gate sits at its source while its
 
 ### Device listing after the change
 
-The same listing on commit 2a2865c, with every periphery device that is off in standby made a low-leakage one (`signoff sim signoff/sram16x16.toml standby_devices --corner C --at temp=85 --out /tmp/post/dev_C`), at 85 C. Asleep, the largest kinds (nA):
+The same listing on commit 2a2865c (sorted again by the script of commit 0975c1a), on the extracted array, with every periphery device that is off in standby made a low-leakage one (`signoff sim signoff/sram16x16.toml standby_devices --corner C --at temp=85 --out /tmp/post/dev_C`), at 85 C. Asleep, the largest kinds (nA):
 
 | Cell | ff_hot | fs_hot |
 |---|---|---|
@@ -258,7 +258,7 @@ The largest single device asleep is the precharge gate's pfet_01v8_hvt 0.42/0.15
 
 ## Access registers powered up set, after the clock gate
 
-The clock gate runs the registers' clock only while READY is high or RST_N is low, so the power-up bench (benches/powerup.sp, both access registers set at time zero, then the reset schedule) was run at tt on commit 2a2865c, and on commit c0919d5 before the change, outside CI:
+The clock gate runs the registers' clock only while READY is high or RST_N is low, so the power-up bench (benches/powerup.sp, both access registers set at time zero, then the reset schedule) was run at tt on commit 2a2865c, and on commit c0919d5 before the change, outside CI, on the extracted array:
 
     signoff sim benches/powerup.toml powerup --corner tt --out /tmp/val/powerup_tt
 
@@ -273,7 +273,7 @@ The first edge clears both registers in both runs. With the wordline ended by SA
 
 The whole of .ci/run on a clean clone of commit 0975c1a with an empty HOME and the shared folder beside it, run on 2026-12-26, took 4805 s on 8 cores (80 minutes 5 seconds) and ended with exit status 0: SIGNOFF OPEN for both configurations, with only the sleep leakage ratio open, as the pending list says. Of that, `signoff run` on the macro spent 4055 s on the rows and 602 s on the faults check, whose three planted faults each failed their row. The run of 36132af before it took 36 minutes; the standby bench (six runs of 13 to 22 minutes each on one thread), the clock-gate bench and the reset bench's new row add the rest, and the slower high-threshold periphery lengthens every run of the macro. This is well over the specification's aim of 30 minutes. It was not run on a 2-core machine.
 
-The same run's march printed, at tt, ss_cold, ff_hot, sf_cold and fs_hot: read access 1.92, 3.07, 1.45, 2.67 and 2.38 ns; bitline split 1391, 1364, 1384, 1384 and 1047 mV; the longest delay from the addressed wordline to SAE 0.426, 0.713, 0.318, 0.620 and 0.544 ns; the wordline's fall after SAE 0.530, 0.789, 0.408, 0.687 and 0.652 ns; and wake to data 17.1, 18.4, 16.6, 18.0 and 17.6 ns. The plan's budgets of 0.6 ns from the wordline to SAE and of 3.0 ns for the whole read access are exceeded at ss_cold (0.713 and 3.07 ns), and the first also at sf_cold (0.620 ns); the specification's limit of 4.5 ns and its stretch of 3.5 ns are met.
+The same run's march, on the extracted array, printed at tt, ss_cold, ff_hot, sf_cold and fs_hot: read access 1.92, 3.07, 1.45, 2.67 and 2.38 ns; bitline split 1391, 1364, 1384, 1384 and 1047 mV; the longest delay from the addressed wordline to SAE 0.426, 0.713, 0.318, 0.620 and 0.544 ns; the wordline's fall after SAE 0.530, 0.789, 0.408, 0.687 and 0.652 ns; and wake to data 17.1, 18.4, 16.6, 18.0 and 17.6 ns. The plan's budgets of 0.6 ns from the wordline to SAE and of 3.0 ns for the whole read access are exceeded at ss_cold (0.713 and 3.07 ns), and the first also at sf_cold (0.620 ns); the specification's limit of 4.5 ns and its stretch of 3.5 ns are met.
 
 ## Sense path and write pulse after the device change
 
@@ -286,7 +286,7 @@ With a 45 mV split applied through 1 kohm, SAE lasted 1.95 ns at ss_cold and 1.7
 
 ## Clock high time after the device change
 
-The registers' clock now passes through the clock gate, and the high-threshold periphery lengthens the access, so the clock bench ran again at ss_cold on commit 0975c1a, outside CI:
+The registers' clock now passes through the clock gate, and the high-threshold periphery lengthens the access, so the clock bench ran again at ss_cold on commit 0975c1a, outside CI, on the extracted array:
 
     make tch-search TCH_SEARCH_NS=3,3.5,4 TCH_CORES=3
 
@@ -298,5 +298,22 @@ The registers' clock now passes through the clock gate, and the high-threshold p
 
 Every high time from 3.0 ns works, so the stated tCH = 4 ns keeps at least 1 ns over the shortest that works; high times under 3.0 ns were not run.
 
-The march at ss_cold with CLK high for exactly 4 ns (`make tch-march`, on commit 0975c1a, outside CI, about 20 minutes on one thread) read back 512 of 512 bits, with read access 3.068 ns, a bitline split of 1364 mV, SAE 2.04 ns wide, wordline to SAE 0.713 ns, the wordline's fall 0.789 ns after SAE and wake to data 18.377 ns at the worst phase of the table.
+The march at ss_cold with CLK high for exactly 4 ns (`make tch-march`, on commit 0975c1a, outside CI, on the extracted array, about 20 minutes on one thread) read back 512 of 512 bits, with read access 3.068 ns, a bitline split of 1364 mV, SAE 2.04 ns wide, wordline to SAE 0.713 ns, the wordline's fall 0.789 ns after SAE and wake to data 18.377 ns at the worst phase of the table.
+
+## Off currents behind the sizes
+
+Several schematic comments give a device's off current as the reason for its length. A hand run of a deck of single devices (ngspice 45, the kit's ff section, 1.98 V, 85 C, gmin 1e-16, gate at source, the drain at the other rail), made on 2026-12-26 outside the repository, gave:
+
+| Device | Off current |
+|---|---|
+| pfet_01v8_hvt 0.84/0.18 um | 4.5 pA |
+| pfet_01v8_hvt 0.84/0.15 um | 70.7 pA |
+| nfet_01v8 0.42/0.18 um | 5.3 pA |
+| nfet_01v8 0.42/0.15 um | 13.4 pA |
+| nfet_01v8 4.0/0.15 um | 368 pA |
+| nfet_01v8 4.0/0.25 um | 28.5 pA |
+| pfet_01v8 0.84/0.3 um | 1.27 pA |
+| nfet_01v8 0.42/0.3 um | 14.9 pA |
+
+The predecoder's and the precharge gate's comments agree with these. The timing control's comment on its delay chains said "under 1 pA" and now gives the 1.3 pA of this run. The registers' comment gave the clock gate's delay at two sizes from a run whose record was lost, and now gives the reason alone.
 
