@@ -2,8 +2,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-GENERATED := spice/array.sp spice/array_row.sp benches/march_states.sp benches/leakage_states.sp benches/snm_states.sp benches/array_states.sp benches/wake_phases.sp benches/standby_states.sp benches/standby_devices.sp
-STIMULI := benches/march_stim.sp benches/power_stim.sp benches/penalty_stim.sp benches/reset_stim.sp benches/wake_stim.sp benches/clock_stim.sp benches/standby_stim.sp benches/gate_stim.sp
+GENERATED := spice/array.sp spice/array_row.sp build/benches/march_states.sp build/benches/leakage_states.sp build/benches/snm_states.sp build/benches/array_states.sp build/benches/wake_phases.sp build/benches/standby_states.sp build/benches/standby_devices.sp
+STIMULI := build/benches/march_stim.sp build/benches/power_stim.sp build/benches/penalty_stim.sp build/benches/reset_stim.sp build/benches/wake_stim.sp build/benches/clock_stim.sp build/benches/standby_stim.sp build/benches/gate_stim.sp
 CONFIG := signoff/sram16x16.toml
 
 .PHONY: all netlists generated layout plots curves standby-devices test signoff clean
@@ -26,6 +26,11 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@grep -q '^\.ends' $@ || (echo "no subcircuit in the netlist of $*" >&2; rm -f $@; exit 1)
 
 generated: $(GENERATED) $(STIMULI)
+
+# stimuli, cell states, the phase table and the listing deck are written here, never into benches/
+$(filter build/%,$(GENERATED) $(STIMULI)): | build/benches
+build/benches:
+	mkdir -p $@
 
 # the array and the single row, drawn flat by one Magic script
 layout: build/layout/array.gds build/layout/array_row.gds
@@ -58,32 +63,32 @@ build/curves/%.log: benches/leakage.sp build/layout/array.gds
 
 spice/array.sp: scripts/gen_array.py
 	$(PYTHON) $< array > $@
-benches/march_states.sp: scripts/gen_array.py
+build/benches/march_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xdut.xcore.xarray --pattern checkerboard --hold .ic > $@
-benches/leakage_states.sp: scripts/gen_array.py
+build/benches/leakage_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xarray --pattern checkerboard --hold .nodeset > $@
 spice/array_row.sp: scripts/gen_array.py
 	$(PYTHON) $< row > $@
-benches/snm_states.sp: scripts/gen_array.py
+build/benches/snm_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xrow --pattern checkerboard --hold .ic --single-row > $@
-benches/array_states.sp: scripts/gen_array.py
+build/benches/array_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xarray --pattern checkerboard --hold .ic > $@
-benches/standby_states.sp: scripts/gen_array.py
+build/benches/standby_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xcore.xarray --pattern checkerboard --hold .ic > $@
 
 # the standby deck with every device's current saved
-benches/standby_devices.sp: benches/standby.sp scripts/standby_devices.py
+build/benches/standby_devices.sp: benches/standby.sp scripts/standby_devices.py
 	$(PYTHON) scripts/standby_devices.py deck $< $@
 
 # SLEEP's worst phase for the march, from the wake bench's committed record (make wake-record)
-benches/wake_phases.sp: benches/wake_runs.csv scripts/wake.py
+build/benches/wake_phases.sp: benches/wake_runs.csv scripts/wake.py
 	$(PYTHON) scripts/wake.py table $< $@
 
-benches/%_stim.sp: scripts/march.py
+build/benches/%_stim.sp: scripts/march.py
 	$(PYTHON) $< stim $* $@
 
 # the clock high time is a parameter, so that one deck runs at several (make tch-search)
-benches/clock_stim.sp: scripts/march.py
+build/benches/clock_stim.sp: scripts/march.py
 	$(PYTHON) $< stim clock $@ --high-param clock_high_ns
 
 # sorted device currents of the standby bench, awake and asleep, into build/standby

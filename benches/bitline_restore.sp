@@ -1,7 +1,7 @@
 sram16x16 bitline restore at wake, both lines of every pair starting at VSS
 
 .include $ROOT/spice/array.sp
-.include $ROOT/benches/array_states.sp
+.include $ROOT/build/benches/array_states.sp
 .param vsl_start=0.1
 .include $ROOT/spice/column.sp
 

@@ -7,8 +7,8 @@ sram16x16 clock high time: writes and reads back to back in each order, CLK high
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
-.include $ROOT/benches/clock_stim.sp
-.include $ROOT/benches/march_states.sp
+.include $ROOT/build/benches/clock_stim.sp
+.include $ROOT/build/benches/march_states.sp
 .param vsl_start=0
 .csparam t_stop={t_stop}
 

@@ -7,8 +7,8 @@ sram16x16 registers' clock gate: a write and a read each presented at the edge t
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
-.include $ROOT/benches/gate_stim.sp
-.include $ROOT/benches/march_states.sp
+.include $ROOT/build/benches/gate_stim.sp
+.include $ROOT/build/benches/march_states.sp
 .param vsl_start=0
 .csparam t_stop={t_stop}
 

@@ -1,7 +1,7 @@
 sram16x16 array leakage, awake standby and asleep at the settled source lines and bitlines
 
 .include $ROOT/spice/array.sp
-.include $ROOT/benches/leakage_states.sp
+.include $ROOT/build/benches/leakage_states.sp
 .param vsl_start=0.2
 
 vdd vdd 0 {vdd}

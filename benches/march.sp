@@ -7,9 +7,9 @@ sram16x16 march: checkerboard, 20 cycles asleep from the settled source line, wa
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
-.include $ROOT/benches/march_stim.sp
-.include $ROOT/benches/march_states.sp
-.include $ROOT/benches/wake_phases.sp
+.include $ROOT/build/benches/march_stim.sp
+.include $ROOT/build/benches/march_states.sp
+.include $ROOT/build/benches/wake_phases.sp
 .param vsl_start=0.2
 .csparam t_stop={t_stop}
 .csparam t_preset_on={t_preset_on}

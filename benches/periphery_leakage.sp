@@ -1,7 +1,7 @@
 sram16x16 periphery standby current by leaf cell, awake and asleep with the clock stopped
 
 .include $ROOT/spice/array.sp
-.include $ROOT/benches/array_states.sp
+.include $ROOT/build/benches/array_states.sp
 .param vsl_start=0.1
 .param clk_level=0
 

@@ -7,8 +7,8 @@ sram16x16 power, alternating reads and writes at 100 MHz after every word is wri
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
-.include $ROOT/benches/power_stim.sp
-.include $ROOT/benches/march_states.sp
+.include $ROOT/build/benches/power_stim.sp
+.include $ROOT/build/benches/march_states.sp
 .param vsl_start=0
 .csparam t_stop={t_stop}
 .csparam supply={vdd}

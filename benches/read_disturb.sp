@@ -2,7 +2,7 @@ sram16x16 read disturb: highest 0 node of a read row and its state after the wor
 
 .include $ROOT/spice/array.sp
 .include $ROOT/spice/column.sp
-.include $ROOT/benches/array_states.sp
+.include $ROOT/build/benches/array_states.sp
 .param vsl_start=0
 .csparam half={vdd/2}
 

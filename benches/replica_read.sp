@@ -1,7 +1,7 @@
 sram16x16 replica read: bitline split at SAE and SAE width over four reads of one column
 
 .include $ROOT/spice/array.sp
-.include $ROOT/benches/array_states.sp
+.include $ROOT/build/benches/array_states.sp
 .include $ROOT/spice/row_decoder.sp
 .include $ROOT/spice/column.sp
 .csparam half={vdd/2}

@@ -7,8 +7,8 @@ sram16x16 reset at the edge after a write, with an access presented at the reset
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
-.include $ROOT/benches/reset_stim.sp
-.include $ROOT/benches/march_states.sp
+.include $ROOT/build/benches/reset_stim.sp
+.include $ROOT/build/benches/march_states.sp
 .param vsl_start=0
 .csparam t_stop={t_stop}
 

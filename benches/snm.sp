@@ -1,7 +1,7 @@
 sram16x16 hold static noise margin asleep, at the settled source line, with the access devices' drains at VDD and at VSS
 
 .include $ROOT/spice/array_row.sp
-.include $ROOT/benches/snm_states.sp
+.include $ROOT/build/benches/snm_states.sp
 .param vsl_start=0.2
 
 vdd vdd 0 {vdd}

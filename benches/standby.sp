@@ -6,8 +6,8 @@ sram16x16 standby: supply current of each group, clock stopped awake and asleep,
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/registers.sp
-.include $ROOT/benches/standby_stim.sp
-.include $ROOT/benches/standby_states.sp
+.include $ROOT/build/benches/standby_stim.sp
+.include $ROOT/build/benches/standby_states.sp
 .param vsl_start=0.2
 .param device_listing=0
 .csparam device_listing={device_listing}
@@ -181,7 +181,7 @@ end
 destroy all
 
 * device listing: the transient ends 1 ns before the end of a stopped window, clear of the
-* clock's next ramp, where every device's current is written (benches/standby_devices.sp,
+* clock's next ramp, where every device's current is written (build/benches/standby_devices.sp,
 * .option savecurrents)
 if device_listing > 0
   set filetype=ascii

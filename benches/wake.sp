@@ -7,8 +7,8 @@ sram16x16 wake: asleep from the settled source line, SLEEP dropped at a swept an
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
-.include $ROOT/benches/wake_stim.sp
-.include $ROOT/benches/march_states.sp
+.include $ROOT/build/benches/wake_stim.sp
+.include $ROOT/build/benches/march_states.sp
 .param vsl_start=0.2
 .param wake_sweep=0
 .param wake_rise=1

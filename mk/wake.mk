@@ -4,7 +4,7 @@ WAKE_DIR := build/wake
 WAKE_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
 WAKE_CONFIG := $(WAKE_DIR)/wake.toml
 WAKE_LIMITS := signoff/sram16x16.limits.toml
-WAKE_INPUTS := $(NETLISTS) $(filter-out benches/wake_phases.sp,$(GENERATED)) $(STIMULI) $(SEQ_DIR)/sleep_sequencer.sp build/layout/array.gds
+WAKE_INPUTS := $(NETLISTS) $(filter-out build/benches/wake_phases.sp,$(GENERATED)) $(STIMULI) $(SEQ_DIR)/sleep_sequencer.sp build/layout/array.gds
 TCH_NS ?= 4
 TCH_CORNER ?= ss_cold
 TCH_SEARCH_NS ?= 1.5,2,2.5,3,3.5
@@ -38,7 +38,7 @@ wake: $(WAKE_DIR)/wake_runs.csv
 # the march's phase table follows the committed record
 wake-record: $(WAKE_DIR)/wake_runs.csv
 	cp $< benches/wake_runs.csv
-	$(MAKE) benches/wake_phases.sp
+	$(MAKE) build/benches/wake_phases.sp
 
 # the march with CLK high for exactly TCH_NS
 $(WAKE_DIR)/march_tch_stim.sp: scripts/march.py

@@ -185,7 +185,7 @@ def fit_junctions(bias, currents, temp_c):
 ARRAY_DECK = """leakage model, the drawn array asleep and awake
 .include {header}
 .include {netlist}
-.include {root}/benches/leakage_states.sp
+.include {root}/build/benches/leakage_states.sp
 .param vsl_start=0.2
 
 vdd vdd 0 {vdd}

@@ -28,8 +28,8 @@ DECK = """sram16x16 read penalty, {name}
 .include {root}/spice/sram_core.sp
 .include {root}/spice/registers.sp
 .include {root}/spice/sram16x16.sp
-.include {root}/benches/penalty_stim.sp
-.include {root}/benches/march_states.sp
+.include {root}/build/benches/penalty_stim.sp
+.include {root}/build/benches/march_states.sp
 .param vsl_start=0
 
 vdd vdd 0 {{vdd}}

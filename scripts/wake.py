@@ -316,7 +316,7 @@ def copy_deck(text, stimulus, source):
     if not lines or not lines[0].startswith("sram16x16 march"):
         raise WaveformError(f"{source} does not start with the march's title line")
     found = [index for index, line in enumerate(lines)
-             if line.strip() == ".include $ROOT/benches/march_stim.sp"]
+             if line.strip() == ".include $ROOT/build/benches/march_stim.sp"]
     if len(found) != 1:
         raise WaveformError(f"{source}: expected one include of the march stimulus, "
                             f"found {len(found)}")

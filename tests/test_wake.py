@@ -251,7 +251,7 @@ def test_record_with_other_columns(tmp_path):
 def test_committed_table_is_current():
     record = ROOT / "benches" / "wake_runs.csv"
     table = wake.phase_table(wake.read_record(record))
-    command = "python3 scripts/wake.py table benches/wake_runs.csv benches/wake_phases.sp"
-    assert (ROOT / "benches" / "wake_phases.sp").read_text() == wake.table_text(table, command)
+    command = "python3 scripts/wake.py table benches/wake_runs.csv build/benches/wake_phases.sp"
+    assert (ROOT / "build" / "benches" / "wake_phases.sp").read_text() == wake.table_text(table, command)
     names = {corner for corner in wake.corners(ROOT / "signoff" / "sram16x16.limits.toml")}
     assert set(wake.read_record(record)) == names

@@ -93,7 +93,7 @@ Redraw the layout picture after a change to the layout (`make plots`). Redraw th
 | layout | the Magic script that draws the array and the single row |
 | rtl | the sleep sequencer in SystemVerilog |
 | flow | the sequencer's OpenROAD-flow-scripts configuration, constraints and timing script |
-| benches | ngspice decks of every bench, generated stimuli and cell states, and the sequencer's Icarus testbenches |
+| benches | ngspice decks of every bench and the sequencer's Icarus testbenches; `make all` writes their stimuli, cell states, phase table and the standby listing deck under build/benches |
 | scripts | measurement scripts, generators and the one-row study |
 | model | the leakage and access-time models, the model bench and the generator of the leakage curves |
 | signoff | the two configurations, the locked limits and the pending list |
