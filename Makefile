@@ -80,12 +80,19 @@ build/benches/standby_states.sp: scripts/gen_array.py
 build/benches/standby_devices.sp: benches/standby.sp scripts/standby_devices.py
 	$(PYTHON) scripts/standby_devices.py deck $< $@
 
+# the march and the wake bench take the wake with CLK high for the datasheet's tCH, so that
+# the low phase is the longest it allows
+CLOCK_HIGH_NS := 4
+
 # SLEEP's worst phase for the march, from the wake bench's committed record (make wake-record)
 build/benches/wake_phases.sp: benches/wake_runs.csv scripts/wake.py
-	$(PYTHON) scripts/wake.py table $< $@
+	$(PYTHON) scripts/wake.py table $< $@ --high-ns $(CLOCK_HIGH_NS)
 
 build/benches/%_stim.sp: scripts/march.py
 	$(PYTHON) $< stim $* $@
+
+build/benches/march_stim.sp build/benches/wake_stim.sp: build/benches/%_stim.sp: scripts/march.py
+	$(PYTHON) $< stim $* $@ --high-ns $(CLOCK_HIGH_NS)
 
 # the clock high time is a parameter, so that one deck runs at several (make tch-search)
 build/benches/clock_stim.sp: scripts/march.py

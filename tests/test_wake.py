@@ -233,6 +233,43 @@ def test_table_keeps_the_worst_run_of_a_corner(tmp_path):
     assert len(table) == 1 and table[0][2].lead_ns == pytest.approx(20.4)
 
 
+def fall_record(path, rows):
+    """Runs bisected around the falling edge at 40 ns, each taken by the rising edge at 45 ns
+    or, where taken_by says so, by the falling edge."""
+    lines = [",".join(wake.FIELDS)]
+    for corner, fall, taken_by, t_wake in rows:
+        first_read = 45.0 if taken_by == "fall" else 55.0
+        lines.append(f"{corner},1.62,-40,fall,0,{fall},{fall - 35.0},{taken_by},{first_read},"
+                     f"{first_read - fall},{t_wake},1.0")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_table_moves_with_the_falling_edge(tmp_path):
+    path = fall_record(tmp_path / "runs.csv", [("ss_cold", 40.02, "rise", 17.5)])
+    even = wake.phase_table(wake.read_record(path))[0][2]
+    short = wake.phase_table(wake.read_record(path), 4.0)[0][2]
+    assert even.lead_ns == pytest.approx(14.98)
+    # the fall 1 ns earlier, taken by the same rising edge: lead and wake 1 ns longer
+    assert short.sleep_fall_ns == pytest.approx(39.02)
+    assert short.phase_ns == pytest.approx(4.02)
+    assert short.lead_ns == pytest.approx(15.98)
+    assert short.t_wake_ns == pytest.approx(18.5)
+    longer = wake.phase_table(wake.read_record(path), 6.0)[0][2]
+    assert longer.lead_ns == pytest.approx(13.98)
+    text = wake.table_text(wake.phase_table(wake.read_record(path), 4.0), "test", 4.0)
+    assert "CLK high for 4 ns" in text
+    assert "(abs(temper - (-40)) < 0.5) * 15.9300" in text
+
+
+def test_table_refuses_to_move_a_run_taken_by_the_falling_edge(tmp_path):
+    path = fall_record(tmp_path / "runs.csv", [("ss_cold", 39.90, "fall", 19.0),
+                                                ("ss_cold", 40.02, "rise", 17.5)])
+    with pytest.raises(WaveformError, match="did not just miss a falling edge"):
+        wake.phase_table(wake.read_record(path), 4.0)
+    assert wake.phase_table(wake.read_record(path))[0][2].t_wake_ns == pytest.approx(19.0)
+
+
 def test_garbled_record(tmp_path):
     path = record_file(tmp_path / "runs.csv", [("tt", 1.8, 25, 11.0, 13.3)])
     path.write_text(path.read_text().replace("13.3", "fast"))
@@ -250,8 +287,10 @@ def test_record_with_other_columns(tmp_path):
 
 def test_committed_table_is_current():
     record = ROOT / "benches" / "wake_runs.csv"
-    table = wake.phase_table(wake.read_record(record))
-    command = "python3 scripts/wake.py table benches/wake_runs.csv build/benches/wake_phases.sp"
-    assert (ROOT / "build" / "benches" / "wake_phases.sp").read_text() == wake.table_text(table, command)
+    table = wake.phase_table(wake.read_record(record), 4.0)
+    command = ("python3 scripts/wake.py table benches/wake_runs.csv build/benches/wake_phases.sp"
+               " --high-ns 4")
+    expected = wake.table_text(table, command, 4.0)
+    assert (ROOT / "build" / "benches" / "wake_phases.sp").read_text() == expected
     names = {corner for corner in wake.corners(ROOT / "signoff" / "sram16x16.limits.toml")}
     assert set(wake.read_record(record)) == names
