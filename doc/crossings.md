@@ -204,7 +204,7 @@ The macro's read and write registers (sky130_fd_sc_hd__dfrtp_1) are cleared only
 
 With both registers set, timing_ctrl holds the wordline enable and the write pulse on from power-up, so the word at the address register's power-up value is written with the data register's power-up value, and the write drivers hold one line of each pair low against the cells while the precharge stays off. No access completes, since DONE_N is made only after a clock edge. The first rising edge of CLK loads both registers from the sequencer, whose requests are low while RST_N is low, and ends that state. The memory's contents are undefined at power-up, so the write loses nothing, and the current lasts only until the clock starts. The datasheet states that the clock must run with RST_N low after power-up.
 
-These runs predate the registers' clock gate and the wordline ended by SAE. The same bench at tt on commit c0919d5, before either, gave a mean supply current of 177.7 uA over the same window, so the figures of this table no longer held there; on commit 2a2865c, with both, it gave 163.2 uA, almost all of it the nodes settling from their power-up state, with WLEN held low by an SAE latch that powered up set, and 96 of 96 bits after reset. The other four corners were not run again (review runs note, section Access registers powered up set, after the clock gate).
+These runs predate the registers' clock gate and the wordline ended by SAE. The same bench at tt on commit c0919d5, before either, gave a mean supply current of 177.7 uA over the same window, so the figures of this table no longer held there; on commit 2a2865c, with both, it gave 163.2 uA, almost all of it the nodes settling from their power-up state, with WLEN held low by an SAE latch that powered up set, and 96 of 96 bits after reset. The bench was run again at all five corners on commit 0d5aa49, with 96 of 96 bits at each and the write held off every cell by WLEN (review runs note, section Access registers powered up set, after the clock gate, At the five corners).
 
 ## Not run
 

@@ -110,7 +110,7 @@ CLK must stay high for at least tCH = 4 ns and low for at least tCL = 4 ns. The 
 
 ### Power-up and reset
 
-After power-up the clock must run with RST_N low for two edges or more. The falling-edge flop of the sequencer has no reset of its own, so SWON and READY can be high from power-up until the first falling edge that samples RST_N low. READY is therefore valid only after reset, and no access request leaves the sequencer while RST_N is low. The read and write registers are cleared only when an access ends or by a clock edge, so either can power up set. The registers' clock gate passes CLK while RST_N is low, so the first edge of the reset clears both registers, and every word written after the reset reads back (power-up bench on the extracted array, both registers set at time zero, at tt on commit 2a2865c; review runs note, section Access registers powered up set, after the clock gate). Until that edge, both registers set hold a write of the power-up address and data, which reaches a cell only if the SAE latch powers up clear, since SAE ends the wordline. In that run the mean supply current over the first 4 ns was 163 uA, almost all of it the nodes settling from their power-up state, and 1.7 uA remained at 4.5 ns. The power-up bench was run at the other four corners only before the clock gate ("Crossings and mismatch runs", section Access registers powered up set). Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
+After power-up the clock must run with RST_N low for two edges or more. The falling-edge flop of the sequencer has no reset of its own, so SWON and READY can be high from power-up until the first falling edge that samples RST_N low. READY is therefore valid only after reset, and no access request leaves the sequencer while RST_N is low. The read and write registers are cleared only when an access ends or by a clock edge, so either can power up set. The registers' clock gate passes CLK while RST_N is low, so the first edge of the reset clears both registers, and every word written after the reset reads back (power-up bench on the extracted array, both registers set at time zero, at the five corners on commit 0d5aa49; review runs note, section Access registers powered up set, after the clock gate). Until that edge, both registers set hold a write of the power-up address and data, which reaches a cell only if the SAE latch powers up clear, since SAE ends the wordline. In those runs the latch powered up set at every corner and WLEN stayed low. The mean supply current over the first 4 ns was 0.55 uA (ss_cold) to 220 uA (fs_hot), almost all of it the nodes settling from their power-up state; at tt 1.7 uA remained at 4.5 ns. Reset is synchronous, so an access accepted before the reset edge completes, and an access presented at an edge that samples RST_N low is ignored.
 
 ### Timing diagram
 

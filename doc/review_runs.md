@@ -269,6 +269,22 @@ The clock gate runs the registers' clock only while READY is high or RST_N is lo
 
 The first edge clears both registers in both runs. With the wordline ended by SAE, the SAE latch of the replica detector, which powered up set in this run, holds WLEN low, so the write that both registers hold at power-up reaches no cell. A copy of the run's deck that saved every device current from 4.3 to 4.5 ns gave a supply current of 1.67 uA at 4.5 ns, so the mean over the first 4 ns is almost all the settling of the nodes from their power-up state. The crossing runs note's 9.71 uA at tt, from commit 5073d08, no longer holds on c0919d5; the other four corners were not run again.
 
+### At the five corners
+
+The power-up bench ran again at the five corners on commit 0d5aa49, whose netlists are those of c7a820a (the clock gate, the wordline ended by SAE and the high-threshold periphery), outside CI, on the extracted array, one run a corner on one thread:
+
+    signoff sim benches/powerup.toml powerup --corner C --out build/powerup/C
+
+| Corner | Bits read back after reset | WLEN before the first edge | WEN before the first edge | DONE_N before the first edge | Mean supply current, 1 to 4.9 ns | CPU time | Peak memory |
+|---|---|---|---|---|---|---|---|
+| tt | 96 of 96 | low, 0.10 mV | high | high, 1.798 V | 163.2 uA | 205 s | 2.34 GB |
+| ss_cold | 96 of 96 | low, under 1 uV | high | high, 1.619 V | 0.55 uA | 221 s | 2.34 GB |
+| ff_hot | 96 of 96 | low, under 1 uV | high | high, 1.978 V | 2.81 uA | 223 s | 2.34 GB |
+| sf_cold | 96 of 96 | low, under 1 uV | high | high, 1.619 V | 11.7 uA | 319 s | 2.34 GB |
+| fs_hot | 96 of 96 | low, 0.26 mV | high | high, 1.619 V | 220.0 uA | 281 s | 2.34 GB |
+
+Both registers read high at 20 ps and still at 4.9 ns at every corner, so the write that both hold at power-up keeps WEN high until the first edge, and the SAE latch holds WLEN low, so the write reaches no cell. The first edge clears both registers and every word written after the reset reads back. The mean current over the first 4 ns ranges from 0.55 uA to 220 uA because it is the settling of the nodes from the power-up state that the operating point gives each corner, not a standing current; at tt a copy that saved every device current gave 1.67 uA at 4.5 ns (section above). These figures replace the table of the crossing runs note, which predates the clock gate.
+
 ## CI time with the standby rows
 
 The whole of .ci/run on a clean clone of commit 0975c1a with an empty HOME and the shared folder beside it, run on 2026-12-26, took 4805 s on 8 cores (80 minutes 5 seconds) and ended with exit status 0: SIGNOFF OPEN for both configurations, with only the sleep leakage ratio open, as the pending list says. Of that, `signoff run` on the macro spent 4055 s on the rows and 602 s on the faults check, whose three planted faults each failed their row. The run of 36132af before it took 36 minutes; the standby bench (six runs of 13 to 22 minutes each on one thread), the clock-gate bench and the reset bench's new row add the rest, and the slower high-threshold periphery lengthens every run of the macro. This is well over the specification's aim of 30 minutes. It was not run on a 2-core machine.
