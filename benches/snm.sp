@@ -29,8 +29,15 @@ xrowpc12 rowbl12 rowblb12 0 vdd precharge
 xrowpc13 rowbl13 rowblb13 0 vdd precharge
 xrowpc14 rowbl14 rowblb14 0 vdd precharge
 xrowpc15 rowbl15 rowblb15 0 vdd precharge
-xrowwl 0 0 rowwl vdd 0 wl_driver
-xrowsd 0 rowswon vdd 0 sleep_driver
+
+* in HSPICE mode ngspice solves every DC sweep point from scratch, the row included. Asleep at
+* gmin 1e-16 the row took 54 ms a point (gmin stepping at each point in slow samples), so the
+* row is woken with its wordline high for the sweeps (rowwake at VDD), where it solves in a few
+* iterations. It shares only the ideal VDD and ground with the half cells, so their curves do
+* not change.
+vrowwake rowwake 0 0
+xrowwl rowwake rowwake rowwl vdd 0 wl_driver
+xrowsd rowwake rowswon vdd 0 sleep_driver
 
 * the two halves of one cell, loop opened, sources on the settled line; the access devices'
 * drains at either end of the range of the floating pairs, VDD and VSS
@@ -60,6 +67,10 @@ foreach result snm.dat snm_gmin.dat
   end
   let supply = v(vdd)[0]
   let line = v(xrow.sl)[0]
+  if v(rowswon)[0] > 0.1 * supply or v(rowwl)[0] > 0.1 * supply
+    echo "note: the row is not asleep with its wordline low"
+    quit
+  end
   let worst = 10
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let found = 0
@@ -84,6 +95,7 @@ foreach result snm.dat snm_gmin.dat
   end
 
   alter vsl dc = $line_value
+  alter vrowwake dc = $supply_value
   set wr_singlescale
   set wr_vecnames
   alter vdrain dc = $supply_value
@@ -92,6 +104,7 @@ foreach result snm.dat snm_gmin.dat
   alter vdrain dc = 0
   dc vin 0 $supply_value 0.005
   wrdata low_$result outa outb
+  alter vrowwake dc = 0
 end
 .endc
 .end
