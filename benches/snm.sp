@@ -30,11 +30,10 @@ xrowpc13 rowbl13 rowblb13 0 vdd precharge
 xrowpc14 rowbl14 rowblb14 0 vdd precharge
 xrowpc15 rowbl15 rowblb15 0 vdd precharge
 
-* in HSPICE mode ngspice solves every DC sweep point from scratch, the row included. Asleep at
-* gmin 1e-16 the row took 54 ms a point (gmin stepping at each point in slow samples), so the
-* row is woken with its wordline high for the sweeps (rowwake at VDD), where it solves in a few
-* iterations. It shares only the ideal VDD and ground with the half cells, so their curves do
-* not change.
+* in HSPICE mode ngspice solves every DC sweep point from scratch, the row included, and asleep at
+* gmin 1e-16 the row can need gmin stepping at each point. The row is woken with its wordline high
+* for the sweeps (rowwake at VDD), where it solves in a few iterations. It shares only the ideal
+* VDD and ground with the half cells, so their curves do not change.
 vrowwake rowwake 0 0
 xrowwl rowwake rowwake rowwl vdd 0 wl_driver
 xrowsd rowwake rowswon vdd 0 sleep_driver
