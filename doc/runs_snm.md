@@ -2,7 +2,7 @@
 
 The hold SNM row (hold_snm_sleep) takes the worst of 40 mismatch samples at each of the five corners, 200 runs of benches/snm.sp. Each run settles a sleeping row of the drawn array at gmin 1e-16 and again at 1e-17, and at each gmin sweeps the two half cells from 0 to VDD in 5 mV steps, with the access devices' drains at VDD and at VSS, on a source `vsl` set to that row's line.
 
-In ngspice's HSPICE compatibility mode a DC sweep solves every point from scratch, so before commit 4535db4 each of the 1444 sweep points of a run solved the sleeping row again, in some samples by gmin stepping at every point (failure note on the SNM sweeps). Since 4535db4 the row's wordline and sleep drivers take their input from `vrowwake`, which is at 0 V for the two operating points and at VDD for the sweeps, so the row is awake with its wordline high while the half cells are swept. The operating point checks that SWON and the wordline are below 10% of VDD. Commit 55ab663 changes only the deck's comment.
+In ngspice's HSPICE compatibility mode a DC sweep solves every point from scratch, so before commit 4535db4 each of the 1444 sweep points of a run solved the sleeping row again, in some samples by gmin stepping at every point (failure note on the SNM sweeps). Since 4535db4 the row's wordline and sleep drivers take their input from `vrowwake`, which is at 0 V for the two operating points and at VDD for the sweeps, so the row is awake with its wordline high while the half cells are swept. The operating point checks that SWON and the wordline are below 10% of VDD. That check was run once on a hand copy of tt sample 7's deck with `vrowwake` left at VDD, under the same .spiceinit, and it stopped the run with its note before any sweep was written. Commit 55ab663 changes only the deck's comment.
 
 ## Commands
 
