@@ -161,6 +161,25 @@ The whole CI runs of commits 6586a64 and 36132af (section CI time with the wake 
 
 The march's figure is 23 to 114 ps short of the bench's worst. Its fall comes 50 ps after the worst run's, and 79 ps after it at ss_cold, where the shared row takes sf_cold's lead. What is left, from 27 ps longer at tt to 64 ps shorter at ff_hot, was not traced. The two benches reach the first read from different states: the bench reads word 0 into latches that hold its complement, the march reads after its own writes and reads.
 
+## Wake at the longest low time
+
+The datasheet lets CLK stay high for tCH = 4 ns, so the low phase can last 6 ns, and a fall of SLEEP that just misses the falling edge then waits 1 ns longer for the rising edge that takes it than at the even duty. The march and the wake bench therefore run CLK high for exactly 4 ns (`make all` writes both stimuli with `--high-ns 4`), and `scripts/wake.py table --high-ns 4` moves each corner's worst run of the committed record, made at the even duty, 1 ns earlier with the falling edge, so that its lead and its wake grow by 1 ns. The script refuses a corner whose worst run was not a fall that just missed the falling edge, since only such a run moves with that edge.
+
+The issue "CI on two cores" records the wake bench at ss_cold on commit c7a820a, after the device change: 18.455 ns at the even duty with SLEEP falling 4.69 ns after the rising edge, and 19.455 ns with CLK high for 4 ns, falling 3.69 ns after it. The phase moved with the falling edge by exactly 1 ns. One more corner was bisected to confirm it, sf_cold, whose lead the march's row for 1.62 V and -40 C takes, on commit 0c32685 (the netlists of c7a820a), outside CI, on the extracted array, in 2914 CPU seconds on one thread:
+
+    make build/wake/sf_cold.log
+    python3 scripts/wake.py check build/wake/sf_cold/spec/wake/sf_cold --vdd 1.62 --report
+
+| sf_cold | Falling edge takes SLEEP up to | Rising edge takes SLEEP up to | Worst phase | Worst lead | Worst t_wake |
+|---|---|---|---|---|---|
+| record, even duty, commit 07394f8 | 39.720 ns | 44.670 ns | 4.727 ns | 15.273 ns | 17.141 ns |
+| table moved to CLK high 4 ns | | | 3.727 ns | 16.273 ns | 18.141 ns |
+| bench, CLK high 4 ns, commit 0c32685 | 38.710 ns (missed from 38.720) | 44.670 ns (missed from 44.680) | 3.720 ns | 16.280 ns | 19.016 ns |
+
+The falling edge's capture moved by 1.000 ns with the edge, to the bisection's 10 ps, and the rising edge's did not move. The march's lead at 1.62 V and -40 C, 16.223 ns, puts SLEEP's fall 57 ps after the bench's worst run, so the sampling edge misses it. The wake itself is 0.88 ns longer than the moved record's 18.141 ns, which is the slower periphery of the device change, and the march measures that itself. Every source line was below 20 mV within 1.244 ns of the edge that took the request.
+
+The march at ss_cold with this stimulus and table, `signoff sim signoff/sram16x16.toml march --corner ss_cold` on commit 0c32685, outside CI, on the extracted array (1145 CPU seconds, 2.35 GB peak), read back 512 of 512 bits with wake to data 19.377 ns, 0.08 ns short of the bench's 19.455 ns because the shared row takes sf_cold's lead, and read access 3.068 ns. The margin to the 20 ns limit is 0.62 ns there. The march at the other corners is in the CI run of this issue.
+
 ## Clock high and low time
 
 The read and write registers are cleared only while CLK is high, so the macro needs a minimum high time. The clock bench (`benches/clock.sp`, `make tch-search`, never in CI) writes words 0 and 1, reads them, writes their inverses and reads them again, all back to back, so that every order of accesses follows another and each of the three counted reads flips every bit. The stimulus sets the high time by the parameter clock_high_ns, so one deck runs at several. At ss_cold:
