@@ -42,8 +42,11 @@ PRESET_DELAY_NS = 1.0
 PRESET_WIDTH_NS = 2.0
 STANDBY_WORDS = 2
 STANDBY_SETTLE_CYCLES = 2
-STANDBY_STOPPED_CYCLES = 25
+STANDBY_STOPPED_CYCLES = 10000
+STANDBY_PRESET_CYCLES = 1
 STANDBY_WINDOW_NS = 30.0
+# ngspice prints a time to six digits, so every window edge falls on a whole nanosecond
+STANDBY_WINDOW_GAP_NS = 1.0
 STANDBY_CLOCKED_CYCLES = 10
 
 INPUTS = (
@@ -288,9 +291,8 @@ def wake_schedule(wake_count=1, high_ns=HIGH_NS):
     return Schedule("wake", wake_count, build.cycles, params, build.high_ns)
 
 
-def standby_schedule(wake_count=1, high_ns=HIGH_NS):
-    """Writes and a read, the clock stopped awake, sleep, stopped asleep, then clocked asleep."""
-    build = _Builder(wake_count, high_ns)
+def _standby_access(build):
+    """Reset, wake, writes of words 0 and 1, a read of word 1, then the idle edges that end it."""
     build.reset_and_wake()
     for word in range(STANDBY_WORDS):
         build.write(word, checkerboard(word))
@@ -298,35 +300,59 @@ def standby_schedule(wake_count=1, high_ns=HIGH_NS):
 
     # the idle edges end the read (SAE is held until the next rising edge)
     build.idle(STANDBY_SETTLE_CYCLES)
-    awake_restart = build.next_edge + STANDBY_STOPPED_CYCLES
-    build.stop(STANDBY_STOPPED_CYCLES)
 
-    # one idle edge, SLEEP sampled high at the drain edge, switches open at the next
+
+def _sleep_entry(build):
+    """One idle edge, SLEEP sampled high at the drain edge, switches open at the next."""
     build.idle()
     drain_edge = build.next_edge
     switch_off_edge = drain_edge + 1
     build.idle(2, sleep=1)
-    asleep_restart = build.next_edge + STANDBY_STOPPED_CYCLES
-    build.stop(STANDBY_STOPPED_CYCLES, sleep=1)
-
-    # averaged over whole cycles, after the first edges
-    build.idle(STANDBY_CLOCKED_CYCLES, sleep=1)
-    clocked_stop = build.next_edge
-
-    # windows end at the start of the clock's first ramp after the stop
-    half = RAMP_NS / 2
-    params = {
+    return {
         "t_sleep_on": edge_time(drain_edge) - SLEEP_SETUP_NS,
         "t_preset_on": edge_time(switch_off_edge) + PRESET_DELAY_NS,
         "t_preset_off": edge_time(switch_off_edge) + PRESET_DELAY_NS + PRESET_WIDTH_NS,
-        "t_awake_from": edge_time(awake_restart) - half - STANDBY_WINDOW_NS,
-        "t_awake_to": edge_time(awake_restart) - half,
-        "t_asleep_from": edge_time(asleep_restart) - half - STANDBY_WINDOW_NS,
-        "t_asleep_to": edge_time(asleep_restart) - half,
-        "t_clocked_from": edge_time(asleep_restart + STANDBY_SETTLE_CYCLES),
-        "t_clocked_to": edge_time(clocked_stop),
     }
-    return build.finish("standby", params, sleep=1)
+
+
+def standby_schedule(wake_count=1, high_ns=HIGH_NS):
+    """Writes and a read, the clock stopped awake, sleep, then the clock stopped asleep."""
+    build = _Builder(wake_count, high_ns)
+    _standby_access(build)
+    stopped_ns = STANDBY_STOPPED_CYCLES * PERIOD_NS
+    params = {}
+
+    # each window ends 1 ns before the edge that restarts the clock, the asleep one at the end of
+    # the run, and its early copy half the stopped time before
+    awake_restart = build.next_edge + STANDBY_STOPPED_CYCLES
+    build.stop(STANDBY_STOPPED_CYCLES)
+    params.update(_sleep_entry(build))
+    asleep_restart = build.next_edge + STANDBY_STOPPED_CYCLES
+    build.stop(STANDBY_STOPPED_CYCLES, sleep=1)
+    for window, restart in (("awake", awake_restart), ("asleep", asleep_restart)):
+        to = edge_time(restart) - STANDBY_WINDOW_GAP_NS
+        params[f"t_{window}_from"] = to - STANDBY_WINDOW_NS
+        params[f"t_{window}_to"] = to
+        params[f"t_{window}_half_from"] = to - stopped_ns / 2 - STANDBY_WINDOW_NS
+        params[f"t_{window}_half_to"] = to - stopped_ns / 2
+    params["t_stop"] = params["t_asleep_to"]
+    return Schedule("standby", wake_count, build.cycles, params, high_ns)
+
+
+def standby_clocked_schedule(wake_count=1, high_ns=HIGH_NS):
+    """Writes and a read, sleep, a short stop for the presets, then the clock running asleep."""
+    build = _Builder(wake_count, high_ns)
+    _standby_access(build)
+    params = _sleep_entry(build)
+    build.stop(STANDBY_PRESET_CYCLES, sleep=1)
+    restart = build.next_edge
+
+    # averaged over whole cycles, after the first edges
+    build.idle(STANDBY_SETTLE_CYCLES + STANDBY_CLOCKED_CYCLES, sleep=1)
+    params["t_clocked_from"] = edge_time(restart + STANDBY_SETTLE_CYCLES)
+    params["t_clocked_to"] = edge_time(build.next_edge)
+    params["t_stop"] = params["t_clocked_to"]
+    return Schedule("standby_clocked", wake_count, build.cycles, params, high_ns)
 
 
 def gate_schedule(wake_count=1, high_ns=HIGH_NS):
@@ -354,6 +380,7 @@ def gate_schedule(wake_count=1, high_ns=HIGH_NS):
 SCHEDULES = {
     "march": march_schedule,
     "standby": standby_schedule,
+    "standby_clocked": standby_clocked_schedule,
     "gate": gate_schedule,
     "clock": clock_schedule,
     "wake": wake_schedule,

@@ -27,9 +27,19 @@ def instances(text):
     return {line.split()[0]: line.split() for line in lines if re.match(r"X[A-Z]", line)}
 
 
+MACRO = ROOT / "benches" / "standby_macro.sp"
+
+
+def test_decks_include_the_macro():
+    for deck in ("standby.sp", "standby_clocked.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert "\n.include $ROOT/benches/standby_macro.sp\n" in text, deck
+        assert not instances(text), deck
+
+
 def test_deck_instances_follow_the_top_cell():
     top = instances((ROOT / "spice" / "sram16x16.sp").read_text())
-    deck = instances((ROOT / "benches" / "standby.sp").read_text())
+    deck = instances(MACRO.read_text())
     assert set(top) == {"XSEQ", "XREG", "XCORE"}
     assert set(deck) == set(top)
     for name, words in top.items():
@@ -43,17 +53,17 @@ def test_deck_instances_follow_the_top_cell():
 
 
 def test_each_group_has_its_own_supply():
-    deck = instances((ROOT / "benches" / "standby.sp").read_text())
+    deck = instances(MACRO.read_text())
     used = [word for words in deck.values() for word in words if word.startswith("VDD_")]
     assert sorted(used) == sorted(DECK_SUPPLIES - {"0"})
-    text = (ROOT / "benches" / "standby.sp").read_text()
+    text = MACRO.read_text()
     for supply in DECK_SUPPLIES - {"0"}:
         assert f"\n{supply.lower()} {supply.lower()} 0 {{vdd}}\n" in text
 
 
 def test_top_cell_change_is_caught(tmp_path):
     top = instances((ROOT / "spice" / "sram16x16.sp").read_text())
-    deck = instances((ROOT / "benches" / "standby.sp").read_text())
+    deck = instances(MACRO.read_text())
     changed = dict(top)
     changed["XREG"] = top["XREG"][:1] + ["GCLK"] + top["XREG"][2:]
     assert any(changed[name] != [word if word not in DECK_SUPPLIES else "VDD"
@@ -62,58 +72,105 @@ def test_top_cell_change_is_caught(tmp_path):
 
 # stimulus
 
-def test_standby_schedule():
-    schedule = march.standby_schedule()
-    params = schedule.params
-    clocked = [edge for edge, cycle in enumerate(schedule.cycles) if cycle.clocked]
-    rises = [march.edge_time(edge) for edge in clocked]
-
-    # writes of words 0 and 1, then a read of word 1
+def _writes_and_read(schedule):
     accesses = [(cycle.is_write, cycle.address) for cycle in schedule.cycles
                 if cycle.is_read or cycle.is_write]
     assert accesses == [(True, 0), (True, 1), (False, 1)]
     assert schedule.cycles[schedule.reads()[0]].expect == march.checkerboard(1) == 0x5555
 
-    # both stopped windows: 30 ns at the end of at least 200 ns without a clock edge
-    for window in ("awake", "asleep"):
-        start, stop = params[f"t_{window}_from"], params[f"t_{window}_to"]
-        assert stop - start == pytest.approx(30.0)
-        before = max(rise for rise in rises if rise < stop)
-        after = min(rise for rise in rises if rise > stop)
-        assert stop - (before + march.HIGH_NS) >= 200.0
-        assert after - stop == pytest.approx(march.RAMP_NS / 2)
 
-    # SLEEP rises between the two stopped windows, and the preset follows the switch-off edge
+def _rises(schedule):
+    return [march.edge_time(edge) for edge, cycle in enumerate(schedule.cycles) if cycle.clocked]
+
+
+def _sleep_entry(schedule, before):
+    # SLEEP rises after the given time, and the preset follows the switch-off edge
+    params = schedule.params
     sleep = [cycle.sleep for cycle in schedule.cycles]
     drain = sleep.index(1)
-    assert params["t_awake_to"] < params["t_sleep_on"] < march.edge_time(drain)
+    assert before < params["t_sleep_on"] < march.edge_time(drain)
     assert all(sleep[drain:])
     assert schedule.cycles[drain].clocked and schedule.cycles[drain + 1].clocked
     assert params["t_preset_on"] == pytest.approx(march.edge_time(drain + 1) + 1.0)
-    assert params["t_preset_off"] < params["t_asleep_from"]
+    assert params["t_preset_off"] == pytest.approx(params["t_preset_on"] + 2.0)
 
-    # running clock: whole periods, asleep, no access after the read
-    span = params["t_clocked_to"] - params["t_clocked_from"]
-    assert span / march.PERIOD_NS == pytest.approx(round(span / march.PERIOD_NS))
-    assert span >= 5 * march.PERIOD_NS
-    inside = [rise for rise in rises if params["t_clocked_from"] <= rise < params["t_clocked_to"]]
-    assert len(inside) == round(span / march.PERIOD_NS)
-    assert params["t_clocked_from"] > params["t_asleep_to"]
-    assert params["t_clocked_to"] < params["t_stop"]
+    # the deck presets the pairs from 5 to 7 ns after the source lines, with the clock stopped
+    last_fall = march.edge_time(drain + 1) + march.HIGH_NS + march.RAMP_NS / 2
+    later = [rise for rise in _rises(schedule) if rise > march.edge_time(drain + 1)]
+    next_rise = min(later, default=schedule.params["t_stop"] + march.RAMP_NS)
+    assert last_fall < params["t_preset_off"] + 5.0
+    assert params["t_preset_off"] + 7.0 < next_rise - march.RAMP_NS / 2
+    return drain
 
 
-def test_stopped_cycles_have_no_clock_pulse():
+def test_standby_schedule():
     schedule = march.standby_schedule()
+    params = schedule.params
+    rises = _rises(schedule)
+    _writes_and_read(schedule)
+    stopped = march.STANDBY_STOPPED_CYCLES * march.PERIOD_NS
+    assert stopped >= 10e3
+
+    # each stopped window: 30 ns at the end of its stop, and the same window half the stop before
+    for window in ("awake", "asleep"):
+        start, stop = params[f"t_{window}_from"], params[f"t_{window}_to"]
+        assert stop - start == pytest.approx(30.0)
+        assert params[f"t_{window}_half_to"] == pytest.approx(stop - stopped / 2)
+        assert params[f"t_{window}_half_from"] == pytest.approx(start - stopped / 2)
+        before = max(rise for rise in rises if rise < stop)
+        assert params[f"t_{window}_half_from"] - (before + march.HIGH_NS) >= stopped / 2 - 100.0
+        assert stop - (before + march.HIGH_NS) >= stopped - 100.0
+    after = min(rise for rise in rises if rise > params["t_awake_to"])
+    assert after - params["t_awake_to"] == pytest.approx(march.STANDBY_WINDOW_GAP_NS)
+
+    # the deck's meas reads each edge as ngspice prints it, to six digits
+    for name, value in params.items():
+        if name.startswith(("t_awake", "t_asleep")):
+            assert float(f"{value * 1e-9:g}") == pytest.approx(value * 1e-9, abs=1e-15), name
+
+    # SLEEP rises between the two stopped windows, and the run ends with the asleep window
+    drain = _sleep_entry(schedule, params["t_awake_to"])
+    assert params["t_preset_off"] < params["t_asleep_half_from"]
+    assert not any(cycle.clocked for cycle in schedule.cycles[drain + 2:])
+    assert params["t_stop"] == params["t_asleep_to"]
+    assert "t_clocked_from" not in params
+
+
+def test_standby_clocked_schedule():
+    schedule = march.standby_clocked_schedule()
+    params = schedule.params
+    rises = _rises(schedule)
+    _writes_and_read(schedule)
+    _sleep_entry(schedule, max(rise for rise in rises if rise < params["t_sleep_on"]) - 10.0)
+
+    # running clock: whole periods asleep, after two settling edges, to the end of the run
+    span = params["t_clocked_to"] - params["t_clocked_from"]
+    assert span == pytest.approx(march.STANDBY_CLOCKED_CYCLES * march.PERIOD_NS)
+    inside = [rise for rise in rises if params["t_clocked_from"] <= rise < params["t_clocked_to"]]
+    assert len(inside) == march.STANDBY_CLOCKED_CYCLES
+    assert params["t_clocked_from"] - march.PERIOD_NS * march.STANDBY_SETTLE_CYCLES in rises
+    assert params["t_clocked_from"] > params["t_preset_off"] + 7.0
+    assert params["t_stop"] == params["t_clocked_to"]
+    assert not any(key.startswith(("t_awake", "t_asleep")) for key in params)
+
+
+@pytest.mark.parametrize("name", ["standby", "standby_clocked"])
+def test_stopped_cycles_have_no_clock_pulse(name):
+    schedule = march.SCHEDULES[name]()
     points = march.clock_points(schedule)
     pulses = len(points) - 2
     assert pulses == sum(cycle.clocked for cycle in schedule.cycles)
     assert pulses < schedule.edges
+    times = [time for line in points for time, _ in line]
+    assert times == sorted(times)
+    assert times[-1] == schedule.params["t_stop"]
 
 
-def test_committed_standby_stimulus_is_current():
-    command = "python3 scripts/march.py stim standby build/benches/standby_stim.sp"
-    expected = march.stimulus_text(march.standby_schedule(), command)
-    assert (ROOT / "build" / "benches" / "standby_stim.sp").read_text() == expected
+@pytest.mark.parametrize("name", ["standby", "standby_clocked"])
+def test_committed_standby_stimulus_is_current(name):
+    command = f"python3 scripts/march.py stim {name} build/benches/{name}_stim.sp"
+    expected = march.stimulus_text(march.SCHEDULES[name](), command)
+    assert (ROOT / "build" / "benches" / f"{name}_stim.sp").read_text() == expected
 
 
 # device listing
