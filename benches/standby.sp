@@ -31,7 +31,7 @@ rwindows windows 0 1k
 .option klu
 
 .control
-* the sleeping operating point is the transient's first point, every cell's high node held by .ic
+* the sleeping operating point, every cell's high node held by .ic
 option gmin=1e-16
 save xcore.xarray.sl0 xcore.xarray.sl1 xcore.xarray.sl2 xcore.xarray.sl3 xcore.xarray.sl4 xcore.xarray.sl5
 + xcore.xarray.sl6 xcore.xarray.sl7 xcore.xarray.sl8 xcore.xarray.sl9 xcore.xarray.sl10 xcore.xarray.sl11
@@ -41,22 +41,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xcore.xarray.xr{$row}c{$column}_q xcore.xarray.xr{$row}c{$column}_qb
   end
 end
-
-* With the clock stopped nothing switches, so the steps grow to microseconds and each window
-* reads the operating point that the last access and the sleep entry left. Gear integration,
-* because trapezoidal steps ringed in the supply currents after each breakpoint.
-option method=gear
-let tmax = 5u
-if device_listing > 0
-  tran 1p 2p
-else
-  save ready swon_in xcore.swon rd wr xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-  + vdd_seq#branch vdd_reg#branch vdd_dec#branch vdd_col#branch vdd_ctl#branch vdd_arr#branch
-  stop when time > 1p
-  tran 20p $&t_stop 0 $&tmax
-end
-
-* each source line's preset from the operating point, before the switch closes it
+tran 1p 2p
 foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
   let found = 0
   let found = length(v(xcore.xarray.$line))
@@ -91,12 +76,18 @@ if dqmin < 0.8
   echo "note: a cell lost its state at the sleeping operating point, the bench is not run"
   quit
 end
+destroy all
+delete all
+
+* With the clock stopped nothing switches, so the steps grow to microseconds and each window
+* reads the operating point that the last access and the sleep entry left. Gear integration,
+* because trapezoidal steps ringed in the supply currents after each breakpoint.
+option method=gear
+let tmax = 5u
 
 * device listing: the transient ends 1 ns before the end of a stopped window, where every
 * device's current and every node is written (build/benches/standby_devices.sp, .option savecurrents)
 if device_listing > 0
-  destroy all
-  delete all
   set filetype=ascii
   save all
   foreach window awake asleep
@@ -110,9 +101,10 @@ if device_listing > 0
   quit
 end
 
-* the rest of the transient, the stop dropped
-delete all
-resume
+save ready swon_in xcore.swon rd wr xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ xcore.xarray.sl0 xcore.xarray.sl1 xcore.xarray.sl2 xcore.xarray.sl3 xcore.xarray.sl4 xcore.xarray.sl5 xcore.xarray.sl6 xcore.xarray.sl7 xcore.xarray.sl8 xcore.xarray.sl9 xcore.xarray.sl10 xcore.xarray.sl11 xcore.xarray.sl12 xcore.xarray.sl13 xcore.xarray.sl14 xcore.xarray.sl15 xcore.xarray.rsl
++ vdd_seq#branch vdd_reg#branch vdd_dec#branch vdd_col#branch vdd_ctl#branch vdd_arr#branch
+tran 20p $&t_stop 0 $&tmax
 let reached = time[length(time) - 1]
 if reached < t_stop - 1p
   echo "note: the transient stopped at $&reached s, no figure is given"
