@@ -67,7 +67,7 @@ After (user CPU seconds of `signoff sim`, one run each):
 | standby_clocked tt, 25 C | 384.6 | 2.34 GB |
 | Total | 1686.2 | |
 
-This is 28.1 CPU-minutes for the six runs, against 51.5 before, and above the issue's aim of 12. The machine was loaded by other work throughout (a load average of 4 to 8 on its 8 cores), and the same decks gave 147.5 to 179.1 s at ff_hot and 290.5 to 384.6 s for the running clock in different runs, so these times are high by an unknown share. Two figures bound what is left:
+This is 28.1 CPU-minutes for the six runs, against 51.5 before, and above the issue's aim of 12. The machine was loaded by other work throughout (a load average of 4 to 8 on its 8 cores), and identical runs differed by up to a third (the running-clock deck took 290.5 s and 384.6 s, a version of the stopped deck 147.5 s and 179.1 s at ff_hot), so these times are high by an unknown share. Two figures bound what is left:
 
 - The sleeping operating point costs about 100 s of each run, and the main transient solves the same operating point again. The decks taken from the transient's first point, with a pause, an `alter` of the presets and `resume`, took 113.7 s at tt, 152.0 s at ss_cold, 179.1 s at ff_hot, 152.7 s at sf_cold and 137.1 s at fs_hot, and the running-clock deck 244.1 s and 286.4 s in two runs, but the `alter` lost the sources' breakpoints (failure note standby_paused_alter_breakpoints), so those figures are not used. Holding each line's operating-point value on a sampling capacitor would need no `alter`; this was not tried. Skipping the direct Newton iterations that fail at every corner but tt (`option noopiter`) cut the operating point at ff_hot from 378 to 277 iterations, with the same source-line levels; this was measured on that operating point alone and is not in the decks.
 - Memory does not depend on what the bench saves. The whole macro's netlist with the kit's models, loaded and not solved, holds 2.32 GB (7.3 s of CPU, ff_hot's run.sp with its control block replaced by `quit`), and every run above peaks at 2.34 GB. The old ff_hot run's 3.0 GB is consistent with the first `save all` staying in force for the main transient, since a save holds until `delete` (checked on a three-node deck), but the old deck was not run again. Under 2 GB needs a smaller netlist or model set, not a bench change.
