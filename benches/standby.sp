@@ -31,7 +31,7 @@ rwindows windows 0 1k
 .option klu
 
 .control
-* the sleeping operating point, every cell's high node held by .ic
+* the sleeping operating point is the transient's first point, every cell's high node held by .ic
 option gmin=1e-16
 save xcore.xarray.sl0 xcore.xarray.sl1 xcore.xarray.sl2 xcore.xarray.sl3 xcore.xarray.sl4 xcore.xarray.sl5
 + xcore.xarray.sl6 xcore.xarray.sl7 xcore.xarray.sl8 xcore.xarray.sl9 xcore.xarray.sl10 xcore.xarray.sl11
@@ -41,43 +41,6 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xcore.xarray.xr{$row}c{$column}_q xcore.xarray.xr{$row}c{$column}_qb
   end
 end
-tran 1p 2p
-foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
-  let found = 0
-  let found = length(v(xcore.xarray.$line))
-  let value = supply
-  if found > 0
-    let value = v(xcore.xarray.$line)[0]
-  end
-  if value > 0.5 * supply
-    echo "note: the source line $line is not a net of the array, the bench is not run"
-    quit
-  end
-  alter vpre_$line dc = $&value
-end
-let dqmin = supply
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let line = v(xcore.xarray.sl{$row})[0]
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let found = 0
-    let found = length(v(xcore.xarray.xr{$row}c{$column}_q)) + length(v(xcore.xarray.xr{$row}c{$column}_qb))
-    if found < 2
-      echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array, the bench is not run"
-      quit
-    end
-    let dq = abs(v(xcore.xarray.xr{$row}c{$column}_q)[0] - v(xcore.xarray.xr{$row}c{$column}_qb)[0]) / (supply - line)
-    if dq < dqmin
-      let dqmin = dq
-    end
-  end
-end
-echo "sleep_cell_split = $&dqmin"
-if dqmin < 0.8
-  echo "note: a cell lost its state at the sleeping operating point, the bench is not run"
-  quit
-end
-destroy all
-delete all
 
 * With the clock stopped nothing switches, so the steps grow to microseconds and each window
 * reads the operating point that the last access and the sleep entry left. Gear integration,
@@ -92,7 +55,7 @@ if device_listing > 0
   save all
   foreach window awake asleep
     let listing_to = t_{$window}_to - 1n
-    let listing_from = listing_to - 0.2n
+    let listing_from = listing_to - 1n
     tran 20p $&listing_to $&listing_from $&tmax
     remzerovec
     write devices_{$window}.raw
@@ -108,6 +71,41 @@ tran 20p $&t_stop 0 $&tmax
 let reached = time[length(time) - 1]
 if reached < t_stop - 1p
   echo "note: the transient stopped at $&reached s, no figure is given"
+  quit
+end
+
+* the operating point: each source line a net of the array, every cell's state held
+foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
+  let found = 0
+  let found = length(v(xcore.xarray.$line))
+  let value = supply
+  if found > 0
+    let value = v(xcore.xarray.$line)[0]
+  end
+  if value > 0.5 * supply
+    echo "note: the source line $line is not a net of the array, no figure is given"
+    quit
+  end
+end
+let dqmin = supply
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let line = v(xcore.xarray.sl{$row})[0]
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let found = 0
+    let found = length(v(xcore.xarray.xr{$row}c{$column}_q)) + length(v(xcore.xarray.xr{$row}c{$column}_qb))
+    if found < 2
+      echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array, no figure is given"
+      quit
+    end
+    let dq = abs(v(xcore.xarray.xr{$row}c{$column}_q)[0] - v(xcore.xarray.xr{$row}c{$column}_qb)[0]) / (supply - line)
+    if dq < dqmin
+      let dqmin = dq
+    end
+  end
+end
+echo "sleep_cell_split = $&dqmin"
+if dqmin < 0.8
+  echo "note: a cell lost its state at the sleeping operating point, no figure is given"
   quit
 end
 * the total at every point, for a look at the settling (not a figure)
@@ -232,7 +230,7 @@ let drift = 0
 foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
   let level = 1e30
   meas tran level find v(xcore.xarray.$line) at=$&t_asleep_to
-  let move = abs(level - @vpre_{$line}[dc])
+  let move = abs(level - v(xcore.xarray.$line)[0])
   if move > drift
     let drift = move
   end

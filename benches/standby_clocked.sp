@@ -18,7 +18,7 @@ sram16x16 standby clocked: supply current of each group, asleep with the clock r
 .option klu
 
 .control
-* the sleeping operating point, every cell's high node held by .ic
+* the sleeping operating point is the transient's first point, every cell's high node held by .ic
 option gmin=1e-16
 save xcore.xarray.sl0 xcore.xarray.sl1 xcore.xarray.sl2 xcore.xarray.sl3 xcore.xarray.sl4 xcore.xarray.sl5
 + xcore.xarray.sl6 xcore.xarray.sl7 xcore.xarray.sl8 xcore.xarray.sl9 xcore.xarray.sl10 xcore.xarray.sl11
@@ -28,44 +28,6 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xcore.xarray.xr{$row}c{$column}_q xcore.xarray.xr{$row}c{$column}_qb
   end
 end
-tran 1p 2p
-foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
-  let found = 0
-  let found = length(v(xcore.xarray.$line))
-  let value = supply
-  if found > 0
-    let value = v(xcore.xarray.$line)[0]
-  end
-  if value > 0.5 * supply
-    echo "note: the source line $line is not a net of the array, the bench is not run"
-    quit
-  end
-  alter vpre_$line dc = $&value
-end
-let dqmin = supply
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let line = v(xcore.xarray.sl{$row})[0]
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let found = 0
-    let found = length(v(xcore.xarray.xr{$row}c{$column}_q)) + length(v(xcore.xarray.xr{$row}c{$column}_qb))
-    if found < 2
-      echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array, the bench is not run"
-      quit
-    end
-    let dq = abs(v(xcore.xarray.xr{$row}c{$column}_q)[0] - v(xcore.xarray.xr{$row}c{$column}_qb)[0]) / (supply - line)
-    if dq < dqmin
-      let dqmin = dq
-    end
-  end
-end
-echo "sleep_cell_split = $&dqmin"
-if dqmin < 0.8
-  echo "note: a cell lost its state at the sleeping operating point, the bench is not run"
-  quit
-end
-
-destroy all
-delete all
 
 * The running clock's charge needs the 100 ps step: with 1 ns the figure read 3.9% low.
 save clk ready swon_in xcore.swon rd wr xcore.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -77,6 +39,42 @@ if reached < t_stop - 1p
   echo "note: the transient stopped at $&reached s, no figure is given"
   quit
 end
+
+* the operating point: each source line a net of the array, every cell's state held
+foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
+  let found = 0
+  let found = length(v(xcore.xarray.$line))
+  let value = supply
+  if found > 0
+    let value = v(xcore.xarray.$line)[0]
+  end
+  if value > 0.5 * supply
+    echo "note: the source line $line is not a net of the array, no figure is given"
+    quit
+  end
+end
+let dqmin = supply
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let line = v(xcore.xarray.sl{$row})[0]
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let found = 0
+    let found = length(v(xcore.xarray.xr{$row}c{$column}_q)) + length(v(xcore.xarray.xr{$row}c{$column}_qb))
+    if found < 2
+      echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array, no figure is given"
+      quit
+    end
+    let dq = abs(v(xcore.xarray.xr{$row}c{$column}_q)[0] - v(xcore.xarray.xr{$row}c{$column}_qb)[0]) / (supply - line)
+    if dq < dqmin
+      let dqmin = dq
+    end
+  end
+end
+echo "sleep_cell_split = $&dqmin"
+if dqmin < 0.8
+  echo "note: a cell lost its state at the sleeping operating point, no figure is given"
+  quit
+end
+
 
 * the state the window assumes, then the current of every group
 * Q holds word 1, which has its even bits set.
@@ -150,7 +148,7 @@ let drift = 0
 foreach line sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 rsl
   let level = 1e30
   meas tran level find v(xcore.xarray.$line) at=$&to
-  let move = abs(level - @vpre_{$line}[dc])
+  let move = abs(level - v(xcore.xarray.$line)[0])
   if move > drift
     let drift = move
   end

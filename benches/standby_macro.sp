@@ -31,44 +31,99 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 cready ready 0 5f
 
-* source-line preset, each line to its own settled value
-* Each preset source starts at VDD, so a line that is not a net of the array reads high at the
-* first solution and the bench stops there.
+* source-line preset, each line to the level it has at the sleeping operating point
+* The sampling switch holds each line's level on a capacitor from the first solution on, and the
+* preset switch later drives the line to it. A line that is not a net of the array is pulled to VDD
+* by the 1e15 ohm, so the deck refuses it. The buffer avoids an alter in a paused transient, which
+* lost the clock's breakpoints (failure note standby_paused_alter_breakpoints).
 vpctl pctl 0 pwl(0 0 {t_preset_on} 0 {t_preset_on+50p} 1 {t_preset_off} 1 {t_preset_off+50p} 0)
+vpsample psample 0 pwl(0 1 1p 1 1.05p 0)
 .model preset sw vt=0.5 vh=0.1 ron=200 roff=1e18
-vpre_sl0 pre_sl0 0 {vdd}
+vhold vhold 0 {vdd}
+ssample_sl0 held_sl0 xcore.xarray.sl0 psample 0 preset
+chold_sl0 held_sl0 0 1p
+rhold_sl0 held_sl0 vhold 1e15
+epre_sl0 pre_sl0 0 held_sl0 0 1
 spre_sl0 xcore.xarray.sl0 pre_sl0 pctl 0 preset
-vpre_sl1 pre_sl1 0 {vdd}
+ssample_sl1 held_sl1 xcore.xarray.sl1 psample 0 preset
+chold_sl1 held_sl1 0 1p
+rhold_sl1 held_sl1 vhold 1e15
+epre_sl1 pre_sl1 0 held_sl1 0 1
 spre_sl1 xcore.xarray.sl1 pre_sl1 pctl 0 preset
-vpre_sl2 pre_sl2 0 {vdd}
+ssample_sl2 held_sl2 xcore.xarray.sl2 psample 0 preset
+chold_sl2 held_sl2 0 1p
+rhold_sl2 held_sl2 vhold 1e15
+epre_sl2 pre_sl2 0 held_sl2 0 1
 spre_sl2 xcore.xarray.sl2 pre_sl2 pctl 0 preset
-vpre_sl3 pre_sl3 0 {vdd}
+ssample_sl3 held_sl3 xcore.xarray.sl3 psample 0 preset
+chold_sl3 held_sl3 0 1p
+rhold_sl3 held_sl3 vhold 1e15
+epre_sl3 pre_sl3 0 held_sl3 0 1
 spre_sl3 xcore.xarray.sl3 pre_sl3 pctl 0 preset
-vpre_sl4 pre_sl4 0 {vdd}
+ssample_sl4 held_sl4 xcore.xarray.sl4 psample 0 preset
+chold_sl4 held_sl4 0 1p
+rhold_sl4 held_sl4 vhold 1e15
+epre_sl4 pre_sl4 0 held_sl4 0 1
 spre_sl4 xcore.xarray.sl4 pre_sl4 pctl 0 preset
-vpre_sl5 pre_sl5 0 {vdd}
+ssample_sl5 held_sl5 xcore.xarray.sl5 psample 0 preset
+chold_sl5 held_sl5 0 1p
+rhold_sl5 held_sl5 vhold 1e15
+epre_sl5 pre_sl5 0 held_sl5 0 1
 spre_sl5 xcore.xarray.sl5 pre_sl5 pctl 0 preset
-vpre_sl6 pre_sl6 0 {vdd}
+ssample_sl6 held_sl6 xcore.xarray.sl6 psample 0 preset
+chold_sl6 held_sl6 0 1p
+rhold_sl6 held_sl6 vhold 1e15
+epre_sl6 pre_sl6 0 held_sl6 0 1
 spre_sl6 xcore.xarray.sl6 pre_sl6 pctl 0 preset
-vpre_sl7 pre_sl7 0 {vdd}
+ssample_sl7 held_sl7 xcore.xarray.sl7 psample 0 preset
+chold_sl7 held_sl7 0 1p
+rhold_sl7 held_sl7 vhold 1e15
+epre_sl7 pre_sl7 0 held_sl7 0 1
 spre_sl7 xcore.xarray.sl7 pre_sl7 pctl 0 preset
-vpre_sl8 pre_sl8 0 {vdd}
+ssample_sl8 held_sl8 xcore.xarray.sl8 psample 0 preset
+chold_sl8 held_sl8 0 1p
+rhold_sl8 held_sl8 vhold 1e15
+epre_sl8 pre_sl8 0 held_sl8 0 1
 spre_sl8 xcore.xarray.sl8 pre_sl8 pctl 0 preset
-vpre_sl9 pre_sl9 0 {vdd}
+ssample_sl9 held_sl9 xcore.xarray.sl9 psample 0 preset
+chold_sl9 held_sl9 0 1p
+rhold_sl9 held_sl9 vhold 1e15
+epre_sl9 pre_sl9 0 held_sl9 0 1
 spre_sl9 xcore.xarray.sl9 pre_sl9 pctl 0 preset
-vpre_sl10 pre_sl10 0 {vdd}
+ssample_sl10 held_sl10 xcore.xarray.sl10 psample 0 preset
+chold_sl10 held_sl10 0 1p
+rhold_sl10 held_sl10 vhold 1e15
+epre_sl10 pre_sl10 0 held_sl10 0 1
 spre_sl10 xcore.xarray.sl10 pre_sl10 pctl 0 preset
-vpre_sl11 pre_sl11 0 {vdd}
+ssample_sl11 held_sl11 xcore.xarray.sl11 psample 0 preset
+chold_sl11 held_sl11 0 1p
+rhold_sl11 held_sl11 vhold 1e15
+epre_sl11 pre_sl11 0 held_sl11 0 1
 spre_sl11 xcore.xarray.sl11 pre_sl11 pctl 0 preset
-vpre_sl12 pre_sl12 0 {vdd}
+ssample_sl12 held_sl12 xcore.xarray.sl12 psample 0 preset
+chold_sl12 held_sl12 0 1p
+rhold_sl12 held_sl12 vhold 1e15
+epre_sl12 pre_sl12 0 held_sl12 0 1
 spre_sl12 xcore.xarray.sl12 pre_sl12 pctl 0 preset
-vpre_sl13 pre_sl13 0 {vdd}
+ssample_sl13 held_sl13 xcore.xarray.sl13 psample 0 preset
+chold_sl13 held_sl13 0 1p
+rhold_sl13 held_sl13 vhold 1e15
+epre_sl13 pre_sl13 0 held_sl13 0 1
 spre_sl13 xcore.xarray.sl13 pre_sl13 pctl 0 preset
-vpre_sl14 pre_sl14 0 {vdd}
+ssample_sl14 held_sl14 xcore.xarray.sl14 psample 0 preset
+chold_sl14 held_sl14 0 1p
+rhold_sl14 held_sl14 vhold 1e15
+epre_sl14 pre_sl14 0 held_sl14 0 1
 spre_sl14 xcore.xarray.sl14 pre_sl14 pctl 0 preset
-vpre_sl15 pre_sl15 0 {vdd}
+ssample_sl15 held_sl15 xcore.xarray.sl15 psample 0 preset
+chold_sl15 held_sl15 0 1p
+rhold_sl15 held_sl15 vhold 1e15
+epre_sl15 pre_sl15 0 held_sl15 0 1
 spre_sl15 xcore.xarray.sl15 pre_sl15 pctl 0 preset
-vpre_rsl pre_rsl 0 {vdd}
+ssample_rsl held_rsl xcore.xarray.rsl psample 0 preset
+chold_rsl held_rsl 0 1p
+rhold_rsl held_rsl vhold 1e15
+epre_rsl pre_rsl 0 held_rsl 0 1
 spre_rsl xcore.xarray.rsl pre_rsl pctl 0 preset
 
 * bitline preset asleep, every pair to VDD once the precharge is off and the clock has stopped

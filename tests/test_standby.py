@@ -414,3 +414,22 @@ def test_command_line_writes_the_listing(tmp_path, monkeypatch):
 
     (run / "devices_asleep.raw").unlink()
     assert devices.main(["list", "--out", str(out)]) == 1
+
+
+# presets
+
+LINES = [f"sl{row}" for row in range(16)] + ["rsl"]
+
+
+def test_every_source_line_is_sampled_and_preset():
+    text = MACRO.read_text()
+    for line in LINES:
+        net = f"xcore.xarray.{line}"
+        assert f"\nssample_{line} held_{line} {net} psample 0 preset\n" in text, line
+        assert f"\nepre_{line} pre_{line} 0 held_{line} 0 1\n" in text, line
+        assert f"\nspre_{line} {net} pre_{line} pctl 0 preset\n" in text, line
+    assert "alter" not in "".join(
+        line for line in text.splitlines() if not line.startswith("*"))
+    for deck in ("standby.sp", "standby_clocked.sp"):
+        body = (ROOT / "benches" / deck).read_text()
+        assert "\nalter " not in body and "\n  alter " not in body, deck
