@@ -79,4 +79,4 @@ This is 16.9 CPU-minutes for the six runs, against 51.5 before, and above the is
 
 ## What was not run
 
-The listing at fs_hot (the second half of `make standby-devices`) was not run. `signoff run` and .ci/run were not run.
+The listing at fs_hot (the second half of `make standby-devices`) was not run. No run had a source line missing from the array, so the 1e15 ohm that pulls such a line to VDD, for the deck to refuse it, was not exercised. `signoff run` and .ci/run were not run.
