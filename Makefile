@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 GENERATED := spice/array.sp spice/array_row.sp build/benches/march_states.sp build/benches/leakage_states.sp build/benches/snm_states.sp build/benches/array_states.sp build/benches/wake_phases.sp build/benches/standby_states.sp build/benches/standby_devices.sp
-STIMULI := build/benches/march_stim.sp build/benches/power_stim.sp build/benches/penalty_stim.sp build/benches/reset_stim.sp build/benches/wake_stim.sp build/benches/clock_stim.sp build/benches/standby_stim.sp build/benches/gate_stim.sp
+STIMULI := build/benches/march_stim.sp build/benches/power_stim.sp build/benches/penalty_stim.sp build/benches/reset_stim.sp build/benches/reset_gate_stim.sp build/benches/wake_stim.sp build/benches/clock_stim.sp build/benches/standby_stim.sp
 CONFIG := signoff/sram16x16.toml
 
 .PHONY: all netlists generated layout plots curves standby-devices test signoff clean

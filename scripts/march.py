@@ -79,6 +79,7 @@ class Cycle:
     counted: bool = False
     expect: int | None = None
     clocked: bool = True
+    group: str = ""
 
     @property
     def is_read(self):
@@ -147,10 +148,10 @@ class _Builder:
         self.memory[address] = data
         self.cycles.append(Cycle(ce=1, we=1, address=address, data=data))
 
-    def read(self, address, counted=False):
+    def read(self, address, counted=False, group=""):
         self.cycles.append(
             Cycle(ce=1, we=0, address=address, counted=counted,
-                  expect=self.memory[address])
+                  expect=self.memory[address], group=group)
         )
 
     def finish(self, name, params, sleep=0):
@@ -230,10 +231,7 @@ def penalty_schedule(wake_count=1, high_ns=HIGH_NS):
     return build.finish("penalty", {})
 
 
-def reset_schedule(wake_count=1, high_ns=HIGH_NS):
-    """A write, then reset at the next edge with a write presented that must be ignored."""
-    build = _Builder(wake_count, high_ns)
-    build.reset_and_wake()
+def _reset_after_write(build, group):
     for word in range(RESET_WORDS):
         build.write(word, checkerboard(word))
     build.write(3, RESET_LAST_WRITE)
@@ -244,8 +242,41 @@ def reset_schedule(wake_count=1, high_ns=HIGH_NS):
         build.cycles.append(Cycle(rst_n=0, address=0, data=0))
     build.idle(build.wake_count)
     for word in range(RESET_WORDS):
-        build.read(word, counted=True)
+        build.read(word, counted=True, group=group)
+
+
+def _accesses_taking_sleep(build, group):
+    # READY falls after each of these edges, so the access must finish on that edge's high phase
+    build.write(1, GATE_WORD)
+    build.cycles[-1].sleep = 1
+    build.idle(GATE_SLEEP_CYCLES, sleep=1)
+    build.idle(build.wake_count)
+    build.read(0, counted=True, group=group)
+    build.cycles[-1].sleep = 1
+    build.idle(GATE_SLEEP_CYCLES, sleep=1)
+    build.idle(build.wake_count)
+
+    build.read(1, counted=True, group=group)
+    build.read(0, counted=True, group=group)
+
+
+def reset_schedule(wake_count=1, high_ns=HIGH_NS):
+    """A write, then reset at the next edge with a write presented that must be ignored."""
+    build = _Builder(wake_count, high_ns)
+    build.reset_and_wake()
+    _reset_after_write(build, "reset")
     return build.finish("reset", {})
+
+
+def reset_gate_schedule(wake_count=1, high_ns=HIGH_NS):
+    """The reset schedule, then a write and a read each presented at the edge that takes SLEEP."""
+    build = _Builder(wake_count, high_ns)
+    build.reset_and_wake()
+    _reset_after_write(build, "reset")
+
+    # words 0 and 1 keep the checkerboard written before the reset
+    _accesses_taking_sleep(build, "gate")
+    return build.finish("reset_gate", {})
 
 
 def clock_schedule(wake_count=1, high_ns=HIGH_NS):
@@ -329,37 +360,15 @@ def standby_schedule(wake_count=1, high_ns=HIGH_NS):
     return build.finish("standby", params, sleep=1)
 
 
-def gate_schedule(wake_count=1, high_ns=HIGH_NS):
-    """A write, then a read, each presented at the edge that takes SLEEP, then read back."""
-    build = _Builder(wake_count, high_ns)
-    build.reset_and_wake()
-    build.write(0, checkerboard(0))
-    build.write(1, checkerboard(1))
-
-    # READY falls after each of these edges, so the access must finish on that edge's high phase
-    build.write(1, GATE_WORD)
-    build.cycles[-1].sleep = 1
-    build.idle(GATE_SLEEP_CYCLES, sleep=1)
-    build.idle(wake_count)
-    build.read(0, counted=True)
-    build.cycles[-1].sleep = 1
-    build.idle(GATE_SLEEP_CYCLES, sleep=1)
-    build.idle(wake_count)
-
-    build.read(1, counted=True)
-    build.read(0, counted=True)
-    return build.finish("gate", {})
-
-
 SCHEDULES = {
     "march": march_schedule,
     "standby": standby_schedule,
-    "gate": gate_schedule,
     "clock": clock_schedule,
     "wake": wake_schedule,
     "power": power_schedule,
     "penalty": penalty_schedule,
     "reset": reset_schedule,
+    "reset_gate": reset_gate_schedule,
 }
 
 
@@ -758,16 +767,22 @@ def check_march(path, vdd, wake_count=1):
     return figures
 
 
+def _read_figures(data, schedule, vdd, figures, group):
+    """Bits right and reads checked over the counted reads of one group."""
+    counted = [edge for edge in schedule.reads(counted_only=True)
+               if schedule.cycles[edge].group == group]
+    covered = _coverage(data, schedule, figures, counted)
+    outputs = [data.column(f"q{bit}") for bit in range(BITS)]
+    figures.values[f"{group}_bits_correct"] = check_bits(
+        data.time, outputs, vdd, _only_reads(schedule, covered), figures)
+    figures.values[f"{group}_reads_checked"] = len(covered)
+
+
 def check_reset(path, vdd, wake_count=1):
     schedule = reset_schedule(wake_count)
     data = _Data(path, ["clk"] + [f"q{bit}" for bit in range(BITS)])
     figures = Figures()
-    counted = schedule.reads(counted_only=True)
-    covered = _coverage(data, schedule, figures, counted)
-    outputs = [data.column(f"q{bit}") for bit in range(BITS)]
-    figures.values["reset_bits_correct"] = check_bits(
-        data.time, outputs, vdd, _only_reads(schedule, covered), figures)
-    figures.values["reset_reads_checked"] = len(covered)
+    _read_figures(data, schedule, vdd, figures, "reset")
     return figures
 
 
@@ -802,21 +817,17 @@ def gated_windows(schedule):
     return windows
 
 
-def check_gate(path, vdd, wake_count=1):
-    schedule = gate_schedule(wake_count)
+def check_reset_gate(path, vdd, wake_count=1):
+    schedule = reset_gate_schedule(wake_count)
     required = (["clk", "gclk", "rd", "wr", "rd_req", "wr_req"]
                 + [f"q{bit}" for bit in range(BITS)])
     data = _Data(path, required)
     time = data.time
     figures = Figures()
-    counted = schedule.reads(counted_only=True)
-    covered = _coverage(data, schedule, figures, counted)
-    outputs = [data.column(f"q{bit}") for bit in range(BITS)]
-    figures.values["gate_bits_correct"] = check_bits(
-        time, outputs, vdd, _only_reads(schedule, covered), figures)
-    figures.values["gate_reads_checked"] = len(covered)
+    _read_figures(data, schedule, vdd, figures, "reset")
+    _read_figures(data, schedule, vdd, figures, "gate")
     if data.time[-1] < _cycle_end(schedule.edges - 1):
-        figures.note("timing figures are left out because the data is incomplete")
+        figures.note("gate figures are left out because the data is incomplete")
         return figures
 
     gclk = data.column("gclk")
@@ -913,7 +924,7 @@ def main(argv=None):
     stim.add_argument("--high-param", help="a parameter that sets the clock high time in ns")
 
     check = commands.add_parser("check", help="measure a wrdata file")
-    check.add_argument("schedule", choices=["march", "penalty", "reset", "clock", "gate"])
+    check.add_argument("schedule", choices=["march", "penalty", "reset", "clock", "reset_gate"])
     check.add_argument("datafile")
     check.add_argument("--vdd", type=float)
     check.add_argument("--wake-count", type=int, default=1)
@@ -946,8 +957,8 @@ def main(argv=None):
             figures = check_reset(args.datafile, vdd, args.wake_count)
         elif args.schedule == "clock":
             figures = check_clock(args.datafile, vdd, args.wake_count)
-        elif args.schedule == "gate":
-            figures = check_gate(args.datafile, vdd, args.wake_count)
+        elif args.schedule == "reset_gate":
+            figures = check_reset_gate(args.datafile, vdd, args.wake_count)
         else:
             figures = check_penalty(args.datafile, vdd, args.wake_count)
     except WaveformError as error:

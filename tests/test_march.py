@@ -696,7 +696,7 @@ def test_march_stimulus(tmp_path, wake_count):
 
 
 def test_committed_stimulus_is_current():
-    for name in ("march", "power", "penalty", "reset", "wake", "gate"):
+    for name in ("march", "power", "penalty", "reset", "reset_gate", "wake"):
         command = f"python3 scripts/march.py stim {name} build/benches/{name}_stim.sp"
         expected = march.stimulus_text(march.SCHEDULES[name](1), command)
         assert (ROOT / "build" / "benches" / f"{name}_stim.sp").read_text() == expected, name
@@ -902,13 +902,14 @@ def test_reset_check_needs_every_output(tmp_path):
     assert result.returncode != 0
 
 
-# clock gate checks
+# reset and clock gate checks
 
 GATE_REQUEST_FALL = 0.5
 
 
-def gate_file(path, ungated=False, stuck=None, late_request=None, drop=None, stuck_bit=()):
-    schedule = march.gate_schedule()
+def reset_gate_file(path, ungated=False, stuck=None, late_request=None, drop=None, stuck_bit=(),
+                    t_end=None):
+    schedule = march.reset_gate_schedule()
     windows = march.gated_windows(schedule)
     gated = {edge for _, _, edges in windows for edge in edges}
     clock = march.clock_points(schedule)
@@ -936,29 +937,80 @@ def gate_file(path, ungated=False, stuck=None, late_request=None, drop=None, stu
     columns += [(f"v(xdut.{name}_req)", points) for name, points in requests.items()]
     columns += [(f"v(q{bit})", outputs[bit]) for bit in range(BITS)]
     columns = [(name, points) for name, points in columns if name != drop]
-    return write_wrdata(path, columns, schedule.params["t_stop"])
+    return write_wrdata(path, columns, t_end or schedule.params["t_stop"])
 
 
 def gate_access_edges():
-    return [edge for edge, access, _ in march.gated_windows(march.gate_schedule())]
+    return [edge for edge, access, _ in march.gated_windows(march.reset_gate_schedule())]
 
 
-def test_gate_schedule_takes_sleep_with_an_access():
-    schedule = march.gate_schedule()
+def group_reads(group):
+    schedule = march.reset_gate_schedule()
+    return [edge for edge in schedule.reads(counted_only=True)
+            if schedule.cycles[edge].group == group]
+
+
+def test_reset_gate_schedule_starts_with_the_reset_schedule():
+    merged = march.reset_gate_schedule()
+    alone = march.reset_schedule()
+    assert merged.cycles[:alone.edges - 1] == alone.cycles[:-1]
+    assert group_reads("reset") == alone.reads(counted_only=True)
+    assert merged.params["t_stop"] == pytest.approx(325.0)
+
+
+def test_reset_gate_schedule_takes_sleep_with_an_access():
+    schedule = march.reset_gate_schedule()
     windows = march.gated_windows(schedule)
     assert [access for _, access, _ in windows] == ["wr", "rd"]
     for edge, _, gated in windows:
         assert schedule.cycles[edge].sleep and schedule.cycles[edge].ce
+        assert schedule.cycles[edge].rst_n
         assert len(gated) == march.GATE_SLEEP_CYCLES + 1
         assert not any(schedule.cycles[later].ce for later in gated)
         assert schedule.cycles[gated[-1] + 1].ce
-    expected = [schedule.cycles[edge].expect for edge in schedule.reads(counted_only=True)]
-    assert expected == [cb(0), march.GATE_WORD, cb(0)]
+    assert not any(cycle.sleep for cycle in schedule.cycles if not cycle.rst_n)
+
+    # the reset reads see the write before the reset edge and not the one at it
+    expected = {group: [schedule.cycles[edge].expect for edge in group_reads(group)]
+                for group in ("reset", "gate")}
+    assert expected["reset"] == [cb(0), cb(1), cb(2), 0x1234, cb(4), cb(5)]
+    assert expected["gate"] == [cb(0), march.GATE_WORD, cb(0)]
+
+    # every bit of Q changes at the read presented with SLEEP
+    reads = schedule.reads()
+    first_gate = group_reads("gate")[0]
+    before = schedule.cycles[reads[reads.index(first_gate) - 1]].expect
+    assert before ^ cb(0) == 0xFFFF
 
 
-def test_gate_check_clean(tmp_path):
-    result, figures = run("check", "gate", gate_file(tmp_path / "gate.txt"), "--vdd", VDD)
+def test_reset_gate_stimulus():
+    text = (ROOT / "build" / "benches" / "reset_gate_stim.sp").read_text()
+    assert "stim reset_gate build/benches/reset_gate_stim.sp" in text.splitlines()[0]
+    params, _, vectors, states, accesses = decode(text, 1)
+    reads, writes = memory_trace(vectors, accesses)
+
+    # the write at the second reset's first edge is not taken
+    assert [(address, data) for _, address, data in writes] == [
+        (word, cb(word)) for word in range(6)] + [(3, 0x1234), (1, march.GATE_WORD)]
+    assert vectors[10]["ce"] and vectors[10]["we"] and not vectors[10]["rst_n"]
+    assert vectors[10]["data"] == 0xBEEF and vectors[10]["address"] == 5
+    assert [(address, data) for _, address, data in reads] == [
+        (0, cb(0)), (1, cb(1)), (2, cb(2)), (3, 0x1234), (4, cb(4)), (5, cb(5)),
+        (0, cb(0)), (1, march.GATE_WORD), (0, cb(0))]
+
+    # both accesses with SLEEP are taken at the edge that starts the drain
+    for edge in gate_access_edges():
+        assert edge in accesses and vectors[edge]["sleep"] and states[edge] == "awake"
+        assert states[edge + 1] == "drain"
+    assert params["t_stop"] == pytest.approx(325.0)
+
+
+def test_reset_gate_check_clean(tmp_path):
+    result, figures = run("check", "reset_gate", reset_gate_file(tmp_path / "rg.txt"),
+                          "--vdd", VDD)
     assert result.returncode == 0, result.stderr
+    assert figures["reset_bits_correct"] == 96
+    assert figures["reset_reads_checked"] == 6
     assert figures["gate_bits_correct"] == 48
     assert figures["gate_reads_checked"] == 3
     assert figures["gate_accesses_cleared"] == 2
@@ -967,15 +1019,15 @@ def test_gate_check_clean(tmp_path):
     assert "note: " not in result.stdout
 
 
-def test_gate_check_counts_clock_edges_while_gated(tmp_path):
-    figures = march.check_gate(gate_file(tmp_path / "gate.txt", ungated=True), VDD)
+def test_reset_gate_check_counts_clock_edges_while_gated(tmp_path):
+    figures = march.check_reset_gate(reset_gate_file(tmp_path / "rg.txt", ungated=True), VDD)
     assert figures.values["gclk_rises_gated"] == 2 * (march.GATE_SLEEP_CYCLES + 1)
 
 
 @pytest.mark.parametrize("position", [0, 1])
-def test_gate_check_finds_a_register_left_set(tmp_path, position):
+def test_reset_gate_check_finds_a_register_left_set(tmp_path, position):
     edge = gate_access_edges()[position]
-    figures = march.check_gate(gate_file(tmp_path / "gate.txt", stuck=edge), VDD)
+    figures = march.check_reset_gate(reset_gate_file(tmp_path / "rg.txt", stuck=edge), VDD)
     assert figures.values["gate_accesses_cleared"] == 1
     assert any(f"edge {edge}" in note for note in figures.notes)
 
@@ -984,20 +1036,42 @@ def test_gate_check_finds_a_register_left_set(tmp_path, position):
 def test_gate_hold_margin_is_the_smaller(tmp_path, position):
     # the other edge's request falls 0.3 ns later, so its margin is 0.8 ns
     late = gate_access_edges()[1 - position]
-    figures = march.check_gate(gate_file(tmp_path / "gate.txt", late_request=late), VDD)
+    figures = march.check_reset_gate(reset_gate_file(tmp_path / "rg.txt", late_request=late), VDD)
     assert figures.values["gate_hold_margin_ns"] == pytest.approx(GATE_REQUEST_FALL, abs=0.01)
 
 
-def test_gate_check_finds_a_wrong_bit(tmp_path):
-    edge = march.gate_schedule().reads(counted_only=True)[1]
-    figures = march.check_gate(gate_file(tmp_path / "gate.txt", stuck_bit={(edge, 2)}), VDD)
-    assert figures.values["gate_bits_correct"] == 47
+@pytest.mark.parametrize("group, other", [("reset", "gate"), ("gate", "reset")])
+def test_reset_gate_check_counts_a_wrong_bit_in_its_own_group(tmp_path, group, other):
+    edge = group_reads(group)[1]
+    figures = march.check_reset_gate(reset_gate_file(tmp_path / "rg.txt", stuck_bit={(edge, 2)}),
+                                     VDD)
+    full = {"reset": 96, "gate": 48}
+    assert figures.values[f"{group}_bits_correct"] == full[group] - 1
+    assert figures.values[f"{other}_bits_correct"] == full[other]
 
 
-@pytest.mark.parametrize("column", ["v(xdut.gclk)", "v(xdut.wr_req)"])
-def test_gate_check_needs_its_columns(tmp_path, column):
-    result, figures = run("check", "gate", gate_file(tmp_path / "gate.txt", drop=column),
+def test_reset_gate_check_short_data(tmp_path):
+    # the data ends inside the second sleep
+    t_end = march.edge_time(gate_access_edges()[1] + 2)
+    figures = march.check_reset_gate(reset_gate_file(tmp_path / "rg.txt", t_end=t_end), VDD)
+    assert figures.values["reset_bits_correct"] == 96
+    assert figures.values["gate_reads_checked"] == 0
+    assert "gate_accesses_cleared" not in figures.values
+    assert "gclk_rises_gated" not in figures.values
+
+
+@pytest.mark.parametrize("column", ["v(xdut.gclk)", "v(xdut.wr_req)", "v(q9)"])
+def test_reset_gate_check_needs_its_columns(tmp_path, column):
+    result, figures = run("check", "reset_gate", reset_gate_file(tmp_path / "rg.txt", drop=column),
                           "--vdd", VDD)
     assert result.returncode != 0
-    assert column[7:-1] in result.stderr
+    assert column[2:-1].split(".")[-1] in result.stderr
+    assert not figures
+
+
+def test_reset_gate_check_garbled(tmp_path):
+    path = reset_gate_file(tmp_path / "rg.txt")
+    corrupt(path, 40, lambda line: line.replace("e", "x", 3))
+    result, figures = run("check", "reset_gate", path, "--vdd", VDD)
+    assert result.returncode != 0
     assert not figures

@@ -1,4 +1,4 @@
-sram16x16 registers' clock gate: a write and a read each presented at the edge that takes SLEEP, then read back
+sram16x16 reset at the edge after a write with an access presented at the reset edge, every written word read back, then a write and a read each presented at the edge that takes SLEEP
 
 .include $ROOT/build/seq/sleep_sequencer.sp
 .include $ROOT/spice/array.sp
@@ -7,7 +7,7 @@ sram16x16 registers' clock gate: a write and a read each presented at the edge t
 .include $ROOT/spice/sram_core.sp
 .include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
-.include $ROOT/build/benches/gate_stim.sp
+.include $ROOT/build/benches/reset_gate_stim.sp
 .include $ROOT/build/benches/march_states.sp
 .param vsl_start=0
 .csparam t_stop={t_stop}
@@ -43,6 +43,6 @@ save clk xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 
 tran 20p $&t_stop 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata gate.dat clk xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+wrdata reset_gate.dat clk xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
 .end
