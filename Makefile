@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
-GENERATED := spice/array.sp spice/array_row.sp build/benches/march_states.sp build/benches/leakage_states.sp build/benches/snm_states.sp build/benches/array_states.sp build/benches/wake_phases.sp build/benches/standby_states.sp build/benches/standby_devices.sp
+GENERATED := spice/array.sp spice/array_row.sp build/benches/march_states.sp build/benches/leakage_states.sp build/benches/snm_states.sp build/benches/array_states.sp build/benches/wake_phases.sp build/benches/standby_states.sp build/benches/power_states.sp build/benches/standby_devices.sp
 STIMULI := build/benches/march_stim.sp build/benches/power_stim.sp build/benches/penalty_stim.sp build/benches/reset_stim.sp build/benches/reset_gate_stim.sp build/benches/wake_stim.sp build/benches/clock_stim.sp build/benches/standby_stim.sp
 CONFIG := signoff/sram16x16.toml
 
@@ -75,6 +75,9 @@ build/benches/array_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xarray --pattern checkerboard --hold .ic > $@
 build/benches/standby_states.sp: scripts/gen_array.py
 	$(PYTHON) $< states --prefix xcore.xarray --pattern checkerboard --hold .ic > $@
+# the words that the power bench's writes would leave
+build/benches/power_states.sp: scripts/gen_array.py scripts/march.py
+	$(PYTHON) $< states --prefix xdut.xcore.xarray --words $$($(PYTHON) scripts/march.py words power) --hold .ic > $@
 
 # the standby deck with every device's current saved
 build/benches/standby_devices.sp: benches/standby.sp scripts/standby_devices.py

@@ -1,4 +1,4 @@
-sram16x16 power, alternating reads and writes at 100 MHz after every word is written
+sram16x16 power, alternating reads and writes at 100 MHz, every word preset to the data its writes would leave
 
 .include $ROOT/build/seq/sleep_sequencer.sp
 .include $ROOT/spice/array.sp
@@ -8,7 +8,7 @@ sram16x16 power, alternating reads and writes at 100 MHz after every word is wri
 .include $ROOT/spice/registers.sp
 .include $ROOT/spice/sram16x16.sp
 .include $ROOT/build/benches/power_stim.sp
-.include $ROOT/build/benches/march_states.sp
+.include $ROOT/build/benches/power_states.sp
 .param vsl_start=0
 .csparam t_stop={t_stop}
 .csparam supply={vdd}
@@ -42,9 +42,42 @@ cready ready 0 5f
 .option klu
 
 .control
-save vdd#branch q0 q1 clk
+* every cell must hold its preset word at the operating point
+tran 1p 2p
+let wrong = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let word = preset_word{$row}
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let found = 0
+    let found = length(v(xdut.xcore.xarray.xr{$row}c{$column}_q)) + length(v(xdut.xcore.xarray.xr{$row}c{$column}_qb))
+    if found < 2
+      echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array, the power is not run"
+      quit
+    end
+    let bit = floor(word / 2^$column) - 2 * floor(word / 2^($column + 1))
+    let held = (v(xdut.xcore.xarray.xr{$row}c{$column}_q)[0] - v(xdut.xcore.xarray.xr{$row}c{$column}_qb)[0]) * (2 * bit - 1) / supply
+    if held < 0.8
+      let wrong = wrong + 1
+    end
+  end
+end
+if wrong > 0
+  echo "note: $&wrong cells do not hold their preset word at the operating point, the power is not run"
+  quit
+end
+let held_cells = 256 - wrong
+echo "preset_cells_held = $&held_cells"
+
+destroy all
+save vdd#branch
 tran 20p $&t_stop 0 100p
+* the supply delivers a negative i(vdd), so a failed measure that leaves the 1 stops the run
+let supply_current = 1
 meas tran supply_current avg i(vdd) from=$&t_window_start to=$&t_window_stop
+if supply_current >= 0
+  echo "note: no supply current was measured over the window"
+  quit
+end
 let power = -1000 * supply_current * supply
 let cycles = (t_window_stop - t_window_start) / 10n
 echo "power_mw = $&power"

@@ -200,8 +200,9 @@ def power_word(word):
 def power_schedule(wake_count=1, high_ns=HIGH_NS):
     build = _Builder(wake_count, high_ns)
     build.reset_and_wake()
-    for word in range(WORDS):
-        build.write(word, power_word(word))
+
+    # the deck presets every word to power_word instead of writing it (build/benches/power_states.sp)
+    build.memory = power_memory()
 
     # reads walk the array in steps of 5, each write inverts the word 8 ahead
     start_edge = build.next_edge
@@ -217,6 +218,10 @@ def power_schedule(wake_count=1, high_ns=HIGH_NS):
         "t_window_stop": edge_time(stop_edge),
     }
     return build.finish("power", params)
+
+
+def power_memory():
+    return [power_word(word) for word in range(WORDS)]
 
 
 def penalty_schedule(wake_count=1, high_ns=HIGH_NS):
@@ -923,6 +928,9 @@ def main(argv=None):
     stim.add_argument("--high-ns", type=float, default=HIGH_NS, help="clock high time")
     stim.add_argument("--high-param", help="a parameter that sets the clock high time in ns")
 
+    words = commands.add_parser("words", help="print the words that a deck presets, for gen_array.py")
+    words.add_argument("schedule", choices=["power"])
+
     check = commands.add_parser("check", help="measure a wrdata file")
     check.add_argument("schedule", choices=["march", "penalty", "reset", "clock", "reset_gate"])
     check.add_argument("datafile")
@@ -930,6 +938,9 @@ def main(argv=None):
     check.add_argument("--wake-count", type=int, default=1)
 
     args = parser.parse_args(argv)
+    if args.command == "words":
+        print(",".join(f"{word:04X}" for word in power_memory()))
+        return 0
     if args.wake_count < 1:
         parser.error("--wake-count must be at least 1")
 
