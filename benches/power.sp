@@ -39,38 +39,57 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 cready ready 0 5f
 
+* The control state is unknown at the first solution, so the macro is held idle and asleep there,
+* as in the march. Left free, with the preset words, the operating point fell to dynamic gmin stepping.
+.ic v(xdut.swon_in)=0 v(xdut.xcore.pch_n)=0 v(xdut.xcore.wen)=0 v(xdut.xcore.sae)=0 v(xdut.xcore.rwl)=0
+.ic v(xdut.xcore.wl0)=0 v(xdut.xcore.wl1)=0 v(xdut.xcore.wl2)=0 v(xdut.xcore.wl3)=0 v(xdut.xcore.wl4)=0 v(xdut.xcore.wl5)=0
+.ic v(xdut.xcore.wl6)=0 v(xdut.xcore.wl7)=0 v(xdut.xcore.wl8)=0 v(xdut.xcore.wl9)=0 v(xdut.xcore.wl10)=0 v(xdut.xcore.wl11)=0
+.ic v(xdut.xcore.wl12)=0 v(xdut.xcore.wl13)=0 v(xdut.xcore.wl14)=0 v(xdut.xcore.wl15)=0
+
 .option klu
 
 .control
+save vdd#branch
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save xdut.xcore.xarray.sl{$row}
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save xdut.xcore.xarray.xr{$row}c{$column}_q xdut.xcore.xarray.xr{$row}c{$column}_qb
+  end
+end
+tran 20p $&t_stop 0 100p
+
 * every cell must hold its preset word at the operating point
-tran 1p 2p
 let wrong = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let word = preset_word{$row}
+  let found = 0
+  let found = length(v(xdut.xcore.xarray.sl{$row}))
+  if found < 1
+    echo "note: the source line sl{$row} is not a net of the array, the power is not taken"
+    quit
+  end
+  let line = v(xdut.xcore.xarray.sl{$row})[0]
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let found = 0
     let found = length(v(xdut.xcore.xarray.xr{$row}c{$column}_q)) + length(v(xdut.xcore.xarray.xr{$row}c{$column}_qb))
     if found < 2
-      echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array, the power is not run"
+      echo "note: a storage node of cell xr{$row}c{$column} is not a net of the array, the power is not taken"
       quit
     end
     let bit = floor(word / 2^$column) - 2 * floor(word / 2^($column + 1))
-    let held = (v(xdut.xcore.xarray.xr{$row}c{$column}_q)[0] - v(xdut.xcore.xarray.xr{$row}c{$column}_qb)[0]) * (2 * bit - 1) / supply
+    let held = (v(xdut.xcore.xarray.xr{$row}c{$column}_q)[0] - v(xdut.xcore.xarray.xr{$row}c{$column}_qb)[0]) * (2 * bit - 1) / (supply - line)
     if held < 0.8
       let wrong = wrong + 1
     end
   end
 end
 if wrong > 0
-  echo "note: $&wrong cells do not hold their preset word at the operating point, the power is not run"
+  echo "note: $&wrong cells do not hold their preset word at the operating point, the power is not taken"
   quit
 end
 let held_cells = 256 - wrong
 echo "preset_cells_held = $&held_cells"
 
-destroy all
-save vdd#branch
-tran 20p $&t_stop 0 100p
 * the supply delivers a negative i(vdd), so a failed measure that leaves the 1 stops the run
 let supply_current = 1
 meas tran supply_current avg i(vdd) from=$&t_window_start to=$&t_window_stop
