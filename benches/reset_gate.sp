@@ -46,10 +46,10 @@ cready ready 0 5f
 .option klu
 
 .control
-save clk xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 tran 20p $&t_stop 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata reset_gate.dat clk xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+wrdata reset_gate.dat xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
 .end

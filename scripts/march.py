@@ -824,7 +824,7 @@ def gated_windows(schedule):
 
 def check_reset_gate(path, vdd, wake_count=1):
     schedule = reset_gate_schedule(wake_count)
-    required = (["clk", "gclk", "rd", "wr", "rd_req", "wr_req"]
+    required = (["gclk", "rd", "wr", "rd_req", "wr_req"]
                 + [f"q{bit}" for bit in range(BITS)])
     data = _Data(path, required)
     time = data.time

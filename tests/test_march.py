@@ -952,8 +952,7 @@ def reset_gate_file(path, ungated=False, stuck=None, late_request=None, drop=Non
         ramp(registers[name], start + clear, 0.1, VDD, 0.0)
 
     outputs = output_points(schedule, stuck=stuck_bit)
-    columns = [("v(clk)", logic_points(clock, CLOCK_DELAY)),
-               ("v(xdut.gclk)", logic_points(gclk, CLOCK_DELAY))]
+    columns = [("v(xdut.gclk)", logic_points(gclk, CLOCK_DELAY))]
     columns += [(f"v(xdut.{name})", points) for name, points in registers.items()]
     columns += [(f"v(xdut.{name}_req)", points) for name, points in requests.items()]
     columns += [(f"v(q{bit})", outputs[bit]) for bit in range(BITS)]
