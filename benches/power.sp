@@ -11,6 +11,7 @@ sram16x16 power, alternating reads and writes at 100 MHz, every word preset to t
 .include $ROOT/build/benches/power_states.sp
 .param vsl_start=0
 .csparam t_stop={t_stop}
+.csparam t_cells={t_cells}
 .csparam supply={vdd}
 .csparam t_window_start={t_window_start}
 .csparam t_window_stop={t_window_stop}
@@ -39,8 +40,9 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 cready ready 0 5f
 
-* The control state is unknown at the first solution, so the macro is held idle and asleep there,
-* as in the march. Left free, with the preset words, the operating point fell to dynamic gmin stepping.
+* The transient starts from these values (uic), the control idle and asleep as in the march, since
+* with the preset words the operating point fell to dynamic gmin stepping, held or not, which cost
+* about 100 s of CPU. Reset and wake come before any access, and the cells are checked after them.
 .ic v(xdut.swon_in)=0 v(xdut.xcore.pch_n)=0 v(xdut.xcore.wen)=0 v(xdut.xcore.sae)=0 v(xdut.xcore.rwl)=0
 .ic v(xdut.xcore.wl0)=0 v(xdut.xcore.wl1)=0 v(xdut.xcore.wl2)=0 v(xdut.xcore.wl3)=0 v(xdut.xcore.wl4)=0 v(xdut.xcore.wl5)=0
 .ic v(xdut.xcore.wl6)=0 v(xdut.xcore.wl7)=0 v(xdut.xcore.wl8)=0 v(xdut.xcore.wl9)=0 v(xdut.xcore.wl10)=0 v(xdut.xcore.wl11)=0
@@ -56,9 +58,11 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xdut.xcore.xarray.xr{$row}c{$column}_q xdut.xcore.xarray.xr{$row}c{$column}_qb
   end
 end
-tran 20p $&t_stop 0 100p
+tran 20p $&t_stop 0 100p uic
 
-* every cell must hold its preset word at the operating point
+* every cell must still hold its preset word before the first access
+let before = time le t_cells
+let index = floor(mean(before) * length(before) + 0.5) - 1
 let wrong = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let word = preset_word{$row}
@@ -68,7 +72,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     echo "note: the source line sl{$row} is not a net of the array, the power is not taken"
     quit
   end
-  let line = v(xdut.xcore.xarray.sl{$row})[0]
+  let line = v(xdut.xcore.xarray.sl{$row})[$&index]
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let found = 0
     let found = length(v(xdut.xcore.xarray.xr{$row}c{$column}_q)) + length(v(xdut.xcore.xarray.xr{$row}c{$column}_qb))
@@ -77,14 +81,14 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       quit
     end
     let bit = floor(word / 2^$column) - 2 * floor(word / 2^($column + 1))
-    let held = (v(xdut.xcore.xarray.xr{$row}c{$column}_q)[0] - v(xdut.xcore.xarray.xr{$row}c{$column}_qb)[0]) * (2 * bit - 1) / (supply - line)
+    let held = (v(xdut.xcore.xarray.xr{$row}c{$column}_q)[$&index] - v(xdut.xcore.xarray.xr{$row}c{$column}_qb)[$&index]) * (2 * bit - 1) / (supply - line)
     if held < 0.8
       let wrong = wrong + 1
     end
   end
 end
 if wrong > 0
-  echo "note: $&wrong cells do not hold their preset word at the operating point, the power is not taken"
+  echo "note: $&wrong cells do not hold their preset word before the first access, the power is not taken"
   quit
 end
 let held_cells = 256 - wrong

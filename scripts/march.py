@@ -214,6 +214,7 @@ def power_schedule(wake_count=1, high_ns=HIGH_NS):
     stop_edge = build.next_edge
 
     params = {
+        "t_cells": edge_time(start_edge) - SAMPLE_BEFORE_EDGE_NS,
         "t_window_start": edge_time(start_edge + POWER_SETTLE_CYCLES),
         "t_window_stop": edge_time(stop_edge),
     }

@@ -808,6 +808,7 @@ def test_power_stimulus():
         flipped |= previous[2] ^ current[2]
     assert flipped == 0xFFFF
 
+    assert params["t_cells"] == pytest.approx(5 + 10 * accesses[0] - 0.2)
     assert params["t_window_start"] == pytest.approx(5 + 10 * (accesses[0] + 2))
     assert params["t_window_stop"] == pytest.approx(5 + 10 * (accesses[-1] + 1))
     assert params["t_stop"] == pytest.approx(245.0)
