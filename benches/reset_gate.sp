@@ -36,8 +36,9 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 cready ready 0 5f
 
-* The control state is unknown at the first solution, so the macro is held idle and asleep there,
-* as in the march. Left free, the operating point fell to dynamic gmin stepping at sf_cold.
+* The transient starts from these values (uic), the control idle and asleep as in the march. The
+* operating point fell to dynamic gmin stepping at some corners, held or not, which cost about 100 s
+* of CPU at tt. Reset and wake come before any check.
 .ic v(xdut.swon_in)=0 v(xdut.xcore.pch_n)=0 v(xdut.xcore.wen)=0 v(xdut.xcore.sae)=0 v(xdut.xcore.rwl)=0
 .ic v(xdut.xcore.wl0)=0 v(xdut.xcore.wl1)=0 v(xdut.xcore.wl2)=0 v(xdut.xcore.wl3)=0 v(xdut.xcore.wl4)=0 v(xdut.xcore.wl5)=0
 .ic v(xdut.xcore.wl6)=0 v(xdut.xcore.wl7)=0 v(xdut.xcore.wl8)=0 v(xdut.xcore.wl9)=0 v(xdut.xcore.wl10)=0 v(xdut.xcore.wl11)=0
@@ -47,7 +48,7 @@ cready ready 0 5f
 
 .control
 save xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 20p $&t_stop 0 100p
+tran 20p $&t_stop 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata reset_gate.dat xdut.gclk xdut.rd xdut.wr xdut.rd_req xdut.wr_req q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
