@@ -42,7 +42,7 @@ cready ready 0 5f
 
 * The transient starts from these values (uic), the control idle and asleep as in the march, since
 * with the preset words the operating point fell to dynamic gmin stepping, held or not, which cost
-* about 100 s of CPU. Reset and wake come before any access, and the cells are checked after them.
+* about 50 s of CPU at tt. Reset and wake come before any access, and the cells are checked after them.
 .ic v(xdut.swon_in)=0 v(xdut.xcore.pch_n)=0 v(xdut.xcore.wen)=0 v(xdut.xcore.sae)=0 v(xdut.xcore.rwl)=0
 .ic v(xdut.xcore.wl0)=0 v(xdut.xcore.wl1)=0 v(xdut.xcore.wl2)=0 v(xdut.xcore.wl3)=0 v(xdut.xcore.wl4)=0 v(xdut.xcore.wl5)=0
 .ic v(xdut.xcore.wl6)=0 v(xdut.xcore.wl7)=0 v(xdut.xcore.wl8)=0 v(xdut.xcore.wl9)=0 v(xdut.xcore.wl10)=0 v(xdut.xcore.wl11)=0
