@@ -6,4 +6,4 @@ With the control held (commits b618473 and db24759) the merged bench solved dire
 
 Cause: from the kit's starting guess, Newton's method on the whole macro converges or not depending on small changes of the held nodes, the cell data and the corner, and gmin stepping then costs about 100 s of CPU. Which node holds it back was not found. The power bench with the checkerboard had solved directly, which hid this.
 
-Fix: both decks start their transient from the held control and the cells' states (uic) instead of an operating point. Reset puts the macro to sleep and wakes it before any access or check, so no figure depends on the starting state, and the power bench checks its cells just before the first access. The merged bench at tt then took 338 s (scratch copy of commit db24759 with uic) with the same figures.
+Fix: both decks start their transient from the held control and the cells' states (uic) instead of an operating point. Reset puts the macro to sleep and wakes it before any access or check, so no figure depends on the starting state, and the power bench checks its cells just before the first access. On commit d9ce430 the merged bench gave the same figures at every corner in 1464 s over the five, against 2030 s on db24759, and on fd601b6 the power bench gave 0.4747 mW in 294 s.
