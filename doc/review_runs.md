@@ -352,3 +352,223 @@ Several schematic comments give a device's off current as the reason for its len
 
 The predecoder's and the precharge gate's comments agree with these. The timing control's comment on its delay chains said "under 1 pA" and now gives the 1.3 pA of this run. The registers' comment gave the clock gate's delay at two sizes from a run whose record was lost, and now gives the reason alone.
 
+## Standby bench, settled by long steps
+
+The standby current of the macro is now measured by two decks. benches/standby.sp stops the clock for 100 us awake and then, after the sleep entry, for 100 us asleep, and reads each supply group's current averaged over the last 30 ns of each stop. While the clock is stopped nothing switches, so the transient takes long steps (Gear integration, at most 5 us) and each window reads the operating point that the last access and the sleep entry left. Each window is compared with the same 30 ns window taken 50 us earlier (half the stopped time), and the change of the macro's total is printed as awake_drift_pct and asleep_drift_pct. benches/standby_clocked.sp runs the same accesses and sleep entry, stops the clock for one cycle for the presets, and reads the asleep current over 10 cycles of the running clock, with the 100 ps step limit of the old bench. Both decks share benches/standby_macro.sp (the supplies, the top cell's instances, the loads and the presets). The sleeping operating point, with every cell's high node held by .ic, is the main transient's first point: a sampling switch holds each source line's level there on a capacitor, and a buffer drives that line's preset from it, so no `alter` is needed and the operating point is solved once a run. The decks check every state that each window assumes (SWON_IN, SWON, READY, RD, WR, SAE and Q holding word 1, over the second half of each stop), preset every source line to its operating-point level and the floating pairs to VDD after sleep entry, run at gmin 1e-16, and print sleep_cell_split and the largest move of a sleeping source line from its preset. They save only the nodes they measure. The device listing (build/benches/standby_devices.sp) saves every node and current in its own branch of the deck.
+
+### Commands
+
+All runs are on the extracted array with every other block as its schematic, one ngspice thread each, on the decks of commit bc54173, on 2026-12-26, with 2 of the machine's 8 cores (the others were busy with other work, so the CPU seconds are those of a loaded machine):
+
+    make all
+    /usr/bin/time -f "%e s wall, %U s user, %M kB max" taskset -c N signoff sim signoff/sram16x16.toml standby --corner C --at temp=85 --out build/runs3/C
+    /usr/bin/time -f "%e s wall, %U s user, %M kB max" taskset -c N signoff sim signoff/sram16x16.toml standby_clocked --corner tt --out build/runs3/clocked_tt
+
+with C each of tt, ss_cold, ff_hot, sf_cold and fs_hot, and N core 2 or 3, one run a core at a time. The run at sf_cold started before the last change of that commit, which moves the start of the device listing's window and is not executed by the bench. `python3 -m pytest -q tests` passed (277 tests). The same runs on commit 3f063e8, whose decks solved the operating point in a 2 ps transient of its own and altered the presets before the main transient, gave the same figures to four digits or better (the largest difference 0.04%, asleep at ss_cold), the same states and drifts within 0.06 points, at 185.9 to 288.3 s of CPU a stopped run.
+
+### Figures before and after
+
+Before is the CI run of 0975c1a (doc/datasheet.md, section Supply current in standby), whose netlists equal those of c7a820a. After is the runs above. Currents at 85 C in nA, the macro's total; the drift is the change of the total against the same window 50 us earlier.
+
+| Corner | Awake before | Awake after | Awake drift | Asleep before | Asleep after | Asleep drift | Largest source-line move |
+|---|---|---|---|---|---|---|---|
+| tt | 13.10 | 3.187 | +0.063% | 5.29 | 2.003 | +0.008% | 0.65 mV |
+| ss_cold | 14.26 | 1.207 | -0.342% | 5.19 | 1.039 | +0.188% | 0.18 mV |
+| ff_hot | 30.40 | 18.58 | +0.155% | 14.98 | 10.82 | +0.215% | 0.24 mV |
+| sf_cold | 24.65 | 13.21 | +0.394% | 8.29 | 4.755 | +1.388% | 0.16 mV |
+| fs_hot | 19.97 | 4.972 | -0.198% | 10.81 | 4.896 | -0.041% | 0.56 mV |
+
+By group after (nA):
+
+| Corner | State | Sequencer | Registers | Decoder | Column | Control | Array |
+|---|---|---|---|---|---|---|---|
+| tt | awake | 0.125 | 0.514 | 0.119 | 0.888 | 0.110 | 1.432 |
+| tt | asleep | 0.127 | 0.507 | 0.119 | 0.505 | 0.110 | 0.635 |
+| ss_cold | awake | 0.026 | 0.109 | 0.075 | 0.355 | 0.063 | 0.579 |
+| ss_cold | asleep | 0.024 | 0.106 | 0.075 | 0.343 | 0.065 | 0.426 |
+| ff_hot | awake | 1.546 | 5.714 | 0.308 | 4.688 | 0.272 | 6.055 |
+| ff_hot | asleep | 1.670 | 5.722 | 0.315 | 1.208 | 0.254 | 1.646 |
+| sf_cold | awake | 0.389 | 1.475 | 0.129 | 5.109 | 0.251 | 5.858 |
+| sf_cold | asleep | 0.370 | 1.474 | 0.137 | 0.796 | 0.260 | 1.718 |
+| fs_hot | awake | 0.698 | 2.917 | 0.162 | 0.689 | 0.135 | 0.371 |
+| fs_hot | asleep | 0.747 | 2.890 | 0.162 | 0.670 | 0.106 | 0.322 |
+
+Every run found the state each window assumes, Q holding word 1 (16 of 16 bits) and sleep_cell_split 1.
+
+Asleep with the clock running at 100 MHz, at tt and 25 C: 4.123 uA against 4.10 uA before (sequencer 3.364 uA, registers 0.747 uA, against 3.35 and 0.74 uA), every state found as the window assumes and every source line within 0.98 mV of its preset. The same deck without the buffered presets (commit 3f063e8, and once before that commit) gave the same figure to six digits in 384.6 s and 290.5 s. The window now follows one stopped cycle after the sleep entry instead of 250 ns asleep, and ends at the centre of its last period's closing edge without that edge, which the old schedule simulated.
+
+### Why the stopped figures fell
+
+Every stopped figure fell, because the old windows ended 255 ns after the clock stopped, on the steep part of the settling. In the runs above (settling.dat in each run's folder, the macro's total at every point of the transient), the total at ff_hot awake was 54.0 nA 58 ns after the clock's last falling edge, 22.8 nA after 0.46 us, 19.1 nA after 1.8 us, 18.5 nA after 7.3 us and 18.58 nA at the end of the stop. At tt it was 17.6 nA 179 ns after that edge and 9.75 nA after 358 ns, on either side of the old window's 13.10 nA, and 3.19 nA at the end. The column and, at the slow corners, the registers and the sequencer fall the most, since the bitlines, the column's inner nodes and the flip-flops' stack nodes reach their final levels through leakage alone (failure note standby_windows_not_settled). Asleep, the total dips within a few microseconds of the sleep entry and then rises slowly, most at sf_cold (4.43 nA 6 us after the entry, 4.62 nA after 36 us, 4.69 nA after 50 us and 4.755 nA after 100 us). This slow rise is what the asleep drift shows. The floating pairs, preset to VDD and then settling a few mV below it, are its likely source; that was not checked.
+
+### Drift rows
+
+With the clock stopped for 100 us and compared at 50 us, every window moved by 0.4% or less, except asleep at sf_cold (+1.39%). Rows of the project's own on each window's drift (standby_awake_settled and standby_asleep_settled), at most 2% either way at 85 C at the five corners, catch a long-step run that reports an unsettled current (the old windows moved by 1.2 to 12.8% against only the 30 ns before them). They are met at every corner, at sf_cold asleep with 0.6 points to spare. Lengthening the asleep stop, or presetting the floating pairs to their settled level, should widen that margin; neither was tried.
+
+### CPU time and memory
+
+Before, on c7a820a (the issue "CI on two cores"): 6 runs of 3090 s of CPU together, 8 to 9 minutes each. At ff_hot the sleeping operating point took 63 s and the 725 ns transient with a 100 ps step limit 446 s, and the run held 3.0 GB.
+
+After (user CPU seconds of `signoff sim`, one run each):
+
+| Run | CPU s | Peak memory |
+|---|---|---|
+| standby tt, 85 C | 126.0 | 2.34 GB |
+| standby ss_cold, 85 C | 152.3 | 2.34 GB |
+| standby ff_hot, 85 C | 178.5 | 2.34 GB |
+| standby sf_cold, 85 C | 170.8 | 2.34 GB |
+| standby fs_hot, 85 C | 151.4 | 2.34 GB |
+| standby_clocked tt, 25 C | 235.3 | 2.35 GB |
+| Total | 1014.3 | |
+
+This is 16.9 CPU-minutes for the six runs, against 51.5 before, and above the issue's aim of 12. The machine was loaded by other work throughout (a load average of 4 to 8 on its 8 cores), and identical runs differed by up to a third (the running-clock deck without the buffered presets took 290.5 s and 384.6 s), so these times are high by an unknown share. What is left:
+
+- The operating point is about a third of each run (at ff_hot the 2 ps transient alone took 110.1 s on the loaded machine, with 238 Newton iterations before its first step). Skipping the direct Newton iterations, which fail at every corner but tt (`option noopiter`), cut them to 137, with the same source-line levels. This was measured on that operating point alone and is not in the decks.
+- The running clock's 245 ns keeps the 100 ps step limit that its figure needs (failure note standby_clocked_long_step), about 2900 steps.
+- Memory does not depend on what the bench saves. The whole macro's netlist with the kit's models, loaded and not solved, holds 2.32 GB (7.3 s of CPU, ff_hot's run.sp with its control block replaced by `quit`), and every run above peaks at 2.34 GB. The old ff_hot run's 3.0 GB is consistent with the first `save all` staying in force for the main transient, since a save holds until `delete` (checked on a three-node deck), but the old deck was not run again. Under 2 GB needs a smaller netlist or model set, not a bench change.
+
+### Device listing
+
+`signoff sim signoff/sram16x16.toml standby_devices --corner ff_hot --out build/standby/ff_hot` (the first half of `make standby-devices`) on commit bc54173 wrote the sorted listings into build/standby in 260.5 s of CPU, at 2.34 GB. The channel currents drawn from the supplies add up to 16.73 nA awake and 9.36 nA asleep, against the bench's 18.58 and 10.82 nA at the same corner; the listing counts channel currents only, so the kit flip-flops' junction and gate currents are left out. On commit 3f063e8 the same command failed (failure note standby_window_edges_rounded).
+
+### What was not run
+
+The listing at fs_hot (the second half of `make standby-devices`) was not run. No run had a source line missing from the array, so the 1e15 ohm that pulls such a line to VDD, for the deck to refuse it, was not exercised. `signoff run` and .ci/run were not run.
+
+## Hold SNM bench with the row woken for the sweeps
+
+The hold SNM row (hold_snm_sleep) takes the worst of 40 mismatch samples at each of the five corners, 200 runs of benches/snm.sp. Each run settles a sleeping row of the drawn array at gmin 1e-16 and again at 1e-17, and at each gmin sweeps the two half cells from 0 to VDD in 5 mV steps, with the access devices' drains at VDD and at VSS, on a source `vsl` set to that row's line.
+
+In ngspice's HSPICE compatibility mode a DC sweep solves every point from scratch, so before commit 4535db4 each of the 1444 sweep points of a run solved the sleeping row again, in some samples by gmin stepping at every point (failure note on the SNM sweeps). Since 4535db4 the row's wordline and sleep drivers take their input from `vrowwake`, which is at 0 V for the two operating points and at VDD for the sweeps, so the row is awake with its wordline high while the half cells are swept. The operating point checks that SWON and the wordline are below 10% of VDD. That check was run once on a hand copy of tt sample 7's deck with `vrowwake` left at VDD, under the same .spiceinit, and it stopped the run with its note before any sweep was written. Commit 55ab663 changes only the deck's comment.
+
+### Commands
+
+Every run was made with `signoff sim`, one ngspice at a time on one core of a machine shared with three other workers. Before: commit 0d5aa49 (the bench of c7a820a), from a `git archive` copy of it under build/before_tree for ss_cold, ff_hot and fs_hot. After: commit 4535db4.
+
+    /usr/bin/time -f "%e s wall, %U s user, %M kB max" taskset -c 4 signoff sim signoff/sram16x16.toml snm --corner tt --samples 40 --out build/runs/before_tt
+    /usr/bin/time -f "%e s wall, %U s user, %M kB max" taskset -c 4 signoff sim signoff/sram16x16.toml snm --corner sf_cold --samples 40 --out build/runs/before_sf_cold
+    /usr/bin/time -f "%e s wall, %U s user, %M kB max" taskset -c 4 signoff sim signoff/sram16x16.toml snm --corner C --samples 8 --out build/runs/before_C      (C = ss_cold, ff_hot, fs_hot)
+    /usr/bin/time -f "%e s wall, %U s user, %M kB max" taskset -c 5 signoff sim signoff/sram16x16.toml snm --corner C --samples 40 --out build/runs/after_C       (every corner)
+
+### Figures
+
+Every sample run both before and after gave the same sl_v, hold_snm_mv, snm_lobe_a_mv and snm_lobe_b_mv to the printed digit. Of the 4 butterfly files of each of those 104 samples, all were byte for byte equal except one file at tt (sample 40, one point 0.1 nV apart) and one at ss_cold (sample 2, one point 0.01 nV apart).
+
+| Corner | Samples compared | Worst before (mV) | Worst after (mV) | Worst of 40 after (mV) | CI run of 0975c1a (mV) |
+|---|---|---|---|---|---|
+| tt | 40 | 548.416 (sample 39) | 548.416 (sample 39) | 548.416 (sample 39) | 548 |
+| ss_cold | 8 | 488.914 (sample 5) | 488.914 (sample 5) | 469.330 (sample 39) | 469 |
+| ff_hot | 8 | 593.633 (sample 2) | 593.633 (sample 2) | 572.404 (sample 39) | 572 |
+| sf_cold | 40 | 402.962 (sample 39) | 402.962 (sample 39) | 402.962 (sample 39) | 403 |
+| fs_hot | 8 | 619.080 (sample 2) | 619.080 (sample 2) | 599.926 (sample 39) | 600 |
+
+The CI figures are those of the datasheet, rounded to 1 mV.
+
+### CPU time and memory
+
+User time of the whole `signoff sim` command (ngspice, signoff and the post script), with the peak resident size that GNU time reports.
+
+| Corner | Before: samples, CPU s | Before, s a sample | After: CPU s for 40 | After, s a sample | Peak memory, before and after |
+|---|---|---|---|---|---|
+| tt | 40, 1525.6 | 38.1 | 287.8 | 7.2 | 165 MB |
+| ss_cold | 8, 81.9 | 10.2 | 283.6 | 7.1 | 165 MB |
+| ff_hot | 8, 135.8 | 17.0 | 324.6 | 8.1 | 165 MB |
+| sf_cold | 40, 416.9 | 10.4 | 382.2 | 9.6 | 165 MB |
+| fs_hot | 8, 161.6 | 20.2 | 310.9 | 7.8 | 165 MB |
+
+The 200 runs after the change took 1589 s (26.5 CPU-minutes). Before, they take about 3840 s when the 8-sample averages are scaled to 40, and took 4420 s in the CI run of c7a820a. Before, 14 of the 40 samples at tt fell to dynamic gmin stepping at each of their 1444 sweep points, and no sample run at another corner did. After, no sample fell to gmin stepping.
+
+### What is left
+
+After the change a sweep point still solves the whole circuit from scratch, about 11 to 19 Newton iterations over the row's and its drivers' 170 transistors. In a diagnostic copy of sf_cold sample 1 (after the change, drains at VDD, 101 points), a point took 19 iterations with the row's nodesets and 10 without them. Only a sweep without the row would reach the few seconds a sample that 12 CPU-minutes for 200 runs needs, and ngspice draws the half cells' mismatch after the row's devices, so leaving the row out changes every sample's draw. A first try at that, the half cells placed ahead of the row and the row removed by `.if` and `reset` after the operating points, stopped at parsing the kit's models (undefined parameters) and was not pursued.
+
+### Not run
+
+The faults check and the whole configuration were not run. The before runs at ss_cold, ff_hot and fs_hot cover samples 1 to 8 only.
+
+## Reset and clock gate merged, power without preload writes
+
+These runs back the merge of the reset and clock-gate benches into `reset_gate`, the power bench without its preload writes, and the choice of the precharge fault's row. Every run was made with `signoff sim` on two cores of the shared machine, one ngspice a run, with its CPU time and peak memory taken by GNU time:
+
+    /usr/bin/time -f "%e s wall, %U s user, %M kB max" taskset -c 6,7 signoff sim signoff/sram16x16.toml BENCH --corner C --out build/runs/TAG/BENCH_C
+
+The CPU time is the user time of the whole command (signoff, ngspice and the post script), and the memory is the largest resident size of its processes, which is ngspice's. Figures come from the extracted array with every other block as its transistor schematic, as in CI. Runs on a patched or scratch copy were made the same way from that copy's root.
+
+### Reset and clock gate in one bench
+
+The reset bench (205 ns) and the clock-gate bench (185 ns) started with the same reset and wake, and each simulated the whole macro at every corner. `benches/reset_gate.sp` runs the reset schedule unchanged, edge for edge, and then the clock-gate schedule's accesses with SLEEP: the write of 0x5A3C to word 1 presented at the edge that takes SLEEP, three cycles asleep and the wake, the read of word 0 presented at the next edge that takes SLEEP, three cycles asleep and the wake, and the reads of words 1 and 0. The clock-gate schedule's own reset, wake and writes of the checkerboard to words 0 and 1 are those of the reset schedule, which leave the same data in those words. The run is 32 edges (325 ns) against 38 for the two benches. `scripts/march.py check reset_gate` gives the reset figures over the six reads after the reset and the gate figures over the three reads of the clock-gate part, the two gated windows and the registers' clock. Each read must hold its data until the next read, so the last read of the reset part now also holds through the write taken with SLEEP and the first sleep, and the read taken with SLEEP follows a read of 0x5555 and flips every bit of Q.
+
+About 115 to 120 time points fall in every 10 ns cycle of the run, asleep or not (sf_cold, commit 0aaa320), so almost every step is the deck's maximum of 100 ps and the CPU time follows the simulated time. The bench starts its transient from the held control and the cells' states (uic), see doc/failures/whole_macro_gmin_stepping.md, and saves only the nodes that its check reads.
+
+Before: the two benches at c7a820a took 1118 s (reset, longest run 302 s) and 943 s (clock gate, longest 255 s) over the five corners, 2061 s in all (measured on 8 quiet cores, the issue "CI on two cores"). The CI run of 0975c1a, whose netlists are those of c7a820a, met every row at every corner: 96 bits after the reset, 48 bits read back, 2 accesses cleared and no gated clock edge (doc/datasheet.md). Own run on commit 0d5aa49: reset at tt, 96 bits, 6 reads, 184.6 s, 2335024 kB. The clock-gate bench was not run again.
+
+After, commit d9ce430 (uic):
+
+| Corner | reset_bits_correct | reset_reads_checked | gate_bits_correct | gate_reads_checked | gate_accesses_cleared | gclk_rises_gated | gate_hold_margin_ns | CPU (s) | Peak memory (kB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 96 | 6 | 48 | 3 | 2 | 0 | 0.2529 | 260.4 | 2335744 |
+| ss_cold | 96 | 6 | 48 | 3 | 2 | 0 | 0.5036 | 257.9 | 2335728 |
+| ff_hot | 96 | 6 | 48 | 3 | 2 | 0 | 0.1741 | 317.7 | 2335620 |
+| sf_cold | 96 | 6 | 48 | 3 | 2 | 0 | 0.3917 | 388.0 | 2335648 |
+| fs_hot | 96 | 6 | 48 | 3 | 2 | 0 | 0.3011 | 239.6 | 2335508 |
+| five corners | | | | | | | | 1463.6 | |
+
+The five runs took 1464 s (24.4 minutes) against 2061 s for the two benches, 29% less, with every figure equal to that of db24759 below. The aim of about 20 minutes is not met: the merge removes 6 of 38 edges, and the rest of the saving comes from starting without an operating point. The CPU time of one run moved by up to a third with the load of the other workers (338 s at tt for the scratch copy, 260 s here), so these times are not a 2-core CI figure.
+
+Commit db24759 (the control held at an operating point), the intermediate step:
+
+| Corner | reset_bits_correct | gate_bits_correct | gate_accesses_cleared | gclk_rises_gated | gate_hold_margin_ns | CPU (s) | Peak memory (kB) | Operating point |
+|---|---|---|---|---|---|---|---|---|
+| tt | 96 | 48 | 2 | 0 | 0.2529 | 432.0 | 2335720 | gmin stepping |
+| ss_cold | 96 | 48 | 2 | 0 | 0.5036 | 372.9 | 2335356 | direct |
+| ff_hot | 96 | 48 | 2 | 0 | 0.1741 | 450.8 | 2336100 | gmin stepping |
+| sf_cold | 96 | 48 | 2 | 0 | 0.3917 | 429.0 | 2335368 | direct |
+| fs_hot | 96 | 48 | 2 | 0 | 0.3011 | 345.3 | 2335536 | direct |
+| five corners | | | | | | 2030.0 | | |
+
+Every reads-checked figure was 6 and 3. The first cut (commit 0aaa320, control free, CLK saved) gave the same figures at tt (317.6 s, 2335612 kB, operating point solved directly) and at sf_cold (484.8 s, 2336056 kB, gmin stepping). A scratch copy of db24759 with uic gave the same figures at tt in 338.2 s (2335624 kB).
+
+### Power without the preload writes
+
+The power bench wrote all 16 words (`power_word`) before its 20 alternating cycles. `scripts/gen_array.py states --words` now writes those words into the cells' states (`build/benches/power_states.sp`, from `scripts/march.py words power`), and gives each word to the deck as `preset_word<row>`. The schedule starts the alternating reads and writes right after reset and wake. The window (18 cycles from the third alternating edge), its addresses and data, and so its flips of every Q bit, are those of the old bench, and the run is 245 ns against 405 ns. The deck saves the supply branch, the storage nodes and the source lines. Just before the first access (t_cells, 34.8 ns) it checks that every cell holds its preset bit with a split of at least 0.8 of VDD less its source line, the march's test, and only then takes the current. A failed current measure leaves a positive value and stops the run.
+
+| Commit | Corner | power_mw | Cells held | CPU (s) | Peak memory (kB) | Start |
+|---|---|---|---|---|---|---|
+| 0d5aa49 (before) | tt | 0.47478 | not checked | 382.0 | 2335272 | operating point, direct |
+| 61ccc11 (first cut) | tt | 0.47463 | 256 of 256 | 456.0 | 2336340 | operating point twice, gmin stepping |
+| b618473 | tt | 0.47462 | 256 of 256 | 341.9 | 2347232 | operating point, control held, gmin stepping |
+| fd601b6 (after) | tt | 0.47468 | 256 of 256 | 293.7 | 2347256 | uic, control held |
+
+The CI run of 0975c1a gave 0.475 mW, and the bench took 410 s at c7a820a (the issue "CI on two cores"). In 61ccc11 and b618473 the cells were checked at the operating point, in fd601b6 before the first access.
+
+Scratch copies of the power deck at b618473 that stopped after the operating point, at tt: SWON_IN held high instead of low, gmin stepping (stopped, 96.3 s); both nodes of every cell held, gmin stepping (stopped, 58.4 s); itl1 raised to 500, no solution after 150.8 s of Newton iterations (stopped). A copy of the merged deck stopped after its operating point at sf_cold: control free, still in gmin stepping after 136.8 s (stopped); control held, solved directly, 56.2 s in all.
+
+### The precharge fault's row
+
+The planted fault (`tests/cases/precharge_gate_grounded.patch`) ties the gate of every column's precharge to VSS. A fault reruns its row at every corner of that row, so its cost is the row's bench summed over those corners. Each candidate was run on a copy of the worktree with the patch applied (`cp`, `patch -p1`, `make all`):
+
+| Row | Bench and corners | Clean | Under the fault | CPU under the fault |
+|---|---|---|---|---|
+| sa_offset_sigma | sa_offset, 40 samples at tt | 7.04 mV (CI of 0975c1a) | 10.82 mV, met (at most 15), on the working tree before 0aaa320 | 170.9 s |
+| bitline_restore | bitline_restore, five corners | 0.46 ns at tt (CI of 0975c1a) | 0.361 ns at tt, met (at most 4), on b618473 | 101.4 s at tt |
+| power | power, tt | 0.47468 mW (fd601b6) | 1.1527 mW, missed (at most 1), on fd601b6 | 282.2 s |
+
+On b618473 the fault gave 1.1528 mW (386.8 s). The sense amplifier still resolves the split that reaches it through the precharge and equalizer, so the offset sigma grows by about half and stays within its limit. The restore bench takes the latest line to come within 3% of VDD, which is the replica pair's, whose precharge is outside the columns, and it does not look at the columns' pairs rising before SWON. The rows of `reset_gate` were not run under the fault, since their five corners cost about six times as much as the power bench. The power row therefore stays the fault's target, and its rerun is now 282 s against about 410 s. The patch and its comments are unchanged and still true.
+
+### Commands
+
+Each line was run wrapped in the GNU time command above, from the worktree at the commit given, or from a copy of it (`git archive` of that commit, then `make all`; for the fault also `patch -p1 < tests/cases/precharge_gate_grounded.patch` before `make all`):
+
+    taskset -c 6,7 signoff sim signoff/sram16x16.toml reset --corner tt --out build/runs/before/reset_tt        # 0d5aa49
+    taskset -c 6,7 signoff sim signoff/sram16x16.toml power --corner tt --out build/runs/before/power_tt        # 0d5aa49
+    taskset -c 6,7 signoff sim signoff/sram16x16.toml reset_gate --corner C --out build/runs/after/reset_gate_C # C each corner; 0aaa320 (tt, sf_cold), db24759, d9ce430
+    taskset -c 6,7 signoff sim signoff/sram16x16.toml power --corner tt --out build/runs/after/power_tt         # 61ccc11, b618473, fd601b6
+    taskset -c 6,7 signoff sim signoff/sram16x16.toml power --corner tt --out build/runs/fault/power_tt         # patched copies of b618473 and fd601b6
+    taskset -c 6,7 signoff sim signoff/sram16x16.toml bitline_restore --corner tt -j 1 --out build/runs/fault/bitline_restore_tt  # patched copy of b618473
+    taskset -c 6,7 signoff sim signoff/sram16x16.toml sa_offset --corner tt -j 1 --out build/runs/fault/sa_offset_tt             # patched copy of the tree before 0aaa320
+
+The scratch benches that stopped after the operating point were added to a copy's configuration only. Commit 2f9a227 changes only a comment of the power deck after its runs.
+
+### What was not run
+
+`signoff run` and .ci/run were not run. The clock-gate bench was not run again before the merge, and the reset bench only at tt. The power-up bench (`benches/powerup.sp`), which uses the reset schedule and check, was not run. No run was made on a 2-core machine, and the CPU times above are from a machine shared with three other workers.

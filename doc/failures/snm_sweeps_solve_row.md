@@ -6,4 +6,4 @@ Cause: signoff runs ngspice in its HSPICE compatibility mode, in which a DC swee
 
 First attempt: the row on its own supply, set to 0 V for the sweeps. Sample 7 went from 85 to 35 CPU seconds only, because the unpowered row's nodes are held by gmin alone and every point still took about 33 iterations.
 
-Fix: the row's wordline and sleep drivers take their input from a source (rowwake) that is at 0 V for the two operating points and at VDD for the sweeps, so the row is awake with its wordline high and each point solves in about 12 iterations at tt. The row shares only the ideal VDD and ground with the half cells, and sample 7 at tt then took 6.9 CPU seconds, with its four butterfly files byte for byte equal to those before. Each operating point also checks that SWON and the wordline are low, so a row left awake cannot give the line. The runs before and after are in doc/runs_snm.md.
+Fix: the row's wordline and sleep drivers take their input from a source (rowwake) that is at 0 V for the two operating points and at VDD for the sweeps, so the row is awake with its wordline high and each point solves in about 12 iterations at tt. The row shares only the ideal VDD and ground with the half cells, and sample 7 at tt then took 6.9 CPU seconds, with its four butterfly files byte for byte equal to those before. Each operating point also checks that SWON and the wordline are low, so a row left awake cannot give the line. The runs before and after are in the review runs note, section Hold SNM bench with the row woken for the sweeps.
