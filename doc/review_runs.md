@@ -399,7 +399,7 @@ Asleep with the clock running at 100 MHz, at tt and 25 C: 4.123 uA against 4.10 
 
 ### Why the stopped figures fell
 
-Every stopped figure fell, because the old windows ended 255 ns after the clock stopped, on the steep part of the settling. In the runs above (settling.dat in each run's folder, the macro's total at every point of the transient), the total at ff_hot awake was 54.0 nA 58 ns after the clock's last falling edge, 22.8 nA after 0.46 us, 19.1 nA after 1.8 us, 18.5 nA after 7.3 us and 18.58 nA at the end of the stop. At tt it was 17.6 nA 179 ns after that edge and 9.75 nA after 358 ns, on either side of the old window's 13.10 nA, and 3.19 nA at the end. The column and, at the slow corners, the registers and the sequencer fall the most, since the bitlines, the column's inner nodes and the flip-flops' stack nodes reach their final levels through leakage alone (failure note standby_windows_not_settled). Asleep, the total dips within a few microseconds of the sleep entry and then rises slowly, most at sf_cold (4.43 nA 6 us after the entry, 4.62 nA after 36 us, 4.69 nA after 50 us and 4.755 nA after 100 us). This slow rise is what the asleep drift shows. The floating pairs, preset to VDD and then settling a few mV below it, are its likely source; that was not checked.
+Every stopped figure fell, because the old windows ended 255 ns after the clock stopped, on the steep part of the settling. In the runs above (settling.dat in each run's folder, the macro's total at every point of the transient), the total at ff_hot awake was 54.0 nA 58 ns after the clock's last falling edge, 22.8 nA after 0.46 us, 19.1 nA after 1.8 us, 18.5 nA after 7.3 us and 18.58 nA at the end of the stop. At tt it was 17.6 nA 179 ns after that edge and 9.75 nA after 358 ns, on either side of the old window's 13.10 nA, and 3.19 nA at the end. The column and, at the slow corners, the registers and the sequencer fall the most, since the bitlines, the column's inner nodes and the flip-flops' stack nodes reach their final levels through leakage alone (failure note on stopped windows read before the macro had settled). Asleep, the total dips within a few microseconds of the sleep entry and then rises slowly, most at sf_cold (4.43 nA 6 us after the entry, 4.62 nA after 36 us, 4.69 nA after 50 us and 4.755 nA after 100 us). This slow rise is what the asleep drift shows. The floating pairs, preset to VDD and then settling a few mV below it, are its likely source; that was not checked.
 
 ### Drift rows
 
@@ -424,12 +424,12 @@ After (user CPU seconds of `signoff sim`, one run each):
 This is 16.9 CPU-minutes for the six runs, against 51.5 before, and above the issue's aim of 12. The machine was loaded by other work throughout (a load average of 4 to 8 on its 8 cores), and identical runs differed by up to a third (the running-clock deck without the buffered presets took 290.5 s and 384.6 s), so these times are high by an unknown share. What is left:
 
 - The operating point is about a third of each run (at ff_hot the 2 ps transient alone took 110.1 s on the loaded machine, with 238 Newton iterations before its first step). Skipping the direct Newton iterations, which fail at every corner but tt (`option noopiter`), cut them to 137, with the same source-line levels. This was measured on that operating point alone and is not in the decks.
-- The running clock's 245 ns keeps the 100 ps step limit that its figure needs (failure note standby_clocked_long_step), about 2900 steps.
+- The running clock's 245 ns keeps the 100 ps step limit that its figure needs (failure note on the running-clock current with a 1 ns step limit), about 2900 steps.
 - Memory does not depend on what the bench saves. The whole macro's netlist with the kit's models, loaded and not solved, holds 2.32 GB (7.3 s of CPU, ff_hot's run.sp with its control block replaced by `quit`), and every run above peaks at 2.34 GB. The old ff_hot run's 3.0 GB is consistent with the first `save all` staying in force for the main transient, since a save holds until `delete` (checked on a three-node deck), but the old deck was not run again. Under 2 GB needs a smaller netlist or model set, not a bench change.
 
 ### Device listing
 
-`signoff sim signoff/sram16x16.toml standby_devices --corner ff_hot --out build/standby/ff_hot` (the first half of `make standby-devices`) on commit bc54173 wrote the sorted listings into build/standby in 260.5 s of CPU, at 2.34 GB. The channel currents drawn from the supplies add up to 16.73 nA awake and 9.36 nA asleep, against the bench's 18.58 and 10.82 nA at the same corner; the listing counts channel currents only, so the kit flip-flops' junction and gate currents are left out. On commit 3f063e8 the same command failed (failure note standby_window_edges_rounded).
+`signoff sim signoff/sram16x16.toml standby_devices --corner ff_hot --out build/standby/ff_hot` (the first half of `make standby-devices`) on commit bc54173 wrote the sorted listings into build/standby in 260.5 s of CPU, at 2.34 GB. The channel currents drawn from the supplies add up to 16.73 nA awake and 9.36 nA asleep, against the bench's 18.58 and 10.82 nA at the same corner; the listing counts channel currents only, so the kit flip-flops' junction and gate currents are left out. On commit 3f063e8 the same command failed (failure note on window edges rounded into the clock's ramp).
 
 ### What was not run
 
@@ -498,7 +498,7 @@ The CPU time is the user time of the whole command (signoff, ngspice and the pos
 
 The reset bench (205 ns) and the clock-gate bench (185 ns) started with the same reset and wake, and each simulated the whole macro at every corner. `benches/reset_gate.sp` runs the reset schedule unchanged, edge for edge, and then the clock-gate schedule's accesses with SLEEP: the write of 0x5A3C to word 1 presented at the edge that takes SLEEP, three cycles asleep and the wake, the read of word 0 presented at the next edge that takes SLEEP, three cycles asleep and the wake, and the reads of words 1 and 0. The clock-gate schedule's own reset, wake and writes of the checkerboard to words 0 and 1 are those of the reset schedule, which leave the same data in those words. The run is 32 edges (325 ns) against 38 for the two benches. `scripts/march.py check reset_gate` gives the reset figures over the six reads after the reset and the gate figures over the three reads of the clock-gate part, the two gated windows and the registers' clock. Each read must hold its data until the next read, so the last read of the reset part now also holds through the write taken with SLEEP and the first sleep, and the read taken with SLEEP follows a read of 0x5555 and flips every bit of Q.
 
-About 115 to 120 time points fall in every 10 ns cycle of the run, asleep or not (sf_cold, commit 0aaa320), so almost every step is the deck's maximum of 100 ps and the CPU time follows the simulated time. The bench starts its transient from the held control and the cells' states (uic), see doc/failures/whole_macro_gmin_stepping.md, and saves only the nodes that its check reads.
+About 115 to 120 time points fall in every 10 ns cycle of the run, asleep or not (sf_cold, commit 0aaa320), so almost every step is the deck's maximum of 100 ps and the CPU time follows the simulated time. The bench starts its transient from the held control and the cells' states (uic), see the failure note on gmin stepping at the whole macro's operating point, and saves only the nodes that its check reads.
 
 Before: the two benches at c7a820a took 1118 s (reset, longest run 302 s) and 943 s (clock gate, longest 255 s) over the five corners, 2061 s in all (measured on 8 quiet cores, the issue "CI on two cores"). The CI run of 0975c1a, whose netlists are those of c7a820a, met every row at every corner: 96 bits after the reset, 48 bits read back, 2 accesses cleared and no gated clock edge (doc/datasheet.md). Own run on commit 0d5aa49: reset at tt, 96 bits, 6 reads, 184.6 s, 2335024 kB. The clock-gate bench was not run again.
 
