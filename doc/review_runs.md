@@ -43,7 +43,7 @@ The same run's march printed the longest delay from the addressed wordline risin
 
 ## Reset after a write
 
-`signoff sim signoff/sram16x16.toml reset --corner tt` writes six words, writes word 3 again (0x1234) at one edge and pulls RST_N low at the next, where a write of 0xBEEF to word 5 is also presented. After the two reset edges the macro wakes and reads the six words back. All 96 bits were right: the write before the reset completed, and the write presented at the reset edge was ignored. The bench is not tied to a row, so CI does not run it.
+`signoff sim signoff/sram16x16.toml reset --corner tt` writes six words, writes word 3 again (0x1234) at one edge and pulls RST_N low at the next, where a write of 0xBEEF to word 5 is also presented. After the two reset edges the macro wakes and reads the six words back. All 96 bits were right: the write before the reset completed, and the write presented at the reset edge was ignored. The bench was not tied to a row when this run was made; the row reset_function came later with the clock gate, and the schedule now runs as the first part of the reset_gate bench (section Reset and clock gate merged, power without preload writes).
 
 ## Planted precharge fault
 
@@ -351,6 +351,22 @@ Several schematic comments give a device's off current as the reason for its len
 | nfet_01v8 0.42/0.3 um | 14.9 pA |
 
 The predecoder's and the precharge gate's comments agree with these. The timing control's comment on its delay chains said "under 1 pA" and now gives the 1.3 pA of this run. The registers' comment gave the clock gate's delay at two sizes from a run whose record was lost, and now gives the reason alone.
+
+## March with CLK high for tCH, from the held state
+
+The march now runs CLK high for 4 ns (section Wake at the longest low time) and starts its own transient from the held control and cells (uic) instead of a second operating point. The first operating point, which gives the settled source lines for the presets and the cell-split check, is unchanged. Before is the CI run of 0975c1a (the netlists of c7a820a, CLK high for 5 ns, both operating points). After is `signoff sim signoff/sram16x16.toml march --corner C --out build/uic/C` on commit 31d7897's decks, outside CI, on the extracted array, five runs at once on a machine running eight simulations:
+
+| Corner | Read access (ns) | Bitline split (mV) | Wordline to SAE (ns) | Wordline fall after SAE (ns) | Wake to data (ns) | Bits | CPU s | Peak memory |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.92 / 1.919 | 1391 / 1392 | 0.426 / 0.426 | 0.530 / 0.529 | 17.1 / 18.124 | 512 / 512 | 1160 | 2.35 GB |
+| ss_cold | 3.07 / 3.064 | 1364 / 1364 | 0.713 / 0.712 | 0.789 / 0.789 | 18.4 / 19.372 | 512 / 512 | 1071 | 2.35 GB |
+| ff_hot | 1.45 / 1.454 | 1384 / 1396 | 0.318 / 0.322 | 0.408 / 0.411 | 16.6 / 17.592 | 512 / 512 | 1209 | 2.35 GB |
+| sf_cold | 2.67 / 2.671 | 1384 / 1384 | 0.620 / 0.619 | 0.687 / 0.689 | 18.0 / 18.957 | 512 / 512 | 1404 | 2.35 GB |
+| fs_hot | 2.38 / 2.384 | 1047 / 1013 | 0.544 / 0.544 | 0.652 / 0.652 | 17.6 / 18.633 | 512 / 512 | 1094 | 2.35 GB |
+
+The wake grows by 0.94 to 1.03 ns at every corner, the 1 ns by which the worst fall moved with the falling edge. The march at tt and ss_cold with CLK high for 4 ns and both operating points (the deck of commit 0c32685, run outside CI for the step-limit check below and for the section Wake at the longest low time) gave read access 1.926 and 3.068 ns and wake 18.132 and 19.377 ns, so starting from the held state shortens the worst read by 7.7 ps at tt and 4.8 ps at ss_cold, and the wake by 5 ps. The nodes that no .ic holds start at 0 V and some of them, charged by leakage alone, have not reached their operating-point level when the reads are made; which node it is was not traced. At ff_hot and fs_hot the same copy with both operating points (build/exp/march_op_start.sp, run alone beside one other run) gave the figures of the table to 0.3 ps in read access and 2 ps in SAE width, and took 1370 and 1190 CPU seconds against 1209 and 1094 with uic on a busier machine, so the second operating point, which fell to gmin stepping, costs about 2 to 3 minutes a run. The split at fs_hot, 1013 mV, is the same with both starts, so its fall from 1047 mV comes with the longer low phase; its cause was not traced. It stays ten times the 100 mV limit.
+
+A copy of the march at tt with the transient's step limit raised from 100 ps to 250 ps (build/exp/march_tmax.sp) saved 11% of its CPU time but moved read access from 1.926 to 1.959 ns and the split from 1392 to 1366 mV, so the step limit stays at 100 ps.
 
 ## Standby bench, settled by long steps
 
