@@ -155,3 +155,15 @@ The plan was read against the specification by readers who had no part in it, an
      - minor
      - None. The limit of 4.5 ns and the stretch of 3.5 ns are met, and the bitline split stays over 1 V. The datasheet states the new figures.
      - The march at the five corners in CI on commit 0975c1a, on the extracted array (review runs note, section CI time with the standby rows).
+   * - Finding 26: CI cannot finish on a 2-core machine. On commit c7a820a the macro's configuration spent about 267 CPU-minutes in simulation, so its rows alone needed at least 133 minutes on the project's 2-core machines, against a CI limit of 120.
+     - serious
+     - A budget of 170 CPU-minutes for both configurations, with no row, corner, sample or fault dropped. The standby windows settle by long Gear steps over a 100 us stop and the running-clock window has a deck of its own; the SNM bench wakes its sleeping row for the butterfly sweeps, which ngspice's HSPICE mode solves from scratch at every point; the reset and clock-gate benches are one bench with one run a corner; the power bench presets its cells instead of writing them; the march, power and reset-gate benches start their transient from the held control and cells instead of a second operating point, which fell to gmin stepping; the configuration lists the longest benches first.
+     - CIRUN
+   * - Finding 29: the wake at the datasheet's longest low time is not measured. With CLK high for tCH = 4 ns the low phase lasts 6 ns, and a SLEEP fall that just misses the falling edge waits 1 ns longer.
+     - serious
+     - The march and the wake bench run CLK high for exactly 4 ns. The phase table moves each corner's worst fall of the committed record with the falling edge, and refuses a corner whose worst run did not just miss that edge.
+     - On the extracted array: the wake bench at ss_cold with CLK high for 4 ns on commit c7a820a, 19.455 ns against 18.455 ns at the even duty (recorded in the issue "CI on two cores"), and at sf_cold on commit 0c32685, 19.016 ns, the falling edge's capture moved by 1.000 ns (review runs note, section Wake at the longest low time). The march at the five corners in the CI run of 31d7897, 17.59 to 19.37 ns, worst at ss_cold, 512 of 512 bits at each.
+   * - Finding 31: a settled window can still drift. A stopped window judged flat over its last 30 ns cannot see a node that settles over microseconds.
+     - minor
+     - The standby bench stops the clock for 100 us awake and asleep and compares each window with the same window 50 us earlier; rows of the project's own hold that change within 2% either way at 85 C at the five corners.
+     - Standby bench at the five corners at 85 C on the extracted array: every window moved by 0.4% or less over the second half of the stop, except asleep at sf_cold, 1.39% (review runs note, section Standby bench, settled by long steps), and again in the CI run of 31d7897. The old windows, which ended 255 ns after the clock stopped, had read 1.4 to 11.8 times the settled currents.

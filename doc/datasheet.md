@@ -84,7 +84,7 @@ An edge inside one of these windows may be taken at that edge or only at the nex
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, and the substrate of the array |
 
-An access presented while READY is low is ignored, and Q keeps its value. The macro is asleep after reset, with SWON and READY low. The benches drive every input through 100 ohm with 125 ps edges, A, D, CE and WE 5 ns before the rising edge, RST_N 2.5 ns before it, midway between the falling edge and the rising edge, and load each Q with 10 fF. The march drops SLEEP at the worst phase of its corner (see Wake).
+An access presented while READY is low is ignored, and Q keeps its value. The macro is asleep after reset, with SWON and READY low. The benches drive every input through 100 ohm with 125 ps edges, A, D, CE and WE 5 ns before the rising edge, RST_N 2.5 ns before it, midway between the falling edge and the rising edge, and load each Q with 10 fF. The march and the wake bench run CLK high for tCH = 4 ns, the other benches for half the period, and the march drops SLEEP at the worst phase of its corner (see Wake).
 
 ## Operation
 
@@ -102,7 +102,7 @@ SLEEP sampled high while the macro is awake drops READY after that edge. An acce
 
 ### Wake
 
-SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. There the first read gave valid data 16.29 to 17.47 ns after SLEEP falls over the five corners, worst at ss_cold (wake bench on the extracted array, `make wake` on commit 07394f8, review runs note, section Wake at its worst phase), before the periphery's devices were chosen for standby. With the slower high-threshold devices, the march at that phase gives 16.6 to 18.4 ns, worst at ss_cold (CI run of 0975c1a); the wake bench's phase search was not run again, so the worst phase is that of commit 07394f8. The registers' clock gate passes the first rising edge after READY rises, since the gate's latch takes READY while CLK is low before that edge.
+SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. That wait is longest when the low phase is longest, with CLK high for the shortest tCH of 4 ns, so the march and the wake bench take the wake there. At ss_cold the wake bench gave 19.455 ns with CLK high for 4 ns against 18.455 ns at the even duty (commit c7a820a, recorded in the issue "CI on two cores"), and at sf_cold 19.016 ns, with the falling edge's capture moved by 1.000 ns with the edge (wake bench on the extracted array, commit 0c32685, review runs note, section Wake at the longest low time). The march at that phase gives RUNWAKE, worst at ss_cold (CI run of CIRUN), 0.63 ns inside the 20 ns limit. The phases of the other corners are those of the wake bench's record at the even duty (commit 07394f8), moved with the falling edge. The registers' clock gate passes the first rising edge after READY rises, since the gate's latch takes READY while CLK is low before that edge.
 
 ### Clock
 
