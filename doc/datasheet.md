@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 3.07 ns at its slowest corner (march on the extracted array, CI run of 0975c1a). With the clock stopped at 85 C it draws at most 30.4 nA from VDD awake and 15.0 nA asleep (standby bench on the extracted array, same run). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
+sram16x16 is a 16-word by 16-bit single-port static RAM for SKY130, made of 6T cells, for the scratchpad of a small processor. It runs from a 1.8 V supply (1.62 to 1.98 V) between -40 and 85 C, takes a 100 MHz clock, and reads in 3.06 ns at its slowest corner (march on the extracted array, CI run of 31d7897). With the clock stopped at 85 C it draws at most 18.6 nA from VDD awake and 10.8 nA asleep (standby bench on the extracted array, same run). Its array sleeps on gated-ground source lines. The pull-down sources of each row's cells share a source line. While the macro is awake, an NMOS switch at the row's end ties that line to VSS. In sleep, every switch opens and a diode-connected NMOS clamp lets the line rise, so each cell holds its data across a lower supply and with its pull-down and access devices body-biased. The technique is the VSS-gated cell with diode-connected clamps of "Comparative Study on Leakage Current of Power-Gated SRAMs for 65-nm, 45-nm, and 32-nm Technology Nodes", section II. A synchronous sequencer finishes any access in flight before it opens the switches, and closes them again on wake before it accepts an access.
 
 The array with its switches, clamps and replica column is drawn (71.5 um by 39.3 um), and the benches simulate its extraction. The hold noise margin takes its source line from a drawn row and its butterfly curves from the half-cell schematic. The other blocks are transistor schematics, and the sequencer and the registers are the kit's standard cells simulated as transistors.
 
@@ -90,7 +90,7 @@ An access presented while READY is low is ignored, and Q keeps its value. The ma
 
 ### Read
 
-A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. SAE ends the wordline, the precharge returns and DONE_N clears the access register. Q changes once, 1.45 to 3.07 ns after the edge over the five corners (march on the extracted array, CI run of 0975c1a), and holds until the next read.
+A read is presented with CE high and WE low while READY is high. At the rising edge the access register sets the read flag, the precharge turns off and the decoded wordline rises. The selected row's 16 cells discharge one line of each pair, and their read current flows through the row's own switch to VSS. The replica bitline falls four times faster than a read bitline. Its detector sets SAE, the amplifiers resolve, and the output latches take the new word. SAE ends the wordline, the precharge returns and DONE_N clears the access register. Q changes once, 1.45 to 3.06 ns after the edge over the five corners (march on the extracted array, CI run of 31d7897), and holds until the next read.
 
 ### Write
 
@@ -120,18 +120,18 @@ The diagram is drawn from the march at tt on the extracted array (`make figures`
 
 ## Characteristics
 
-Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit 0975c1a with an empty HOME. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage and standby rows move every corner to 85 C. Limits are the specification's, except the rows marked as the project's own. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
+Every figure in this table comes from the whole CI run (.ci/run, which runs `signoff run` on both configurations) on a clean clone of commit 31d7897 with an empty HOME, held to two cores (`taskset -c 0,1`). The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C), and the leakage and standby rows move every corner to 85 C. Limits are the specification's, except the rows marked as the project's own. Worst is the extreme over the corners and, where a row has 40 mismatch samples, over the samples. Typical is tt. Source says what was simulated: "extracted array" is the drawn array's extraction with every other block as its transistor schematic, "schematic" is schematics alone, and "model" is the leakage model against the extracted array.
 
 | Parameter | Limit | Worst | Where | Typical | Source | Bench |
 |---|---|---|---|---|---|---|
 | March, bits read back of 512 | 512 | 512 | every corner | 512 | extracted array | march |
-| Read access, clock to data | at most 4.5 ns (stretch 3.5 ns) | 3.07 ns | ss_cold | 1.92 ns | extracted array | march |
+| Read access, clock to data | at most 4.5 ns (stretch 3.5 ns) | 3.06 ns | ss_cold | 1.92 ns | extracted array | march |
 | Read access penalty of the switch | at most 10% at ss_cold | 0.09% | ss_cold | | extracted array, both runs | penalty |
-| Bitline split at SAE | at least 100 mV | 1047 mV | fs_hot | 1391 mV | extracted array | march |
+| Bitline split at SAE | at least 100 mV | 1013 mV | fs_hot | 1392 mV | extracted array | march |
 | Sense amplifier offset, sigma of 40 samples | at most 15 mV | 7.04 mV | tt | 7.04 mV | schematic | sa_offset |
 | Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | 2.68 | extracted array | leakage |
 | Hold SNM asleep, worst of 40 samples | at least 60 mV | 403 mV | sf_cold | 548 mV | line from the drawn row, butterfly from the half-cell schematic | snm |
-| Wake request to first valid read, SLEEP at the worst phase | at most 20 ns | 18.4 ns | ss_cold | 17.1 ns | extracted array | march |
+| Wake request to first valid read, SLEEP at the worst phase, CLK high for tCH | at most 20 ns | 19.37 ns | ss_cold | 18.12 ns | extracted array | march |
 | Power, alternating read and write at 100 MHz | at most 1 mW at tt | 0.475 mW | tt | 0.475 mW | extracted array | power |
 | Model against transistors, sleeping array current | at most 15% | 1.38% | fs_hot | 0.05% | model and extracted array | model |
 | Sequencer bench, mismatches | 0 | 0 | | | RTL and gate netlist | sequencer |
@@ -141,59 +141,49 @@ Every figure in this table comes from the whole CI run (.ci/run, which runs `sig
 | Sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.313 ns | fast | | routed layout | sequencer_flow |
 | Sequencer detailed-route violations | 0 | 0 | | | routed layout | sequencer_flow |
 | Bitline restore from VSS, both lines within 3% of VDD after SWON rises (the project's own row) | at most 4 ns | 0.745 ns | ss_cold | 0.464 ns | extracted array | bitline_restore |
-| Macro supply current awake, clock stopped, 85 C (the project's own row) | at most 100 nA | 30.4 nA | ff_hot | 13.1 nA | extracted array | standby |
-| Macro supply current asleep, clock stopped, 85 C (the project's own row) | at most 20 nA | 15.0 nA | ff_hot | 5.29 nA | extracted array | standby |
-| Macro supply current asleep, clock running at 100 MHz (the project's own row) | at most 5 uA at tt | 4.10 uA | tt | 4.10 uA | extracted array | standby |
-| Reset mid-run with a write presented at its edge, bits read back of 96 (the project's own row) | 96 | 96 | every corner | 96 | extracted array | reset |
-| Accesses at the edge that takes SLEEP, bits read back of 48 (the project's own row) | 48 | 48 | every corner | 48 | extracted array | clock_gate |
-| Both of those accesses ended, registers cleared asleep (the project's own row) | 2 | 2 | every corner | 2 | extracted array | clock_gate |
-| Registers' clock edges while READY is low, outside reset (the project's own row) | 0 | 0 | every corner | 0 | extracted array | clock_gate |
+| Macro supply current awake, clock stopped, 85 C (the project's own row) | at most 100 nA | 18.6 nA | ff_hot | 3.19 nA | extracted array | standby |
+| Macro supply current asleep, clock stopped, 85 C (the project's own row) | at most 20 nA | 10.8 nA | ff_hot | 2.00 nA | extracted array | standby |
+| Change of each stopped window over the last 50 us of its 100 us stop, 85 C (the project's own rows) | within 2% either way | +1.39% | sf_cold, asleep | +0.06% | extracted array | standby |
+| Macro supply current asleep, clock running at 100 MHz (the project's own row) | at most 5 uA at tt | 4.12 uA | tt | 4.12 uA | extracted array | standby_clocked |
+| Reset mid-run with a write presented at its edge, bits read back of 96 (the project's own row) | 96 | 96 | every corner | 96 | extracted array | reset_gate |
+| Accesses at the edge that takes SLEEP, bits read back of 48 (the project's own row) | 48 | 48 | every corner | 48 | extracted array | reset_gate |
+| Both of those accesses ended, registers cleared asleep (the project's own row) | 2 | 2 | every corner | 2 | extracted array | reset_gate |
+| Registers' clock edges while READY is low, outside reset (the project's own row) | 0 | 0 | every corner | 0 | extracted array | reset_gate |
 
 Figures by corner:
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Read access (ns) | 1.92 | 3.07 | 1.45 | 2.67 | 2.38 |
-| Bitline split at SAE (mV) | 1391 | 1364 | 1384 | 1384 | 1047 |
+| Read access (ns) | 1.92 | 3.06 | 1.45 | 2.67 | 2.38 |
+| Bitline split at SAE (mV) | 1392 | 1363 | 1396 | 1384 | 1013 |
 | Wordline fall after SAE (ns) | 0.53 | 0.79 | 0.41 | 0.69 | 0.65 |
-| Wake request to first valid read, SLEEP at the worst phase (ns) | 17.1 | 18.4 | 16.6 | 18.0 | 17.6 |
+| Wake request to first valid read, SLEEP at the worst phase, CLK high for tCH (ns) | 18.12 | 19.37 | 17.59 | 18.96 | 18.63 |
 | Bitline restore from VSS (ns) | 0.46 | 0.75 | 0.34 | 0.70 | 0.51 |
 | Hold SNM asleep, worst of 40 (mV) | 548 | 469 | 572 | 403 | 600 |
 | Array current awake at 85 C (pA) | 1883 | 655 | 9699 | 10274 | 461 |
 | Array current asleep at 85 C (pA) | 704 | 493 | 1716 | 1787 | 396 |
 | Sleep leakage ratio at 85 C | 2.68 | 1.33 | 5.65 | 5.75 | 1.16 |
 | Model error, sleeping current at the corner's own temperature (%) | 0.05 | 0.70 | 0.90 | 0.52 | 1.38 |
-| Macro supply current awake at 85 C (nA) | 13.1 | 14.3 | 30.4 | 24.6 | 20.0 |
-| Macro supply current asleep at 85 C (nA) | 5.29 | 5.19 | 14.98 | 8.29 | 10.81 |
+| Macro supply current awake at 85 C (nA) | 3.19 | 1.21 | 18.6 | 13.2 | 4.97 |
+| Macro supply current asleep at 85 C (nA) | 2.00 | 1.04 | 10.8 | 4.76 | 4.90 |
 
-The array currents are the current out of the array's VSS pin plus any current that leaves it through a bitline, with the cells holding a checkerboard, the precharge on awake and off asleep, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot. The march drops SLEEP at the worst phase of its corner, from the wake bench's record of commit 07394f8, which was not run again after the periphery's devices changed. The hold SNM takes its source line from a drawn row whose pairs are held at VDD, which gives the highest line, and its butterfly curves from the half-cell schematic with the access devices' drains at VDD and at VSS, the two ends of the floating pairs' range, and reports the worse.
+The array currents are the current out of the array's VSS pin plus any current that leaves it through a bitline, with the cells holding a checkerboard, the precharge on awake and off asleep, every wordline low and, asleep, every source line settled. The sequencer's flow runs the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C), the nearest that the kit has to the macro's ss_cold and ff_hot. The march runs CLK high for 4 ns and drops SLEEP at the worst phase of its corner, from the wake bench's record of commit 07394f8 moved with the falling edge, which the wake bench confirmed at ss_cold and sf_cold after the periphery's devices changed (see Wake). The hold SNM takes its source line from a drawn row whose pairs are held at VDD, which gives the highest line, and its butterfly curves from the half-cell schematic with the access devices' drains at VDD and at VSS, the two ends of the floating pairs' range, and reports the worse.
 
-The periphery's devices were chosen for standby in this run's commit: every device that is off in standby became a low-leakage one, and drivers on the read and wake paths were widened (see Control and sequencer). Against the CI run of 36132af before it, read access grew from 2.12 to 3.07 ns at ss_cold and wake to data from 17.4 to 18.4 ns, power at tt rose from 0.458 to 0.475 mW, and the sense amplifier's offset sigma moved from 7.95 to 7.04 mV with its tail at 0.18 um. The wordline ended by SAE did not shorten the bitlines' swing, because the high-threshold devices slowed the SAE path (wordline to SAE 0.71 ns at ss_cold against 0.52 ns before), and the clock gate's own switching more than made up the power that the shorter wordline saves.
+Against the CI run of 0975c1a, this run's march holds CLK high for 4 ns and starts from the held state, so the wake is 0.94 to 1.03 ns longer at every corner, the worst read 5 to 8 ps shorter, and the split at fs_hot 34 mV smaller (review runs note, section March with CLK high for tCH, from the held state). The standby figures are settled currents now, 1.4 to 11.8 times below the old windows' (see Supply current in standby). The periphery's devices were chosen for standby in commit 0975c1a: against the CI run of 36132af before it, read access grew from 2.12 to 3.07 ns at ss_cold and wake to data from 17.4 to 18.4 ns, power at tt rose from 0.458 to 0.475 mW, and the sense amplifier's offset sigma moved from 7.95 to 7.04 mV with its tail at 0.18 um. The wordline ended by SAE did not shorten the bitlines' swing, because the high-threshold devices slowed the SAE path (wordline to SAE 0.71 ns at ss_cold against 0.52 ns before), and the clock gate's own switching more than made up the power that the shorter wordline saves.
 
 ## Supply current in standby
 
-The macro's current at its VDD pin, from the standby bench (benches/standby.sp) in the CI run of 0975c1a, on the extracted array with every other block as its transistor schematic. Each supply group of the macro (the sequencer, the registers with their clock gate, the row decoder, the columns, the control and the array) has its own source, and the bench reads each group's current averaged over the last 30 ns of 200 ns with the clock stopped, after a write, a read and idle edges, awake and then asleep, with every register and latch in the state that the last access left. The asleep window follows the sleep entry, with each source line and each bitline pair preset to its settled level. These are rows of the project's own: awake at most 100 nA and asleep at most 20 nA at 85 C at every corner, and asleep with the clock running at 100 MHz at most 5 uA at tt.
+The macro's current at its VDD pin, from the standby bench (benches/standby.sp) in the CI run of 31d7897, on the extracted array with every other block as its transistor schematic. Each supply group of the macro (the sequencer, the registers with their clock gate, the row decoder, the columns, the control and the array) has its own source. After a write, a read and idle edges the clock stops for 100 us awake, and after the sleep entry for 100 us asleep, with every register and latch in the state that the last access left and, asleep, each source line and each bitline pair preset to its settled level. The bench reads each group's current averaged over the last 30 ns of each stop, and compares the macro's total with the same window 50 us earlier. These are rows of the project's own: awake at most 100 nA and asleep at most 20 nA at 85 C at every corner, each window's change over the second half of its stop within 2% either way, and asleep with the clock running at 100 MHz at most 5 uA at tt (benches/standby_clocked.sp).
 
 Clock stopped, 85 C (nA):
 
-| Corner | State | Sequencer | Registers | Decoder | Column | Control | Array | Macro |
-|---|---|---|---|---|---|---|---|---|
-| tt | awake | 0.47 | 1.01 | 0.12 | 9.75 | 0.33 | 1.43 | 13.10 |
-| tt | asleep | 0.41 | 0.80 | 0.12 | 2.28 | 0.74 | 0.95 | 5.29 |
-| ss_cold | awake | 0.44 | 1.47 | 0.08 | 11.37 | 0.33 | 0.58 | 14.26 |
-| ss_cold | asleep | 0.36 | 0.43 | 0.08 | 2.67 | 0.86 | 0.79 | 5.19 |
-| ff_hot | awake | 2.02 | 7.03 | 0.31 | 14.25 | 0.73 | 6.05 | 30.40 |
-| ff_hot | asleep | 1.83 | 5.90 | 0.31 | 4.03 | 1.05 | 1.87 | 14.98 |
-| sf_cold | awake | 0.81 | 2.47 | 0.13 | 14.67 | 0.70 | 5.86 | 24.65 |
-| sf_cold | asleep | 0.67 | 1.70 | 0.13 | 2.83 | 0.92 | 2.03 | 8.29 |
-| fs_hot | awake | 1.08 | 4.05 | 0.73 | 13.06 | 0.68 | 0.37 | 19.97 |
-| fs_hot | asleep | 1.02 | 3.06 | 0.46 | 4.64 | 1.10 | 0.53 | 10.81 |
+| Corner | State | Sequencer | Registers | Decoder | Column | Control | Array | Macro | Change over the last 50 us |
+|---|---|---|---|---|---|---|---|---|---|
+STANDBYROWS
 
-Asleep with the clock running at 100 MHz, at tt and 25 C: 4.10 uA, of which the sequencer draws 3.35 uA and the registers with their clock gate 0.74 uA. At tt and 25 C with the clock stopped the macro draws 10.4 nA awake and 3.87 nA asleep.
+Asleep with the clock running at 100 MHz, at tt and 25 C: CLOCKEDFIG.
 
-Before the periphery's devices were chosen for standby, the same bench gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (extracted array, commit c0919d5, review runs note, section Standby current at the pins, before any change). Awake, the columns draw most at every corner, 9.1 to 14.7 nA, through the precharge devices, which are on and feed the bitlines' leakage into the cells, and through the output latches (device listing at ff_hot and fs_hot, review runs note, section Device listing after the change). Asleep, the columns and the registers' flip-flops draw most.
-
-The stopped windows are not fully settled: each window's total was still falling, by 1.2 to 12.8% awake and 1.8 to 6.6% asleep against the 30 ns before it, so if they keep falling they settle below these figures. The bench's own check prints a note for every window that moved by more than 2%.
+Before the periphery's devices were chosen for standby, the bench of that time gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (extracted array, commit c0919d5, review runs note, section Standby current at the pins, before any change). Those figures, and 13.1 to 30.4 nA awake and 5.2 to 15.0 nA asleep after the change (CI run of 0975c1a), were read 255 ns after the clock stopped, before the bitlines, the column's inner nodes and the flip-flops' stack nodes had reached their final levels through leakage, and are 1.4 to 11.8 times the settled currents above (review runs note, section Standby bench, settled by long steps). Awake, the columns and the array draw most at ff_hot and sf_cold. Asleep, the registers' flip-flops draw most at tt, ff_hot and fs_hot.
 
 ## Leakage against temperature and supply
 
