@@ -39,18 +39,18 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 0975c1a with an empty HOME, at the five corners of the specification. The run took 80 minutes 5 seconds on 8 cores, over the specification's aim of 30 minutes, and ended with exit status 0; the commits after it, which record these figures, change only README.md, doc/ and comments in cells/timing_ctrl.sch, spice/registers.sp and benches/standby.sp (with its generated listing deck), and the netlists these make differ from those of the CI run only in comment lines. Both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met.
+The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 31d7897 with an empty HOME, held to two cores (`taskset -c 0,1`), at the five corners of the specification. It took CITIME and ended with exit status 0, and both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met. Its simulation took CPUTOTAL CPU-minutes against the budget of 170 (review runs note, section CI on two cores).
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | March, bits read back correctly | 512 | 512 | every corner | extracted array |
-| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 3.07 ns | ss_cold | extracted array |
+| Read access, clock to data | 4.5 ns (stretch 3.5 ns) | 3.06 ns | ss_cold | extracted array |
 | Read access penalty of the switch | 10% | 0.09% | ss_cold | extracted array |
-| Bitline split at SAE | at least 100 mV | 1047 mV | fs_hot | extracted array |
+| Bitline split at SAE | at least 100 mV | 1013 mV | fs_hot | extracted array |
 | Sense amplifier offset, sigma of 40 | 15 mV | 7.04 mV | tt | schematic |
 | Hold SNM asleep, worst of 40 | at least 60 mV | 403 mV | sf_cold | drawn row and half-cell schematic |
 | Sleep leakage ratio at 85 C | at least 5 (stretch 10) | 1.16, not met | fs_hot | extracted array |
-| Wake request to first valid read, at the worst phase | 20 ns | 18.4 ns | ss_cold | extracted array |
+| Wake request to first valid read, at the worst phase, CLK high for tCH | 20 ns | 19.37 ns | ss_cold | extracted array |
 | Power, alternating read and write | 1 mW | 0.475 mW | tt | extracted array |
 | Leakage model against transistors | 15% | 1.38% | fs_hot | model and extracted array |
 | Sequencer bench mismatches, cycles compared | 0, at least 1000 | 0, 6309 | | RTL and gate netlist |
@@ -58,15 +58,16 @@ The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pi
 | Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 | 0.113 ns, 0.313 ns | | routed layout |
 | Sequencer route violations | 0 | 0 | | routed layout |
 | Bitline restore from VSS after SWON rises (the project's own row) | 4 ns | 0.745 ns | ss_cold | extracted array |
-| Macro supply current awake, clock stopped, 85 C (own row) | 100 nA | 30.4 nA | ff_hot | extracted array |
-| Macro supply current asleep, clock stopped, 85 C (own row) | 20 nA | 15.0 nA | ff_hot | extracted array |
-| Macro supply current asleep, clock running at 100 MHz (own row) | 5 uA at tt | 4.10 uA | tt | extracted array |
+| Macro supply current awake, clock stopped, 85 C (own row) | 100 nA | 18.6 nA | ff_hot | extracted array |
+| Macro supply current asleep, clock stopped, 85 C (own row) | 20 nA | 10.8 nA | ff_hot | extracted array |
+| Change of each stopped window over the last 50 us of 100 us, 85 C (own rows) | 2% either way | +1.39% | sf_cold, asleep | extracted array |
+| Macro supply current asleep, clock running at 100 MHz (own row) | 5 uA at tt | 4.12 uA | tt | extracted array |
 | Reset with a write at its edge, bits read back (own row) | 96 | 96 | every corner | extracted array |
 | Accesses at the edge that takes SLEEP: bits read back, accesses ended, gated clock edges (own rows) | 48, 2, 0 | 48, 2, 0 | every corner | extracted array |
 
 "Extracted array" means the drawn array's extraction, with the decoder, columns, timing control, sequencer and registers as transistor schematics around it. signoff's own table calls such rows "on the schematic", because some cells of each bench have no layout. The sleep leakage ratio is met at ff_hot (5.65) and sf_cold (5.75) and missed at tt (2.68), ss_cold (1.33) and fs_hot (1.16), because the junctions of the nodes held at VDD set a floor under the sleeping current. The attempt record of that row in doc/attempts gives the seven attempts and the analysis, and signoff/pending lists the row. The array's own configuration found zero DRC errors in KLayout's and Magic's decks and an LVS match for the array and the single row. The four planted faults (a precharge gate tied low, a source-line contact on the substrate tap, the sleep driver's pull-down gated from the wrong node, and a sequencer whose DRAIN state ignores SLEEP) each turned a passing check into a failing one in the same run.
 
-The macro's standby current at its VDD pin, before the periphery's devices were chosen for it, was 728 nA awake and 713 nA asleep at tt and 85 C, up to 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running (standby bench on commit c0919d5). Every periphery device that is off in standby is now a high-threshold PMOS or a longer or stacked NMOS, the registers' clock is gated while READY is low, and the wordline ends at SAE. The price is read access, 3.07 ns at ss_cold against 2.12 ns before, over the plan's budget of 3.0 ns and within the stretch limit.
+The macro's standby current at its VDD pin, before the periphery's devices were chosen for it, was 728 nA awake and 713 nA asleep at tt and 85 C, up to 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running (standby bench on commit c0919d5). Every periphery device that is off in standby is now a high-threshold PMOS or a longer or stacked NMOS, the registers' clock is gated while READY is low, and the wordline ends at SAE. The price is read access, 3.07 ns at ss_cold against 2.12 ns before (CI run of 0975c1a), over the plan's budget of 3.0 ns and within the stretch limit. Those standby figures were read 255 ns after the clock stopped, before the macro had settled; the standby bench now stops the clock for 100 us and reads settled currents, 1.4 to 11.8 times lower.
 
 ## Tools
 
