@@ -102,7 +102,7 @@ SLEEP sampled high while the macro is awake drops READY after that edge. An acce
 
 ### Wake
 
-SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. That wait is longest when the low phase is longest, with CLK high for the shortest tCH of 4 ns, so the march and the wake bench take the wake there. At ss_cold the wake bench gave 19.455 ns with CLK high for 4 ns against 18.455 ns at the even duty (commit c7a820a, recorded in the issue "CI on two cores"), and at sf_cold 19.016 ns, with the falling edge's capture moved by 1.000 ns with the edge (wake bench on the extracted array, commit 0c32685, review runs note, section Wake at the longest low time). The march at that phase gives RUNWAKE, worst at ss_cold (CI run of CIRUN), 0.63 ns inside the 20 ns limit. The phases of the other corners are those of the wake bench's record at the even duty (commit 07394f8), moved with the falling edge. The registers' clock gate passes the first rising edge after READY rises, since the gate's latch takes READY while CLK is low before that edge.
+SLEEP sampled low while asleep, at a rising or a falling edge of CLK, raises SWON after that edge. The switches pull every line back to VSS, and with the wake count of 1 that the macro is built with, READY rises together with SWON, so the next rising edge accepts an access. The worst phase is a fall of SLEEP that just misses a falling edge: it waits for the next rising edge, and the read is accepted one period later. That wait is longest when the low phase is longest, with CLK high for the shortest tCH of 4 ns, so the march and the wake bench take the wake there. At ss_cold the wake bench gave 19.455 ns with CLK high for 4 ns against 18.455 ns at the even duty (commit c7a820a, recorded in the issue "CI on two cores"), and at sf_cold 19.016 ns, with the falling edge's capture moved by 1.000 ns with the edge (wake bench on the extracted array, commit 0c32685, review runs note, section Wake at the longest low time). The march at that phase gives 17.59 to 19.37 ns, worst at ss_cold (CI run of 31d7897), 0.63 ns inside the 20 ns limit. The phases of the other corners are those of the wake bench's record at the even duty (commit 07394f8), moved with the falling edge. The registers' clock gate passes the first rising edge after READY rises, since the gate's latch takes READY while CLK is low before that edge.
 
 ### Clock
 
@@ -179,11 +179,20 @@ Clock stopped, 85 C (nA):
 
 | Corner | State | Sequencer | Registers | Decoder | Column | Control | Array | Macro | Change over the last 50 us |
 |---|---|---|---|---|---|---|---|---|---|
-STANDBYROWS
+| tt | awake | 0.125 | 0.514 | 0.119 | 0.888 | 0.110 | 1.432 | 3.187 | +0.06% |
+| tt | asleep | 0.127 | 0.507 | 0.119 | 0.505 | 0.110 | 0.635 | 2.003 | +0.01% |
+| ss_cold | awake | 0.026 | 0.109 | 0.075 | 0.355 | 0.063 | 0.579 | 1.207 | -0.34% |
+| ss_cold | asleep | 0.024 | 0.106 | 0.075 | 0.343 | 0.065 | 0.426 | 1.039 | +0.19% |
+| ff_hot | awake | 1.546 | 5.714 | 0.308 | 4.688 | 0.272 | 6.055 | 18.582 | +0.15% |
+| ff_hot | asleep | 1.670 | 5.722 | 0.315 | 1.208 | 0.254 | 1.647 | 10.816 | +0.22% |
+| sf_cold | awake | 0.389 | 1.475 | 0.129 | 5.109 | 0.251 | 5.858 | 13.210 | +0.39% |
+| sf_cold | asleep | 0.370 | 1.474 | 0.137 | 0.796 | 0.260 | 1.718 | 4.755 | +1.39% |
+| fs_hot | awake | 0.698 | 2.917 | 0.162 | 0.689 | 0.135 | 0.371 | 4.972 | -0.20% |
+| fs_hot | asleep | 0.747 | 2.890 | 0.162 | 0.670 | 0.106 | 0.322 | 4.896 | -0.04% |
 
-Asleep with the clock running at 100 MHz, at tt and 25 C: CLOCKEDFIG.
+Asleep with the clock running at 100 MHz, at tt and 25 C: 4.12 uA, of which the sequencer draws 3.36 uA and the registers with their clock gate 0.75 uA (benches/standby_clocked.sp, same run).
 
-Before the periphery's devices were chosen for standby, the bench of that time gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (extracted array, commit c0919d5, review runs note, section Standby current at the pins, before any change). Those figures, and 13.1 to 30.4 nA awake and 5.2 to 15.0 nA asleep after the change (CI run of 0975c1a), were read 255 ns after the clock stopped, before the bitlines, the column's inner nodes and the flip-flops' stack nodes had reached their final levels through leakage, and are 1.4 to 11.8 times the settled currents above (review runs note, section Standby bench, settled by long steps). Awake, the columns and the array draw most at ff_hot and sf_cold. Asleep, the registers' flip-flops draw most at tt, ff_hot and fs_hot.
+Before the periphery's devices were chosen for standby, the bench of that time gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (extracted array, commit c0919d5, review runs note, section Standby current at the pins, before any change). Those figures, and 13.1 to 30.4 nA awake and 5.2 to 15.0 nA asleep after the change (CI run of 0975c1a), were read 255 ns after the clock stopped, before the bitlines, the column's inner nodes and the flip-flops' stack nodes had reached their final levels through leakage, and are 1.4 to 11.8 times the settled currents above (review runs note, section Standby bench, settled by long steps). Awake, the array draws most at ff_hot and sf_cold, followed by the registers at ff_hot and the columns at sf_cold. Asleep, the registers' flip-flops draw most at ff_hot and fs_hot, and the array at tt, ss_cold and sf_cold.
 
 ## Leakage against temperature and supply
 

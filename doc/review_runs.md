@@ -368,6 +368,31 @@ The wake grows by 0.94 to 1.03 ns at every corner, the 1 ns by which the worst f
 
 A copy of the march at tt with the transient's step limit raised from 100 ps to 250 ps (build/exp/march_tmax.sp) saved 11% of its CPU time but moved read access from 1.926 to 1.959 ns and the split from 1392 to 1366 mV, so the step limit stays at 100 ps.
 
+## CI on two cores
+
+A CI run has 120 minutes and the project's machines are set at 2 cores, so the simulation of both configurations has a budget of 170 CPU-minutes. The CPU time of a run is read from its folder under build/signoff/NAME (the deck's creation to the last file written), summed by bench, with the faults' reruns in their own rows. Peak memory is the largest resident size that GNU time reports for one `signoff sim` of the bench (`/usr/bin/time -f %M`), from the runs of this issue named in the sections above and below; the whole-macro netlist with the kit's models holds 2.32 GB loaded, before any analysis, so every whole-macro bench peaks at 2.34 to 2.35 GB whatever it saves, and eight at once hold about 19 GB of the 24 GB.
+
+Before, commit c7a820a, the macro's configuration on 8 quiet cores (the issue "CI on two cores"; peak memory from runs of the same decks on commit 0d5aa49 or c7a820a, except standby and reset, whose figures the issue gives):
+
+| Bench | Runs | CPU s | Longest run, s | Peak memory |
+|---|---|---|---|---|
+| march | 5 | 4625 | 1061 (sf_cold) | 2.35 GB |
+| snm | 200 | 4420 | 88 | 0.17 GB |
+| standby | 6 | 3090 | 547 (tt at 25 C) | 3.0 GB (ff_hot) |
+| reset | 5 | 1118 | 302 | 2.3 GB |
+| clock_gate | 5 | 943 | 255 | not measured, the reset bench's netlist |
+| power | 1 | 410 | 410 | 2.34 GB |
+| model, bitline_restore, penalty, leakage, sa_offset, sequencer | 58 | 1385 | 261 | 2.34 GB (penalty), 1.92 GB (bitline_restore), 1.38 GB (model, leakage), 0.13 GB (sa_offset), 0.10 GB (sequencer) |
+| Rows in all | | 16000, 267 minutes | | |
+
+After, the CI run of this issue (commit 31d7897, `taskset -c 0,1`, the section below):
+
+AFTERTABLE
+
+The machine was slower on the day of this run than on the day of c7a820a's. c7a820a's own march at tt, run with `signoff sim` on one core beside this CI run (build/cal_tt, 1353 CPU seconds, 2.35 GB), took 1.58 times the 857 s that the issue records for it alone on a quiet core and 1.46 times the mean of that CI run's five marches. This run's own march at tt took 1394 s. SCALED
+
+CIRESULT
+
 ## Standby bench, settled by long steps
 
 The standby current of the macro is now measured by two decks. benches/standby.sp stops the clock for 100 us awake and then, after the sleep entry, for 100 us asleep, and reads each supply group's current averaged over the last 30 ns of each stop. While the clock is stopped nothing switches, so the transient takes long steps (Gear integration, at most 5 us) and each window reads the operating point that the last access and the sleep entry left. Each window is compared with the same 30 ns window taken 50 us earlier (half the stopped time), and the change of the macro's total is printed as awake_drift_pct and asleep_drift_pct. benches/standby_clocked.sp runs the same accesses and sleep entry, stops the clock for one cycle for the presets, and reads the asleep current over 10 cycles of the running clock, with the 100 ps step limit of the old bench. Both decks share benches/standby_macro.sp (the supplies, the top cell's instances, the loads and the presets). The sleeping operating point, with every cell's high node held by .ic, is the main transient's first point: a sampling switch holds each source line's level there on a capacitor, and a buffer drives that line's preset from it, so no `alter` is needed and the operating point is solved once a run. The decks check every state that each window assumes (SWON_IN, SWON, READY, RD, WR, SAE and Q holding word 1, over the second half of each stop), preset every source line to its operating-point level and the floating pairs to VDD after sleep entry, run at gmin 1e-16, and print sleep_cell_split and the largest move of a sleeping source line from its preset. They save only the nodes they measure. The device listing (build/benches/standby_devices.sp) saves every node and current in its own branch of the deck.
