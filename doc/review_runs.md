@@ -387,11 +387,32 @@ Before, commit c7a820a, the macro's configuration on 8 quiet cores (the issue "C
 
 After, the CI run of this issue (commit 31d7897, `taskset -c 0,1`, the section below):
 
-AFTERTABLE
+| Configuration | Bench | Runs | CPU s | Longest run, s | Peak memory |
+|---|---|---|---|---|---|
+| macro | march | 5 | 6744 | 1521 (sf_cold) | 2.35 GB |
+| macro | snm | 200 | 1771 | 20 | 0.17 GB |
+| macro | reset_gate | 5 | 1644 | 371 (sf_cold) | 2.34 GB |
+| macro | standby | 5 | 840 | 194 (ff_hot) | 2.34 GB |
+| macro | standby_clocked | 1 | 280 | 280 (tt) | 2.35 GB |
+| macro | model | 5 | 421 | 94 (tt) | 1.38 GB |
+| macro | penalty | 1 | 385 | 385 (ss_cold) | 2.34 GB |
+| macro | bitline_restore | 5 | 364 | 80 (tt) | 1.92 GB |
+| macro | leakage | 5 | 348 | 88 (ss_cold) | 1.38 GB |
+| macro | power | 1 | 268 | 268 (tt) | 2.35 GB |
+| macro | sa_offset | 40 | 252 | 9 | 0.13 GB |
+| macro | sequencer_flow | 1 | 99 | 99 | 0.59 GB |
+| macro | sequencer | 1 | 1 | 1 | 0.10 GB |
+| macro | faults: circuit_model (model at five corners) | 5 | 924 | 216 (sf_cold) | 1.38 GB |
+| macro | faults: precharge_gate_grounded (power at tt) | 1 | 281 | 279 (tt) | 2.35 GB |
+| macro | faults: drain_ignores_sleep (sequencer) | 1 | 1 | 1 | 0.10 GB |
+| array | leakage | 5 | 436 | 107 (tt) | 1.38 GB |
+| array | faults: source_line_on_tap (LVS) | 1 | 2 | 2 | |
+| Rows in all, macro | | | 13418, 224 minutes | | |
+| Both configurations with faults | | | 15063, 251 minutes | | |
 
-The machine was slower on the day of this run than on the day of c7a820a's. c7a820a's own march at tt, run with `signoff sim` on one core beside this CI run (build/cal_tt, 1353 CPU seconds, 2.35 GB), took 1.58 times the 857 s that the issue records for it alone on a quiet core and 1.46 times the mean of that CI run's five marches. This run's own march at tt took 1394 s. SCALED
+The machine was slower on the day of this run than on the day of c7a820a's. c7a820a's own march at tt, run with `signoff sim` on one core beside this CI run (1353 CPU seconds, 2.35 GB), took 1.58 times the 857 s that the issue records for the same run alone on a quiet core, and this run's own march at tt took 1394 s. Divided by that factor, the simulation of both configurations would have taken about 159 CPU-minutes on c7a820a's day, within the budget of 170, against 267 for the macro's rows alone then. On this run's machine it took 251. Against c7a820a's table on its own day's machine, the SNM bench fell from 4420 to 1771 CPU seconds, the standby runs from 3090 to 1120, the reset and clock-gate benches from 2061 to 1644 and the power bench from 410 to 268, without that correction. The march, unchanged in length, is now 45% of the whole: 6744 s, of which the first operating point at gmin 1e-16 takes about 2 to 3 minutes a run by dynamic gmin stepping (section March with CLK high for tCH, from the held state). The leakage bench of the array's configuration and the circuit fault's five reruns of the model bench add 22 minutes.
 
-CIRESULT
+The whole of .ci/run on a clean clone of commit 31d7897 with an empty HOME and the shared folder beside it, held to two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), run on 2026-12-26 with no other simulation on those cores (one calibration run on a third core for part of it), took 7541 s (125 minutes 42 seconds) and ended with exit status 0: SIGNOFF OPEN for both configurations, with only the sleep leakage ratio open, as the pending list says. Of that, `signoff run` on the macro spent 6741 s on the rows and 505 s on the faults check, whose three planted faults each failed their row; the array's configuration took about 4 minutes. The processes used 14561 s of user time. This is over the 100 minutes that the issue aims at on two cores and over CI's 120 minutes, so on a machine of two cores as slow as this one the run would not land; on the 8 cores of this machine it runs in about 40 minutes. Every row met before is met, with the figures of the sections above (march, standby, SNM, reset and clock gate, power), and the rows whose benches did not change gave the figures of the CI run of 0975c1a. signoff started the runs in the order of the rows of the limits file and then of the project's own rows, not in the order of the configuration's benches, so the standby runs began after the SNM samples again; the tool notes say otherwise.
 
 ## Standby bench, settled by long steps
 
