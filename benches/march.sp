@@ -157,7 +157,7 @@ save clk sleep ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.
 + xdut.xcore.wl0 xdut.xcore.wl1 xdut.xcore.wl2 xdut.xcore.wl3 xdut.xcore.wl4 xdut.xcore.wl5 xdut.xcore.wl6 xdut.xcore.wl7
 + xdut.xcore.wl8 xdut.xcore.wl9 xdut.xcore.wl10 xdut.xcore.wl11 xdut.xcore.wl12 xdut.xcore.wl13 xdut.xcore.wl14 xdut.xcore.wl15
 * The march's own transient starts from the held control and cells (uic) rather than a second
-* operating point, which fell to gmin stepping at every corner and cost minutes. Reset and the
+* operating point, which fell to gmin stepping at tt, ff_hot and fs_hot and cost minutes. Reset and the
 * checkerboard's writes come before the first read, so no figure depends on the start.
 tran 20p $&t_stop 0 100p uic
 set wr_singlescale

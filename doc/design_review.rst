@@ -157,7 +157,7 @@ The plan was read against the specification by readers who had no part in it, an
      - The march at the five corners in CI on commit 0975c1a, on the extracted array (review runs note, section CI time with the standby rows).
    * - Finding 26: CI cannot finish on a 2-core machine. On commit c7a820a the macro's configuration spent about 267 CPU-minutes in simulation, so its rows alone needed at least 133 minutes on the project's 2-core machines, against a CI limit of 120.
      - serious
-     - A budget of 170 CPU-minutes for both configurations, with no row, corner, sample or fault dropped. The standby windows settle by long Gear steps over a 100 us stop and the running-clock window has a deck of its own; the SNM bench wakes its sleeping row for the butterfly sweeps, which ngspice's HSPICE mode solves from scratch at every point; the reset and clock-gate benches are one bench with one run a corner; the power bench presets its cells instead of writing them; the march, power and reset-gate benches start their transient from the held control and cells instead of a second operating point, which fell to gmin stepping; the configuration lists the longest benches first.
+     - A budget of 170 CPU-minutes for both configurations, with no row, corner, sample or fault dropped. The standby windows settle by long Gear steps over a 100 us stop and the running-clock window has a deck of its own; the SNM bench wakes its sleeping row for the butterfly sweeps, which ngspice's HSPICE mode solves from scratch at every point; the reset and clock-gate benches are one bench with one run a corner; the power bench presets its cells instead of writing them; the power and reset-gate benches start their transient from the held control and cells instead of an operating point, and the march instead of its second one, since these fell to gmin stepping at some corners; the configuration lists the longest benches first.
      - .ci/run on a clean clone of 31d7897 under `taskset -c 0,1`: exit status 0 in 125 minutes 42 seconds, over the 100 aimed at, with 251 CPU-minutes of simulation on a machine that ran c7a820a's march 1.58 times slower than on c7a820a's day (about 159 at that day's speed, against 267 then). Every row that was met is met; the march is 45% of the time. Open: the 2-core time (review runs note, section CI on two cores).
    * - Finding 29: the wake at the datasheet's longest low time is not measured. With CLK high for tCH = 4 ns the low phase lasts 6 ns, and a SLEEP fall that just misses the falling edge waits 1 ns longer.
      - serious

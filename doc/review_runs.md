@@ -364,7 +364,7 @@ The march now runs CLK high for 4 ns (section Wake at the longest low time) and 
 | sf_cold | 2.67 / 2.671 | 1384 / 1384 | 0.620 / 0.619 | 0.687 / 0.689 | 18.0 / 18.957 | 512 / 512 | 1404 | 2.35 GB |
 | fs_hot | 2.38 / 2.384 | 1047 / 1013 | 0.544 / 0.544 | 0.652 / 0.652 | 17.6 / 18.633 | 512 / 512 | 1094 | 2.35 GB |
 
-The wake grows by 0.94 to 1.03 ns at every corner, the 1 ns by which the worst fall moved with the falling edge. The march at tt and ss_cold with CLK high for 4 ns and both operating points (the deck of commit 0c32685, run outside CI for the step-limit check below and for the section Wake at the longest low time) gave read access 1.926 and 3.068 ns and wake 18.132 and 19.377 ns, so starting from the held state shortens the worst read by 7.7 ps at tt and 4.8 ps at ss_cold, and the wake by 5 ps. The nodes that no .ic holds start at 0 V and some of them, charged by leakage alone, have not reached their operating-point level when the reads are made; which node it is was not traced. At ff_hot and fs_hot the same copy with both operating points (build/exp/march_op_start.sp, run alone beside one other run) gave the figures of the table to 0.3 ps in read access and 2 ps in SAE width, and took 1370 and 1190 CPU seconds against 1209 and 1094 with uic on a busier machine, so the second operating point, which fell to gmin stepping, costs about 2 to 3 minutes a run. The split at fs_hot, 1013 mV, is the same with both starts, so its fall from 1047 mV comes with the longer low phase; its cause was not traced. It stays ten times the 100 mV limit.
+The wake grows by 0.94 to 1.03 ns at every corner, the 1 ns by which the worst fall moved with the falling edge. The march at tt and ss_cold with CLK high for 4 ns and both operating points (the deck of commit 0c32685, run outside CI for the step-limit check below and for the section Wake at the longest low time) gave read access 1.926 and 3.068 ns and wake 18.132 and 19.377 ns, so starting from the held state shortens the worst read by 7.7 ps at tt and 4.8 ps at ss_cold, and the wake by 5 ps. The nodes that no .ic holds start at 0 V and some of them, charged by leakage alone, have not reached their operating-point level when the reads are made; which node it is was not traced. At ff_hot and fs_hot the same copy with both operating points (build/exp/march_op_start.sp, run alone beside one other run) gave the figures of the table to 0.3 ps in read access and 2 ps in SAE width, and took 1370 and 1190 CPU seconds against 1209 and 1094 with uic on a busier machine, so the second operating point, which fell to gmin stepping at those two corners, costs about 2 to 3 minutes a run there. In the CI run of 31d7897 the march's one remaining operating point fell to gmin stepping at tt, ff_hot and fs_hot and solved directly at ss_cold and sf_cold. The split at fs_hot, 1013 mV, is the same with both starts, so its fall from 1047 mV comes with the longer low phase; its cause was not traced. It stays ten times the 100 mV limit.
 
 A copy of the march at tt with the transient's step limit raised from 100 ps to 250 ps (build/exp/march_tmax.sp) saved 11% of its CPU time but moved read access from 1.926 to 1.959 ns and the split from 1392 to 1366 mV, so the step limit stays at 100 ps.
 
@@ -410,7 +410,7 @@ After, the CI run of this issue (commit 31d7897, `taskset -c 0,1`, the section b
 | Rows in all, macro | | | 13418, 224 minutes | | |
 | Both configurations with faults | | | 15063, 251 minutes | | |
 
-The machine was slower on the day of this run than on the day of c7a820a's. c7a820a's own march at tt, run with `signoff sim` on one core beside this CI run (1353 CPU seconds, 2.35 GB), took 1.58 times the 857 s that the issue records for the same run alone on a quiet core, and this run's own march at tt took 1394 s. Divided by that factor, the simulation of both configurations would have taken about 159 CPU-minutes on c7a820a's day, within the budget of 170, against 267 for the macro's rows alone then. On this run's machine it took 251. Against c7a820a's table on its own day's machine, the SNM bench fell from 4420 to 1771 CPU seconds, the standby runs from 3090 to 1120, the reset and clock-gate benches from 2061 to 1644 and the power bench from 410 to 268, without that correction. The march, unchanged in length, is now 45% of the whole: 6744 s, of which the first operating point at gmin 1e-16 takes about 2 to 3 minutes a run by dynamic gmin stepping (section March with CLK high for tCH, from the held state). The leakage bench of the array's configuration and the circuit fault's five reruns of the model bench add 22 minutes.
+The machine was slower on the day of this run than on the day of c7a820a's. c7a820a's own march at tt, run with `signoff sim` on one core beside this CI run (1353 CPU seconds, 2.35 GB), took 1.58 times the 857 s that the issue records for the same run alone on a quiet core, and this run's own march at tt took 1394 s. On this run's machine the simulation of both configurations took 251 CPU-minutes, over the budget of 170. Divided by that factor it would have taken about 159 on c7a820a's day, against 267 for the macro's rows alone then; that is an estimate from one calibration run, not a measurement, and the budget is not shown to be met. Against c7a820a's table on its own day's machine, the SNM bench fell from 4420 to 1771 CPU seconds, the standby runs from 3090 to 1120, the reset and clock-gate benches from 2061 to 1644 and the power bench from 410 to 268, without that correction. The march, unchanged in length, is now 45% of the whole: 6744 s, of which the first operating point at gmin 1e-16 takes about 2 to 3 minutes a run by dynamic gmin stepping at tt, ff_hot and fs_hot (section March with CLK high for tCH, from the held state). The leakage bench of the array's configuration and the circuit fault's five reruns of the model bench add 22 minutes.
 
 The whole of .ci/run on a clean clone of commit 31d7897 with an empty HOME and the shared folder beside it, held to two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), run on 2026-12-26 with no other simulation on those cores (one calibration run on a third core for part of it), took 7541 s (125 minutes 42 seconds) and ended with exit status 0: SIGNOFF OPEN for both configurations, with only the sleep leakage ratio open, as the pending list says. Of that, `signoff run` on the macro spent 6741 s on the rows and 505 s on the faults check, whose three planted faults each failed their row; the array's configuration took about 4 minutes. The processes used 14561 s of user time. This is over the 100 minutes that the issue aims at on two cores and over CI's 120 minutes, so on a machine of two cores as slow as this one the run would not land; on the 8 cores of this machine it runs in about 40 minutes. Every row met before is met, with the figures of the sections above (march, standby, SNM, reset and clock gate, power), and the rows whose benches did not change gave the figures of the CI run of 0975c1a. signoff started the runs in the order of the rows of the limits file and then of the project's own rows, not in the order of the configuration's benches, so the standby runs began after the SNM samples again; the tool notes say otherwise.
 
