@@ -39,7 +39,7 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 31d7897 with an empty HOME, held to two cores (`taskset -c 0,1`), at the five corners of the specification. It took 125 minutes 42 seconds, over the 100 minutes aimed at for two cores and over CI's 120 minutes, and ended with exit status 0, and both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met. Its simulation took 251 CPU-minutes, over the budget of 170. That day's machine ran c7a820a's march 1.58 times slower than the day that measured 267 CPU-minutes for c7a820a's rows, and divided by that factor the figure would be about 159, an estimate rather than a measurement (review runs note, section CI on two cores). On the 8 cores of this machine CI takes about 40 minutes. The commits after that run change only README.md, doc/ and a comment line of signoff/sram16x16.toml.
+The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 31d7897 with an empty HOME, held to two cores (`taskset -c 0,1`), at the five corners of the specification. It took 125 minutes 42 seconds, over the 100 minutes aimed at for two cores and over CI's 120 minutes, and ended with exit status 0, and both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met. Its simulation took 251 CPU-minutes, over the budget of 170. That day's machine ran c7a820a's march 1.58 times slower than the day that measured 267 CPU-minutes for c7a820a's rows, and divided by that factor the figure would be about 159, an estimate rather than a measurement (review runs note, section CI on two cores). On the 8 cores of this machine CI takes about 40 minutes. The commits after that run change only README.md, doc/, a comment line of signoff/sram16x16.toml and a comment line of benches/march.sp.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
