@@ -169,7 +169,7 @@ let supply = $supply_text
 let half = supply / 2
 
 * The presets hold every line at its settled value, found above at gmin 1e-16, and a line
-* then moves by leakage in microseconds, so the runs keep the default gmin, whose operating
+* then moves only slowly, by leakage, so the runs keep the default gmin, whose operating
 * point takes a quarter of the time.
 option gmin=1e-12
 

@@ -167,3 +167,7 @@ The plan was read against the specification by readers who had no part in it, an
      - minor
      - The standby bench stops the clock for 100 us awake and asleep and compares each window with the same window 50 us earlier; rows of the project's own hold that change within 2% either way at 85 C at the five corners.
      - Standby bench at the five corners at 85 C on the extracted array: every window moved by 0.4% or less over the second half of the stop, except asleep at sf_cold, 1.39% (review runs note, section Standby bench, settled by long steps), and again in the CI run of 31d7897. The old windows, which ended 255 ns after the clock stopped, had read 1.4 to 11.8 times the settled currents.
+   * - The datasheet's SLEEP falling-edge setup and clocked sleeping current hold only on the kit cells' plain netlists, and no run gave "over microseconds".
+     - minor
+     - Both qualified, the time withdrawn.
+     - Runs recorded in the issue that the datasheet cites.

@@ -39,7 +39,7 @@ The top cell labels every port, each row's source line (SL0 to SL15), the replic
 
 ## Results
 
-The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 31d7897 with an empty HOME, held to two cores (`taskset -c 0,1`), at the five corners of the specification. It took 125 minutes 42 seconds, over the 100 minutes aimed at for two cores and over CI's 120 minutes, and ended with exit status 0, and both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met. Its simulation took 251 CPU-minutes, over the budget of 170. That day's machine ran c7a820a's march 1.58 times slower than the day that measured 267 CPU-minutes for c7a820a's rows, and divided by that factor the figure would be about 159, an estimate rather than a measurement (review runs note, section CI on two cores). On the 8 cores of this machine CI takes about 40 minutes. The commits after that run change only README.md, doc/, a comment line of signoff/sram16x16.toml and a comment line of benches/march.sp.
+The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pins and operation, the table of every row of the specification with its limit, worst figure, corner, typical figure, source and run, the supply current in standby by group and corner, and the leakage, access-time and timing figures. The summary below comes from the same run, the whole of .ci/run on a clean clone of commit 31d7897 with an empty HOME, held to two cores (`taskset -c 0,1`), at the five corners of the specification. It took 125 minutes 42 seconds, over the 100 minutes aimed at for two cores and over CI's 120 minutes, and ended with exit status 0, and both configurations ended in SIGNOFF OPEN, because the sleep leakage ratio is not met. Its simulation took 251 CPU-minutes, over the budget of 170. That day's machine ran c7a820a's march 1.58 times slower than the day that measured 267 CPU-minutes for c7a820a's rows, and divided by that factor the figure would be about 159, an estimate rather than a measurement (review runs note, section CI on two cores). On the 8 cores of this machine CI takes about 40 minutes. The commits after that run change only README.md, doc/, a comment line of signoff/sram16x16.toml and a comment line each of benches/march.sp and benches/wake.sp.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The datasheet (doc/datasheet.md) is the macro's reference manual: its blocks, pi
 | Macro supply current awake, clock stopped, 85 C (own row) | 100 nA | 18.6 nA | ff_hot | extracted array |
 | Macro supply current asleep, clock stopped, 85 C (own row) | 20 nA | 10.8 nA | ff_hot | extracted array |
 | Change of each stopped window over the last 50 us of 100 us, 85 C (own rows) | 2% either way | +1.39% | sf_cold, asleep | extracted array |
-| Macro supply current asleep, clock running at 100 MHz (own row) | 5 uA at tt | 4.12 uA | tt | extracted array |
+| Macro supply current asleep, clock running at 100 MHz (own row) | 5 uA at tt | 4.12 uA, failed with the kit cells' extracted layout | tt | extracted array, kit cells' netlists without junctions or wiring |
 | Reset with a write at its edge, bits read back (own row) | 96 | 96 | every corner | extracted array |
 | Accesses at the edge that takes SLEEP: bits read back, accesses ended, gated clock edges (own rows) | 48, 2, 0 | 48, 2, 0 | every corner | extracted array |
 

@@ -59,7 +59,7 @@ Every periphery device that is off with the clock stopped, awake or asleep, is a
 
 ## Pins
 
-CE, WE, A and D are sampled at the rising edge of CLK. SLEEP and RST_N are sampled at both edges: the rising edge runs the sequencer's states, and a flop on the falling edge takes a wake request (RST_N high and SLEEP low while asleep), so that a request which just misses one edge waits half a period and not a whole one. Their setup and hold times at the sequencer's pins, from the routed sequencer (`signoff sim signoff/sram16x16.toml sequencer_flow --corner tt`, review runs note, section Sequencer with the falling-edge wake), with the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C):
+CE, WE, A and D are sampled at the rising edge of CLK. SLEEP and RST_N are sampled at both edges: the rising edge runs the sequencer's states, and a flop on the falling edge takes a wake request (RST_N high and SLEEP low while asleep), so that a request which just misses one edge waits half a period and not a whole one. Their setup and hold times at the sequencer's pins are the kit's Liberty figures, from static timing of the routed sequencer (`signoff sim signoff/sram16x16.toml sequencer_flow --corner tt`, review runs note, section Sequencer with the falling-edge wake) with the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, 100 C):
 
 | Input | Edge of CLK | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ CE, WE, A and D are sampled at the rising edge of CLK. SLEEP and RST_N are sampl
 | RST_N | rising | 0.554 | 0.071 | 0.240 | 0.093 |
 | RST_N | falling | 0.421 | 0.241 | 0.219 | 0.103 |
 
-An edge inside one of these windows may be taken at that edge or only at the next. The sequencer bench forces the split captures of one SLEEP edge and every unused and mixed state code, on the RTL and on the gate netlist: the sequencer leaves each of them, READY stays low until SWON is high, and no access request leaves the sequencer while either is low.
+An edge inside one of these windows may be taken at that edge or only at the next. The falling-edge setup of SLEEP does not hold for the kit cells as drawn. At ss_cold, with the sequencer's kit cells simulated from their extracted layout, a fall of SLEEP that led the falling edge by the table's setup was not taken at that edge but only at the next rising edge, half a period later, and an access presented at that rising edge was ignored (recorded in the issue "Datasheet: SLEEP's falling-edge setup, the clocked sleeping current and the source lines' settling time"). READY, not the table, tells when the first access after a wake is accepted. The sequencer bench forces the split captures of one SLEEP edge and every unused and mixed state code, on the RTL and on the gate netlist: the sequencer leaves each of them, READY stays low until SWON is high, and no access request leaves the sequencer while either is low.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -98,7 +98,7 @@ A write is presented with CE and WE high while READY is high. At the rising edge
 
 ### Sleep
 
-SLEEP sampled high while the macro is awake drops READY after that edge. An access accepted at that same edge completes, since the clock gate passes the high phase of that edge's clock to the registers and timing_ctrl, and it stops their clock from the next edge on while READY is low. At the next edge the sequencer opens the switches (SWON falls) and the macro is asleep. If SLEEP is low again at that edge, the sequencer returns to awake with SWON still high. Asleep, each source line charges by leakage alone, over microseconds, to the voltage where the clamp's current, the open switch's leakage and the junctions of the line balance the row's cell leakage. The wordlines stay low. The precharge is held off and the pairs float, held within 4 mV of VDD at 85 C by the precharge devices' off current (leakage bench). When SWON rises, PCH_N falls and the precharge restores both lines of every pair. From VSS, the lowest level a floating pair can reach, both lines of every pair are within 3% of VDD 0.34 to 0.75 ns after SWON rises, worst at ss_cold, with a supply peak of up to 4.9 mA (restore bench on the extracted array, CI run of 0975c1a).
+SLEEP sampled high while the macro is awake drops READY after that edge. An access accepted at that same edge completes, since the clock gate passes the high phase of that edge's clock to the registers and timing_ctrl, and it stops their clock from the next edge on while READY is low. At the next edge the sequencer opens the switches (SWON falls) and the macro is asleep. If SLEEP is low again at that edge, the sequencer returns to awake with SWON still high. Asleep, each source line charges slowly, by leakage alone, to the voltage where the clamp's current, the open switch's leakage and the junctions of the line balance the row's cell leakage. The wordlines stay low. The precharge is held off and the pairs float, held within 4 mV of VDD at 85 C by the precharge devices' off current (leakage bench). When SWON rises, PCH_N falls and the precharge restores both lines of every pair. From VSS, the lowest level a floating pair can reach, both lines of every pair are within 3% of VDD 0.34 to 0.75 ns after SWON rises, worst at ss_cold, with a supply peak of up to 4.9 mA (restore bench on the extracted array, CI run of 0975c1a).
 
 ### Wake
 
@@ -116,7 +116,7 @@ After power-up the clock must run with RST_N low for two edges or more. The fall
 
 ![Timing diagram](timing_diagram.png)
 
-The diagram is drawn from the march at tt on the extracted array (`make figures`, at commit e87ca78, which runs a copy of the march deck that saves these nodes as well). The left window holds a write of word 15, a read of word 15 and the sleep entry, the right window the wake and the first read after it. The march bench presets each source line to its settled sleeping value for 2 ns after SWON falls, because the line charges by leakage alone over microseconds, so the step of SL0 and SL15 after SWON falls is the bench's preset. Q1 falls at the read of word 15 and rises at the first read after the wake, of word 0.
+The diagram is drawn from the march at tt on the extracted array (`make figures`, at commit e87ca78, which runs a copy of the march deck that saves these nodes as well). The left window holds a write of word 15, a read of word 15 and the sleep entry, the right window the wake and the first read after it. The march bench presets each source line to its settled sleeping value for 2 ns after SWON falls, because the line charges slowly, by leakage alone, so the step of SL0 and SL15 after SWON falls is the bench's preset. Q1 falls at the read of word 15 and rises at the first read after the wake, of word 0.
 
 ## Characteristics
 
@@ -144,7 +144,7 @@ Every figure in this table comes from the whole CI run (.ci/run, which runs `sig
 | Macro supply current awake, clock stopped, 85 C (the project's own row) | at most 100 nA | 18.6 nA | ff_hot | 3.19 nA | extracted array | standby |
 | Macro supply current asleep, clock stopped, 85 C (the project's own row) | at most 20 nA | 10.8 nA | ff_hot | 2.00 nA | extracted array | standby |
 | Change of each stopped window over the last 50 us of its 100 us stop, 85 C (the project's own rows) | within 2% either way | +1.39% | sf_cold, asleep | +0.06% | extracted array | standby |
-| Macro supply current asleep, clock running at 100 MHz (the project's own row) | at most 5 uA at tt | 4.12 uA | tt | 4.12 uA | extracted array | standby_clocked |
+| Macro supply current asleep, clock running at 100 MHz (the project's own row) | at most 5 uA at tt | 4.12 uA, failed with the kit cells' extracted layout | tt | 4.12 uA | extracted array, kit cells' netlists without junctions or wiring | standby_clocked |
 | Reset mid-run with a write presented at its edge, bits read back of 96 (the project's own row) | 96 | 96 | every corner | 96 | extracted array | reset_gate |
 | Accesses at the edge that takes SLEEP, bits read back of 48 (the project's own row) | 48 | 48 | every corner | 48 | extracted array | reset_gate |
 | Both of those accesses ended, registers cleared asleep (the project's own row) | 2 | 2 | every corner | 2 | extracted array | reset_gate |
@@ -173,7 +173,7 @@ Against the CI run of 0975c1a, this run's march holds CLK high for 4 ns and star
 
 ## Supply current in standby
 
-The macro's current at its VDD pin, from the standby bench (benches/standby.sp) in the CI run of 31d7897, on the extracted array with every other block as its transistor schematic. Each supply group of the macro (the sequencer, the registers with their clock gate, the row decoder, the columns, the control and the array) has its own source. After a write, a read and idle edges the clock stops for 100 us awake, and after the sleep entry for 100 us asleep, with every register and latch in the state that the last access left and, asleep, each source line and each bitline pair preset to its settled level. The bench reads each group's current averaged over the last 30 ns of each stop, and compares the macro's total with the same window 50 us earlier. These are rows of the project's own: awake at most 100 nA and asleep at most 20 nA at 85 C at every corner, each window's change over the second half of its stop within 2% either way, and asleep with the clock running at 100 MHz at most 5 uA at tt (benches/standby_clocked.sp).
+The macro's current at its VDD pin, from the standby bench (benches/standby.sp) in the CI run of 31d7897, on the extracted array with every other block as its transistor schematic. The kit cells of the sequencer and the registers are simulated as their netlists, which carry neither the cells' junction areas nor their wiring, and every figure below comes from those netlists. Each supply group of the macro (the sequencer, the registers with their clock gate, the row decoder, the columns, the control and the array) has its own source. After a write, a read and idle edges the clock stops for 100 us awake, and after the sleep entry for 100 us asleep, with every register and latch in the state that the last access left and, asleep, each source line and each bitline pair preset to its settled level. The bench reads each group's current averaged over the last 30 ns of each stop, and compares the macro's total with the same window 50 us earlier. These are rows of the project's own: awake at most 100 nA and asleep at most 20 nA at 85 C at every corner, each window's change over the second half of its stop within 2% either way, and asleep with the clock running at 100 MHz at most 5 uA at tt (benches/standby_clocked.sp).
 
 Clock stopped, 85 C (nA):
 
@@ -190,7 +190,7 @@ Clock stopped, 85 C (nA):
 | fs_hot | awake | 0.698 | 2.917 | 0.162 | 0.689 | 0.135 | 0.371 | 4.972 | -0.20% |
 | fs_hot | asleep | 0.747 | 2.890 | 0.162 | 0.670 | 0.106 | 0.322 | 4.896 | -0.04% |
 
-Asleep with the clock running at 100 MHz, at tt and 25 C: 4.12 uA, of which the sequencer draws 3.36 uA and the registers with their clock gate 0.75 uA (benches/standby_clocked.sp, same run).
+Asleep with the clock running at 100 MHz, at tt and 25 C: 4.12 uA, of which the sequencer draws 3.36 uA and the registers with their clock gate 0.75 uA (benches/standby_clocked.sp, same run). The netlists leave out much of the clocked nodes' charge. With the cells' extracted layout the same case failed the project's own bound of 5 uA (recorded in the issue "Datasheet: SLEEP's falling-edge setup, the clocked sleeping current and the source lines' settling time"), so the macro as drawn draws more than this figure.
 
 Before the periphery's devices were chosen for standby, the bench of that time gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (extracted array, commit c0919d5, review runs note, section Standby current at the pins, before any change). Those figures, and 13.1 to 30.4 nA awake and 5.2 to 15.0 nA asleep after the change (CI run of 0975c1a), were read 255 ns after the clock stopped, before the bitlines, the column's inner nodes and the flip-flops' stack nodes had reached their final levels through leakage, and are 1.4 to 11.8 times the settled currents above (review runs note, section Standby bench, settled by long steps). Awake, the array draws most at ff_hot and sf_cold, followed by the registers at ff_hot and the columns at sf_cold. Asleep, the registers' flip-flops draw most at ff_hot and fs_hot, and the array at tt, ss_cold and sf_cold.
 
