@@ -190,7 +190,7 @@ Clock stopped, 85 C (nA):
 | fs_hot | awake | 0.698 | 2.917 | 0.162 | 0.689 | 0.135 | 0.371 | 4.972 | -0.20% |
 | fs_hot | asleep | 0.747 | 2.890 | 0.162 | 0.670 | 0.106 | 0.322 | 4.896 | -0.04% |
 
-Asleep with the clock running at 100 MHz, at tt and 25 C: 4.12 uA, of which the sequencer draws 3.36 uA and the registers with their clock gate 0.75 uA (benches/standby_clocked.sp, same run). The netlists leave out much of the clocked nodes' charge. With the cells' extracted layout the same case failed the project's own bound of 5 uA (recorded in the issue "Datasheet: SLEEP's falling-edge setup, the clocked sleeping current and the source lines' settling time"), so the macro as drawn draws more than this figure.
+Asleep with the clock running at 100 MHz, at tt and 25 C: 4.12 uA, of which the sequencer draws 3.36 uA and the registers with their clock gate 0.75 uA (benches/standby_clocked.sp, same run). The netlists leave out much of the clocked nodes' charge. The sequencer and the registers alone, asleep and clocked at tt with the kit cells' extracted layout, failed the project's own bound of 5 uA (recorded in the issue "Datasheet: SLEEP's falling-edge setup, the clocked sleeping current and the source lines' settling time"), so the macro as drawn draws more than this figure.
 
 Before the periphery's devices were chosen for standby, the bench of that time gave 728 nA awake and 713 nA asleep at tt and 85 C, 6.93 and 6.99 uA at ff_hot, and 25.45 uA asleep with the clock running at tt (extracted array, commit c0919d5, review runs note, section Standby current at the pins, before any change). Those figures, and 13.1 to 30.4 nA awake and 5.2 to 15.0 nA asleep after the change (CI run of 0975c1a), were read 255 ns after the clock stopped, before the bitlines, the column's inner nodes and the flip-flops' stack nodes had reached their final levels through leakage, and are 1.4 to 11.8 times the settled currents above (review runs note, section Standby bench, settled by long steps). Awake, the array draws most at ff_hot and sf_cold, followed by the registers at ff_hot and the columns at sf_cold. Asleep, the registers' flip-flops draw most at ff_hot and fs_hot, and the array at tt, ss_cold and sf_cold.
 
